@@ -1,0 +1,65 @@
+"""The `trim` bench: the production trim on one die, then the trimmed error over
+supply, temperature and load (the specification, section 2, row trimmed_error).
+
+Under signoff (a command bench) it reads the corner's header and the leaf netlist
+from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; `make trim DIE=N` runs it on mismatch
+sample N of a named corner. It prints "name = number" lines:
+  code, mid_vout_v, trim_vout_v: the trim's result at 27 C, 1.8 V, no load;
+  error_mv: VOUT - 1.200 V, once for every condition below.
+Exit status 1 when a simulation fails or the die can't be trimmed.
+"""
+import argparse
+import os
+import sys
+
+from .kit import SetupError
+from .ngspice import SpiceError
+from .simtester import VBG_V, open_die
+from .trim import TARGET_V, TrimError, trim
+
+VDDS_V = (1.62, 1.80, 1.98)
+TEMPS_C = tuple(range(-40, 126, 15)) + (27,)   # 15 C steps from -40 to 125 C, and 27 C
+LOADS_A = (0.0, 100e-6)
+
+
+def run(tester, sweep=True, out=sys.stdout):
+    result = trim(tester)
+    print(f"code = {result.code}", file=out)
+    print(f"mid_vout_v = {result.mid_vout:.7f}", file=out)
+    print(f"trim_vout_v = {result.vout:.7f}", file=out)
+    worst = 0.0
+    if sweep:
+        for vdd in VDDS_V:
+            for temp in TEMPS_C:
+                for iload in LOADS_A:
+                    tester.conditions(vdd, temp, iload)
+                    err = (tester.read_vout() - TARGET_V) * 1e3
+                    worst = max(worst, abs(err), key=abs)
+                    print(f"* vdd={vdd} temp={temp} iload={iload}", file=out)
+                    print(f"error_mv = {err:.4f}", file=out)
+        print(f"* worst |error| {worst:.3f} mV over {len(VDDS_V) * len(TEMPS_C) * len(LOADS_A)} "
+              "conditions", file=out)
+    return result
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v80_27"))
+    p.add_argument("--die", type=int, default=None,
+                   help="mismatch sample number (1, 2, ...); none: the nominal die")
+    p.add_argument("--vbg", type=float, default=VBG_V,
+                   help="the bandgap voltage given to the die (default 0.600 V)")
+    p.add_argument("--no-sweep", action="store_true", help="trim only")
+    a = p.parse_args(argv)
+    try:
+        tester = open_die(a.corner, seed=a.die, vbg=a.vbg)
+        print(f"* corner {a.corner}" + (f", die {a.die}" if a.die else "") + f", VBG {a.vbg} V")
+        run(tester, sweep=not a.no_sweep)
+    except (SetupError, SpiceError, TrimError) as e:
+        print(f"trim bench failed: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+"""One ngspice session in this process, through libngspice (ctypes).
+
+The trim of one die must keep that die's mismatch draw for every reading, so the
+whole search runs in one session: the circuit is loaded once, and codes, supply,
+temperature and load are changed with `alter` and `option` between operating points
+(Tool notes, section 2).
+"""
+import ctypes
+import ctypes.util
+import math
+import os
+
+
+class SpiceError(RuntimeError):
+    """ngspice refused a command or an analysis failed."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)
+_BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+# Lines of ngspice's output that mean the last analysis can't be trusted.
+_BAD_OUTPUT = ("error", "singular matrix", "timestep too small", "no convergence",
+               "transient op", "could not find")
+
+
+def _load_library():
+    name = os.environ.get("BASREF_LIBNGSPICE") or ctypes.util.find_library("ngspice")
+    if not name:
+        raise SpiceError("libngspice not found (install ngspice's shared library)")
+    return ctypes.CDLL(name)
+
+
+class NgSpice:
+    """The process's one ngspice instance; `start` may be called once per process."""
+
+    _instance = None
+
+    def __init__(self):
+        if NgSpice._instance is not None:
+            raise SpiceError("one ngspice session per process")
+        NgSpice._instance = self
+        self.lib = _load_library()
+        self.lines = []
+        self.exited = False
+        self._cb = (_SEND_CHAR(self._on_char), _SEND_STAT(lambda *_: 0),
+                    _EXIT(self._on_exit), _BG_RUNNING(lambda *_: 0))
+        self.lib.ngSpice_Init(self._cb[0], self._cb[1], self._cb[2], None, None, self._cb[3], None)
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        for line in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+                     "set ngbehavior=hsa"):
+            self.command(line)
+
+    def _on_char(self, text, _ident, _user):
+        line = text.decode(errors="replace")
+        # ngspice prefixes stdout/stderr lines with their stream's name.
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.lines.append(line)
+        return 0
+
+    def _on_exit(self, status, _unload, _quit, _ident, _user):
+        self.exited = True
+        self.lines.append(f"ngspice exited with status {status}")
+        return 0
+
+    def command(self, text):
+        """Run one control command; raise if ngspice reports an error."""
+        start = len(self.lines)
+        rc = self.lib.ngSpice_Command(text.encode())
+        out = self.lines[start:]
+        if rc != 0 or self.exited or any("error" in line.lower() for line in out):
+            raise SpiceError(f"ngspice: {text!r} failed: " + " | ".join(out[-8:]))
+        return out
+
+    def load(self, netlist_lines):
+        """Load a circuit (a list of lines, title first, '.end' last)."""
+        start = len(self.lines)
+        arr = (ctypes.c_char_p * (len(netlist_lines) + 1))()
+        for i, line in enumerate(netlist_lines):
+            arr[i] = line.encode()
+        arr[len(netlist_lines)] = None
+        rc = self.lib.ngSpice_Circ(arr)
+        out = self.lines[start:]
+        bad = [line for line in out if "error" in line.lower()]
+        if rc != 0 or self.exited or bad:
+            raise SpiceError("ngspice could not load the circuit: " + " | ".join((bad or out)[-8:]))
+
+    def op(self):
+        """Run an operating point; raise unless it converged cleanly."""
+        start = len(self.lines)
+        self.command("op")
+        out = [line.lower() for line in self.lines[start:]]
+        for line in out:
+            if any(word in line for word in _BAD_OUTPUT):
+                raise SpiceError("operating point failed: " + line.strip())
+
+    def value(self, name):
+        """A real scalar of the current plot, checked finite."""
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata or info.contents.v_length < 1:
+            raise SpiceError(f"ngspice has no vector {name!r}")
+        x = info.contents.v_realdata[info.contents.v_length - 1]
+        if not math.isfinite(x):
+            raise SpiceError(f"ngspice vector {name!r} is not finite: {x}")
+        return x

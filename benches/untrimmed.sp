@@ -1,0 +1,12 @@
+basref untrimmed: VOUT error at mid-code, unloaded (the specification, row untrimmed_in_range)
+* Prints error_mv = VOUT - 1.200 V at code 32 and vout_v. No load of any kind (R1).
+.include ../cells/basref.spice
+.include stimulus.inc
+Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
+.control
+op
+let err = (v(vout) - 1.2) * 1000
+echo "vout_v = $&v(vout)"
+echo "error_mv = $&err"
+.endc
+.end

@@ -1,0 +1,27 @@
+* basref_out: class-A output stage of basref.  PMOS common source driving
+* vout, NMOS current-sink load mirrored from nbias (diode nfet W=2 L=10 at
+* Iref = 1 uA), Miller capacitor Cc in series with the nulling resistor Rz
+* from vg to vout.
+.subckt basref_out vdd vss vg vout nbias
+* output device: this kit's pfet_01v8 has |Vth| about 1.0-1.1 V, so at
+* W/L=200 its Vsg reaches 1.24 V at ss, -40 C, 180 uA and leaves vg (0.38 V
+* at 1.62 V) too little room for the NMOS cascode and sink below it.
+* W/L=300 keeps Vsg <= 1.21 V there (vg >= 0.41 V) and >= 0.83 V at ff,
+* 125 C, no load, for the PMOS cascode and strong-inversion mirror above vg
+* (the two edges of vg's range, R6); gm6 >= 0.89 mS at 74 uA (fp2 at 500 pF
+* >= 4 fc); Vdsat <= 0.16 V at ss, 125 C, 180 uA against Vsd = 0.42 V;
+* L=0.5 for rout (A2 about 40 dB)
+XM6  vout vg    vdd  vdd sky130_fd_pr__pfet_01v8     W=150 L=0.5
+* sink: 59 x the nbias diode width at the same L=10: 70 uA at tt (the wide
+* device carries more per um than the W=2 diode)
+XM7  vout nbias vss  vss sky130_fd_pr__nfet_01v8     W=118 L=10
+* nulling resistor: 1.41 um wide res_high_po, Rz = 3.1 kOhm (2.7-3.5 over
+* corners) > 1/gm6 (1.12 kOhm at the lowest gm6), so the Miller zero sits
+* in the left half plane
+XRZ  vg   cz    vss      sky130_fd_pr__res_high_po   w=1.41 l=12.3
+* Miller capacitor: 92 x 92 um MIM, 17 pF: fc = beta gm1/(2 pi Cc) = 70 kHz
+* at tt (gm1 = 15.8 uS at 0.86 uA a side), so that fc stays >= 45 kHz at
+* ss, -40 C with a PTAT Iref (0.71 uA) and cap high (R4); bottom plate (c1)
+* on the stiff vout
+XCC  cz   vout                   sky130_fd_pr__cap_mim_m3_1  w=92 l=92
+.ends basref_out

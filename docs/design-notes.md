@@ -1,0 +1,76 @@
+# Design notes
+
+Each design failure met while building basref: what failed, its cause, and the fix.
+Figures name the run that showed them (scratch runs of one block are plain ngspice
+decks at the corner named; project runs are `make bench CORNER=...` or `signoff run`).
+
+## Bias (cells/basref_bias.spice)
+
+- **Iref moved 9 %/V with the supply.** Cause: XM2 (L = 2, weak inversion) had its
+  drain on the PMOS diode node, so it followed vdd, and its drain-induced current gain
+  changed the effective K. Fix: NMOS cascodes XMC1/XMC2 hold XM2's drain at XM1's:
+  2.2 %/V at tt (block scratch run, 1.62-1.98 V).
+- **First cascode wiring left XM2's Vds near 0 V.** Cause: XM1's gate at the top of the
+  stack with a cascode gated from the same node. Fix: XM1 its own diode, diode XMC1 on
+  it making ncb, XMC2 gated from ncb.
+- **The start-up leaked into the running loop.** Cause: the pull-up gated from nbias
+  carried about 80 nA at 1.98 V, overpowered the 100 nA detector and turned the
+  injector partly on (Iref +3.5 % at 1.98 V). Fix: pull-up gated from ncas (below
+  threshold once running) and a detector twice as wide: at most 10 nA once running
+  (ff, 125 C, 1.98 V).
+- **Cascode-bias replicas drifted with temperature.** Cause: the replica devices'
+  margins roughly double from -40 to 125 C (an L = 20 replica gave 135-233 mV). Fix:
+  XMNT at L = 9 (100-190 mV over corners and temperature).
+- **The pcas replica put the OTA's PMOS cascodes in triode at 125 C** (margin
+  -105 mV at ff, 125 C, found when the real bias first met the core). Cause: the
+  replica was built for pfet_01v8 cascodes, and the core moved to lvt cascodes and an
+  lvt mirror for headroom. Fix: XMPC lvt W=8 L=1 and XMPT lvt W=0.42 L=4, replicas of
+  the lvt devices: worst margin 88 mV (headroom row, tt, -40 C, `make bench`).
+- **Kit limit: L above 20 um has no model** ("could not find a valid modelname").
+  Fix: every device at L <= 20 um; stack devices where longer is needed.
+
+## Core (cells/basref_ota.spice, basref_out.spice)
+
+- **M6 at the planned W/L = 200 left vg at 0.38 V** (ss, -40 C, 1.62 V, 180 uA), no
+  room for the NMOS cascode and sink. Cause: this kit's pfet_01v8 has |Vth| of about
+  1.0-1.1 V, the plan assumed 0.3-0.5 V. Fix: W/L = 300 (W = 150, L = 0.5), which
+  balances vg's bottom (ss, -40 C) against its top (ff, 125 C).
+- **M6 at W/L = 600 (the first fix) left the output-side PMOS cascode 27 mV** at ff,
+  125 C. Cause: the strong-inversion mirror's Vdsat grows with Iref (1.46 uA there).
+  Fix: W/L = 300.
+- **A pfet_01v8 mirror (W=16 L=4) put its gates at 0.36 V** at ss, -40 C, 1.62 V,
+  leaving the diode-side NMOS cascode 36 mV. Cause: Vsg = 1.26 V there. Fix: an lvt
+  mirror in strong inversion (W = 8, L = 16; offset weight 0.9 instead of 1.8), and
+  lvt cascodes so pcas stays >= 0.4 V.
+- **Cc of 30-35 pF (the plan) would give fc of 35-40 kHz.** Cause: gm1 is 15.8 uS, not
+  28 uS: the pair carries 0.86 uA a side and the lvt slope factor is about 2. Fix:
+  Cc = 17 pF: fc 70 kHz at tt. With a PTAT Iref and 18.5 pF, fc at ss, -40 C was
+  44 kHz (< 45 kHz, R4); 17 pF gives 47.8 kHz. PSRR at 100 Hz at ss: 53.4 dB
+  (`make bench CORNER=ss_1v62_m40`).
+- **The output sink at W = 140 carried 83 uA, not 70 uA.** Cause: the wide device
+  carries more current per um than the W = 2 nbias diode. Fix: W = 118.
+
+## Feedback divider (cells/basref_fb.spice, tools/gen_fb.py)
+
+- **Switch junction leakage moved VOUT +55 uV at 125 C.** Cause: equal nfet and pfet
+  switch widths left 1.7 pA net leakage per terminal, and all 252 terminals reach the
+  string. Fix: pfet W = 1.25 against nfet W = 1.0: -6 uV at 125 C.
+- **The divider's pole is 0.92 MHz, not the 2 MHz estimated.** Cause: the string's own
+  poly capacitance (about 0.8 pF) and about 20 kOhm of switches were not counted.
+  Fix: none needed yet: it is 14 x the crossover (> 10 x), and the loop's phase
+  margin includes it (>= 72 deg at tt, `make bench`).
+- **End resistors of w = 0.35 units (the plan's "narrower units") would spread the
+  ratio by about 3 mV sigma at VOUT** (found by calculation before simulation). Fix:
+  w = 1.41 units at the same head share: 0.79 mV sigma (30 seeds at tt, block run).
+- **ngspice's default gmin hides leakage** (it shifts VOUT by about -25 uV at any
+  temperature). Fix: leakage measured with `option gmin=1e-15` against the bare string.
+
+## Benches and trim
+
+- **The trim's fixed-step code formula rejected good dies with large errors**
+  (second plan review, case 1). Cause: a code scales the die's own output. Fix:
+  code = 32 + round(800 x (1.200 / V32 - 1)); see doc/design_review.rst.
+- **The start-up's operating-point case does not catch a missing start-up.** Cause:
+  ngspice's solver finds the running state even without the start-up (block runs).
+  Fix: the startup row also runs 10 us and 1 ms supply ramps from 0 V at every corner;
+  the ramps at 27 C and -40 C stay dead without the start-up (fault startup_removed).
