@@ -9,11 +9,11 @@
 * Outputs (contract with basref_ota / basref_out):
 *   nbias  gate = drain of a diode nfet_01v8 W=2 L=10 carrying Iref
 *   pbias  gate = drain of a diode pfet_01v8 W=4 L=4 (source on vdd) carrying Iref
-*   ncas   gate of the OTA's NMOS cascodes (nfet W=4 L=1, 2 Iref) stacked on the
-*          folding sinks (nfet W=6 L=10 at nbias, 3 Iref): sink Vds - Vdsat
-*          100-190 mV over corners, 1.62-1.98 V and -40..125 C
-*   pcas   gate of the OTA's PMOS cascodes (pfet_01v8_lvt W=16 L=1, 2 Iref) under
-*          the mirror devices (pfet_01v8_lvt W=8 L=16, 2 Iref)
+*   ncas   gate of the OTA's NMOS cascodes (nfet W=6 L=1, about 3.9 Iref) stacked
+*          on the folding sinks (nfet W=9 L=10 at nbias, about 5.2 Iref): sink
+*          Vds - Vdsat about 100-190 mV over corners, 1.62-1.98 V and -40..125 C
+*   pcas   gate of the OTA's PMOS cascodes (pfet_01v8_lvt W=24 L=1, about 3.9
+*          Iref) under the mirror devices (pfet_01v8_lvt W=12 L=16)
 *
 * Start-up (R7): XMS3 pulls the mirror gate pg low only while node su is high.
 * su is pulled up by the long XMS1 only while ncas is low (no bias current),
@@ -47,13 +47,13 @@ XM4  ncb pg  vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8
 XM5  nbias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8
 *   copies Iref into the nbias diode
 XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=10
-*   contract: diode W=2 L=10 at Iref (same density as the OTA's W=6 L=10 sinks at 3 Iref)
+*   contract: diode W=2 L=10 at Iref (the OTA's W=9 L=10 sinks mirror it)
 
 *** pbias: the core's PMOS mirror reference
 XM6  pbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=10
 *   sinks Iref, copy of XMNB
 XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4
-*   contract: diode W=4 L=4 at Iref (tail W=8 L=4 carries 2 Iref)
+*   contract: diode W=4 L=4 at Iref (the OTA's tail W=12 L=4 mirrors it)
 
 *** ncas replica (Sooch bias): ncas = Vgs(cascode replica) + Vds(XMNT)
 *** XMNC runs at the OTA cascode's current density, so the OTA cascode's source
@@ -61,7 +61,8 @@ XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4
 XM7  ncas pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8
 *   Iref into the replica
 XMNC ncas ncas nxc vss sky130_fd_pr__nfet_01v8 W=2 L=1
-*   replica of the OTA cascode W=4 L=1 at 2 Iref: half width at Iref
+*   replica of the OTA cascode (W=6 L=1 at about 3.9 Iref; first sized for
+*   W=4 at 2 Iref): near the cascodes' current density
 XMNT nxc ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=9
 *   gate at ncas, so it runs near triode at Vds = sink Vdsat + 100..190 mV
 *   (W/L sets the margin; L = 9 sets its temperature slope)
@@ -70,9 +71,10 @@ XMNT nxc ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=9
 XM8  pcas nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=10
 *   sinks Iref, copy of XMNB
 XMPC pcas pcas pxc vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1
-*   replica of the OTA's lvt cascode W=16 L=1 at 2 Iref: half width at Iref
+*   replica of the OTA's lvt cascode (W=24 L=1 at about 3.9 Iref): a third
+*   of its width at Iref, near its current density
 XMPT pxc pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4
-*   gate at pcas, lvt like the OTA's mirror (lvt W=8 L=16): its Vsd sets the
+*   gate at pcas, lvt like the OTA's mirror (lvt W=12 L=16): its Vsd sets the
 *   mirror's Vsd, about 100 mV above the mirror's Vdsat at ff, 125 C, where
 *   the mirror and the cascode above vg share only about 0.19 V (R6)
 

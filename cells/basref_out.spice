@@ -19,9 +19,9 @@ XM7  vout nbias vss  vss sky130_fd_pr__nfet_01v8     W=118 L=10
 * corners) > 1/gm6 (1.12 kOhm at the lowest gm6), so the Miller zero sits
 * in the left half plane
 XRZ  vg   cz    vss      sky130_fd_pr__res_high_po   w=1.41 l=12.3
-* Miller capacitor: 92 x 92 um MIM, 17 pF: fc = beta gm1/(2 pi Cc) = 70 kHz
-* at tt (gm1 = 15.8 uS at 0.86 uA a side), so that fc stays >= 45 kHz at
-* ss, -40 C with a PTAT Iref (0.71 uA) and cap high (R4); bottom plate (c1)
-* on the stiff vout
-XCC  cz   vout                   sky130_fd_pr__cap_mim_m3_1  w=92 l=92
+* Miller capacitor: 110 x 110 um MIM, 24 pF: fc = beta gm1/(2 pi Cc) =
+* 71 kHz at tt (gm1 = 22.3 uS at 1.26 uA a side), so that fc stays >= 45 kHz
+* at ss, -40 C (Iref 0.72 uA, cap high): PSRR at 100 Hz 53.5 dB there (R4);
+* bottom plate (c1) on the stiff vout
+XCC  cz   vout                   sky130_fd_pr__cap_mim_m3_1  w=110 l=110
 .ends basref_out

@@ -47,6 +47,14 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   Cc = 17 pF: fc 70 kHz at tt. With a PTAT Iref and 18.5 pF, fc at ss, -40 C was
   44 kHz (< 45 kHz, R4); 17 pF gives 47.8 kHz. PSRR at 100 Hz at ss: 53.4 dB
   (`make bench CORNER=ss_1v62_m40`).
+- **Output noise missed the stretch row at ss: 101.0 uVrms at 500 pF, no load**
+  (`signoff run`, first cut). Cause: the folding sinks' flicker and thermal noise,
+  66 uV of it from each sink (per-device .noise at ss, 500 pF): gm1 was 15.8 uS, and a
+  sink weighs gm_s/gm1 at the input. Fix (attempt 1): the OTA scaled 1.5 x at the same
+  current densities (tail W 8 -> 12, sinks 6 -> 9, cascodes 4 -> 6 and 16 -> 24,
+  mirror 8 -> 12) with Cc 17 -> 24 pF for the same crossover: 88.6 uVrms at ss
+  (`make bench CORNER=ss_1v62_m40`), the OTA at 10.3 uA (plan: <= 10 uA) and
+  163 uW at tt.
 - **The output sink at W = 140 carried 83 uA, not 70 uA.** Cause: the wide device
   carries more current per um than the W = 2 nbias diode. Fix: W = 118.
 
