@@ -4,7 +4,8 @@ supply, temperature and load (the specification, section 2, row trimmed_error).
 Under signoff (a command bench) it reads the corner's header and the leaf netlist
 from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; `make trim DIE=N` runs it on mismatch
 sample N of a named corner. It prints "name = number" lines:
-  code, mid_vout_v, trim_vout_v: the trim's result at 27 C, 1.8 V, no load;
+  code, mid_vout_v, trim_vout_v: the trim's result at 27 C, 1.8 V, no load
+  (vout_v repeats trim_vout_v, as every bench prints vout_v);
   error_mv: VOUT - 1.200 V, once for every condition below.
 Exit status 1 when a simulation fails or the die can't be trimmed.
 """
@@ -27,6 +28,7 @@ def run(tester, sweep=True, out=sys.stdout):
     print(f"code = {result.code}", file=out)
     print(f"mid_vout_v = {result.mid_vout:.7f}", file=out)
     print(f"trim_vout_v = {result.vout:.7f}", file=out)
+    print(f"vout_v = {result.vout:.7f}", file=out)
     worst = 0.0
     if sweep:
         for vdd in VDDS_V:

@@ -29,41 +29,43 @@ is the brief; architecture and design review are the plan it was built from.
 ## Results
 
 Schematic level (the core is not drawn yet), from `signoff run signoff/basref.toml`
-(run of 2026-12-25 on this commit's cells; 12.6 min on 8 cores; verdict SIGNOFF
+(run of 2026-12-25 on the cells of this commit; 17.4 min on 8 cores; verdict SIGNOFF
 OPEN: every unmet item is on signoff/pending). "Worst" is over every condition the
 row names; samples are the fixed-seed mismatch dies 1-30.
 
 | row (the specification, section 2) | limit | worst | where | result |
 |---|---|---|---|---|
-| trimmed_error, trim.error_mv | -5..+5 mV | -2.14 mV (range -2.14..+2.06) | ss_1v62_m40, die 18 | met |
-| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | +10.79 mV (sigma 4.72 mV at -40 C, 3.66 at 125 C) | ss_1v62_m40, -40 C, die 27 | met |
-| pm_mismatch, loop.pm_deg | >= 45 deg | 74.1 deg | ss, 125 C, 500 pF, 0 uA, die 12 | met |
-| open_loop_gain, loop.a0_db | >= 70 dB | 99.5 dB | ss, -40 C, 50 pF, 100 uA | met (schematic; extracted pending) |
-| phase_margin, loop.pm_deg | >= 50 deg | 70.0 deg | ff, 125 C, 500 pF, 0 uA | met (schematic; extracted pending) |
-| load_step_settling, step.settle_us | <= 20 us | 4.89 us | ss, -40 C | met |
-| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 53.4 dB | ss, -40 C, 50 pF, 100 uA | met (schematic; extracted pending) |
-| quiescent_power, power.pq_uw | <= 270 uW | 156.6 uW | tt | met |
+| trimmed_error, trim.error_mv | -5..+5 mV | -1.98 mV (range -1.98..+1.73) | ss_1v62_m40, die 29 | met |
+| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | +9.90 mV (sigma 4.33 mV at -40 C, 3.46 at 125 C) | ss_1v62_m40, -40 C, die 27 | met |
+| pm_mismatch, loop.pm_deg | >= 45 deg | 74.8 deg | ss, 125 C, 500 pF, 0 uA, die 12 | met |
+| open_loop_gain, loop.a0_db | >= 70 dB | 99.4 dB | ss, -40 C, 150 pF, 100 uA | met (schematic; extracted pending) |
+| phase_margin, loop.pm_deg | >= 50 deg | 70.9 deg | ff, 125 C, 500 pF, 0 uA | met (schematic; extracted pending) |
+| load_step_settling, step.settle_us | <= 20 us | 4.88 us | ss, -40 C | met |
+| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 53.5 dB | ss, -40 C, 500 pF, 100 uA | met (schematic; extracted pending) |
+| quiescent_power, power.pq_uw | <= 270 uW | 163.0 uW | tt | met |
 | model_agreement, model.trim_delta_mv | -1..+1 mV | - | - | not built (pending) |
-| psrr_100khz (stretch) | >= 30 dB | -0.01 dB | ss, -40 C, 500 pF | missed (pending) |
-| output_noise (stretch) | <= 100 uVrms | 101.0 uVrms | ss, 500 pF, 0 uA | missed (pending) |
+| psrr_100khz (stretch) | >= 30 dB | 0.06 dB | ss, -40 C, 500 pF, 0 uA | missed (pending) |
+| output_noise (stretch) | <= 100 uVrms | 88.6 uVrms | ss, 500 pF, 0 uA | met |
 
 Own rows (signoff/basref.toml), same run:
 
 | row | limit | worst | result |
 |---|---|---|---|
-| trim_typical (nominal die, tt) | -5..+5 mV | -0.32 mV | met |
-| startup (dead-state op, 10 us and 1 ms ramps, brown-out; every corner) | <= 100 us | 22.5 us (ss) | met |
-| trim_steps (63 steps at tt) | 1.5 mV +-15% | -0.05% | met |
-| trim_spans (spans of 8+ at tt) | +-3% | +0.02% | met |
-| end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C) | +-0.5 mV | -0.019 mV | met |
-| headroom (Vds - Vdsat, 13 core devices) | >= 50 mV | 81.7 mV (ff, -40 C) | met |
+| trim_typical (nominal die, tt) | -5..+5 mV | -0.33 mV | met |
+| startup (dead-state op, 10 us and 1 ms ramps, brown-out; every corner) | <= 100 us | 22.0 us (ss) | met |
+| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | met |
+| trim_spans (spans of 8+, nominal, tt) | +-3% | +0.02% | met |
+| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +1.65% | met |
+| trim_spans_mismatch (30 dies, tt) | +-3% | +1.03% | met |
+| end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | met |
+| headroom (Vds - Vdsat, 13 core devices) | >= 50 mV | 76.0 mV (ff, -40 C) | met |
 | loop/step/psrr/power/noise/startup vout_v | 1.10-1.30 V | 1.1997-1.2000 V | met |
 
-Typical corner (tt_1v80_27, nominal die), from the same run: A0 105.7 dB, phase
-margin 75.2 deg and crossover 70.9 kHz at 500 pF and no load (27 C); load-step
-settling 3.45 us; PSRR at 100 Hz 57.4 dB; quiescent power 156.6 uW; output noise
-93.4 uVrms (500 pF). Faults: start-up removed, two tree levels swapped and a sign slip
-in the trim are each caught (signoff's faults check, same run).
+Typical corner (tt_1v80_27, nominal die, 27 C), same run: A0 105.3 dB, phase margin
+75.8 deg and crossover 70.4 kHz at 500 pF and no load; load-step settling 3.47 us;
+PSRR at 100 Hz 57.4 dB; quiescent power 163.0 uW; output noise 82.5 uVrms (500 pF).
+Faults: start-up removed, two tree levels swapped and a sign slip in the trim are each
+caught (signoff's faults check, same run).
 
 ## Set up and run
 
