@@ -7,7 +7,10 @@ basref loop: loop gain by Tian's probe between fb and inn (the specification, ro
 * where v1 = v(x) of run 1 and i2 = i of run 2 (derived for a driver of Thevenin gain -A
 * and impedance Zx into a load Zy: T = A Zy/(Zx + Zy), the return ratio).
 * beta = v(fb)/v(vout) from the same operating point; a0_db = 20 log10(T0/beta) (R3).
-* Prints beta, a0_db, pm_deg, fc_hz, vout_v. Loads: {cload}, {iload} (R1).
+* gm_db, the gain margin, is -|T| in dB at its largest over every frequency where the
+* phase of T is at or past -180 deg (400 dB where it never gets there, up to 100 MHz):
+* it also catches a second unity crossing at high frequency, which pm_deg can't.
+* Prints beta, a0_db, pm_deg, fc_hz, gm_db, vout_v. Loads: {cload}, {iload} (R1).
 .param cload=500p iload=0
 .include ../cells/basref.spice
 .include stimulus.inc
@@ -37,6 +40,8 @@ let tph = 180 / pi * cph(tl)
 meas ac fc_hz when tmag=0 fall=1
 meas ac ph_fc find tph at=fc_hz
 let pm = 180 + ph_fc
+let past = tph le -180
+let gm = -vecmax(tmag * past - 400 * (1 - past))
 let t0 = mag(tl[0])
 let a0 = 20 * log10(t0 / op1.beta_op)
 echo "vout_v = $&op1.vout_op"
@@ -44,5 +49,6 @@ echo "beta = $&op1.beta_op"
 echo "a0_db = $&a0"
 echo "pm_deg = $&pm"
 echo "fc_hz = $&fc_hz"
+echo "gm_db = $&gm"
 .endc
 .end

@@ -58,6 +58,31 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
 - **The output sink at W = 140 carried 83 uA, not 70 uA.** Cause: the wide device
   carries more current per um than the W = 2 nbias diode. Fix: W = 118.
 
+- **PSRR at 100 kHz (stretch row) reads 0.06-3.1 dB** (`signoff run`, every corner).
+  Cause: Cc (with Rz) from vg to vout holds vg to vout above the 70 kHz crossover, so
+  M6's Vsg carries the whole supply ripple (the plan predicted about 0 dB). Three
+  attempts, each run with the project's benches (`signoff sim ... --schematic`, one
+  bench at one corner, on a scratch copy of the cells):
+  1. Cc from vout to the OTA's output-side folding node fo (cascode compensation), Rz
+     removed, fo a new pin of basref_ota and basref_out: vg then follows vdd through
+     M6's Cgs; PSRR(100 kHz) >= 34.3 dB, PSRR(100 Hz) >= 63.4 dB, PM >= 87.9 deg, but
+     output noise at ss rose to 94.8 uVrms: fo follows the cascode gate and reaches
+     vout as s Cc / (s Cc + beta gm1) above fc, so the bias block's ncas noise is no
+     longer rejected.
+  2. As 1, plus an RC filter on the cascode gates in the OTA (1.9 MOhm res_high_po,
+     5 pF MIM): PSRR(100 kHz) >= 37.0 dB, noise 87.3 uVrms at ss, but start-up at ss
+     doubled to 50 us (tau 9 us on the cascode gates).
+  3. As 2 with 0.94 MOhm: PSRR(100 kHz) >= 37.5 dB at every corner, noise 87.9 uVrms,
+     start-up 31.8 us at ss, every binding row met at the three corners (no mismatch
+     run). Not adopted: it drops the res_high_po nulling resistor that the
+     specification (section 1) names for the output stage and changes the ports of
+     architecture section 1, and it opens an inner loop (vg -> M6 -> vout -> Cc -> fo
+     -> cascode -> vg) that peaks near 3 MHz at 500 pF with about 20.7 dB of gain
+     margin, which no row checks. The row stays on signoff/pending for the
+     specification's owner to decide on the output stage; about 8 dB of the
+     remaining rejection is lost in basref_fb's own supply coupling into fb (44.9
+     dB with the divider on a quiet supply, ff, 125 C, 500 pF).
+
 ## Feedback divider (cells/basref_fb.spice, tools/gen_fb.py)
 
 - **Switch junction leakage moved VOUT +55 uV at 125 C.** Cause: equal nfet and pfet
