@@ -29,7 +29,7 @@ is the brief; architecture and design review are the plan it was built from.
 ## Results
 
 Schematic level (the core is not drawn yet), from `signoff run signoff/basref.toml`
-(run of 2026-12-25 on the cells of this commit; 17.4 min on 8 cores; verdict SIGNOFF
+(run of 2026-12-25 on the cells and benches of this commit; 16.7 min on 8 cores; verdict SIGNOFF
 OPEN: every unmet item is on signoff/pending). "Worst" is over every condition the
 row names; samples are the fixed-seed mismatch dies 1-30.
 
@@ -52,6 +52,7 @@ Own rows (signoff/basref.toml), same run:
 | row | limit | worst | result |
 |---|---|---|---|
 | trim_typical (nominal die, tt) | -5..+5 mV | -0.33 mV | met |
+| gain_margin (where the loop's phase is past -180 deg; as phase_margin) | >= 10 dB | 24.8 dB (ff, 125 C, 500 pF, 10 uA) | met |
 | startup (dead-state op, 10 us and 1 ms ramps, brown-out; every corner) | <= 100 us | 22.0 us (ss) | met |
 | trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | met |
 | trim_spans (spans of 8+, nominal, tt) | +-3% | +0.02% | met |
@@ -62,7 +63,7 @@ Own rows (signoff/basref.toml), same run:
 | loop/step/psrr/power/noise/startup vout_v | 1.10-1.30 V | 1.1997-1.2000 V | met |
 
 Typical corner (tt_1v80_27, nominal die, 27 C), same run: A0 105.3 dB, phase margin
-75.8 deg and crossover 70.4 kHz at 500 pF and no load; load-step settling 3.47 us;
+75.8 deg, gain margin 28.0 dB and crossover 70.4 kHz at 500 pF and no load; load-step settling 3.47 us;
 PSRR at 100 Hz 57.4 dB; quiescent power 163.0 uW; output noise 82.5 uVrms (500 pF).
 Faults: start-up removed, two tree levels swapped and a sign slip in the trim are each
 caught (signoff's faults check, same run).
