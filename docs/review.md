@@ -9,7 +9,7 @@ line names another run. Cases of the second plan review are in doc/design_review
 |---|---|---|---|
 | R1 | shared stimulus used load parameters three rows never set | benches/stimulus.inc holds only vdd, VBG behind 50 kOhm and the trim pins; each deck writes its own load (untrimmed and power: no DC sink; step: its own 0-10 uA source); every locked row gives values | every locked row measured; none "gave no value" (model_agreement: bench not built, pending) |
 | R2 | stability rule mixed rad/s and Hz; 10 uA tail | signoff/basref.limits.toml: phase_margin, pm_mismatch at 500 pF, no load, every corner; benches/loop.sp prints fc_hz; own row gain_margin (>= 10 dB wherever the phase is past -180 deg: no second crossing) | PM >= 70.9 deg (phase_margin), >= 74.8 deg (pm_mismatch); gain margin >= 24.8 dB; tail 2.5 uA, Cc 24 pF |
-| R3 | loop gain read as open-loop gain; closed copy was another die | benches/loop.sp: Tian probe, beta = v(fb)/v(vout) from the same operating point, a0_db = 20 log(T0/beta); no second instance | beta 0.50001 at tt code 32; open_loop_gain >= 99.5 dB |
+| R3 | loop gain read as open-loop gain; closed copy was another die | benches/loop.sp: Tian probe, beta = v(fb)/v(vout) from the same operating point, a0_db = 20 log(T0/beta); no second instance | beta 0.50001 at tt code 32; open_loop_gain >= 99.4 dB |
 | R4 | crossover spread over corners breaks PSRR at 100 Hz | weak-inversion beta multiplier (cells/basref_bias.spice); psrr_100hz at ss, -40 C; loop fc_hz at every corner | psrr_100hz >= 53.5 dB (ss, -40 C): 3.5 dB margin |
 | R5 | model's supply term and own code choice break agreement | model_agreement and an own row on the model's code | next issues: the model is not built (signoff/pending) |
 | R6 | output device sized at the wrong current and temperature; squeezes the OTA | signoff/basref.toml: headroom (13 devices, every corner x -40/125 C x 0/100 uA, >= 50 mV) | worst 76.0 mV (ff, -40 C) |
