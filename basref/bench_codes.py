@@ -1,4 +1,4 @@
-"""Own benches on the trim codes, on the simulated tester (one die, one session).
+"""Own benches on the trim codes, on the simulated tester (one die, one instance).
 
   steps: all 64 codes at 27 C, 1.8 V, no load (design review, R10). Prints
          step_err_pct once for each of the 63 steps (100 x (step / 1.5 mV - 1)),

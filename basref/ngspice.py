@@ -1,7 +1,7 @@
-"""One ngspice session in this process, through libngspice (ctypes).
+"""One ngspice instance in this process, through libngspice (ctypes).
 
 The trim of one die must keep that die's mismatch draw for every reading, so the
-whole search runs in one session: the circuit is loaded once, and codes, supply,
+whole search runs in one instance: the circuit is loaded once, and codes, supply,
 temperature and load are changed with `alter` and `option` between operating points
 (Tool notes, section 2).
 """
@@ -51,7 +51,7 @@ class NgSpice:
 
     def __init__(self):
         if NgSpice._instance is not None:
-            raise SpiceError("one ngspice session per process")
+            raise SpiceError("one ngspice instance per process")
         NgSpice._instance = self
         self.lib = _load_library()
         self.lines = []

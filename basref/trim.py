@@ -2,7 +2,7 @@
 
 VOUT = (VBG + Vos) / beta_k, and the divider's taps make beta_32 / beta_k =
 (1.200 V + (k - 32) x 1.5 mV) / 1.200 V: a code scales the die's own output, it
-does not add a fixed step (second plan review, case 1). So a die that reads V32
+does not add a fixed step (design review, S1). So a die that reads V32
 at mid-code reads V32 x (1.200 + (k - 32) x 0.0015) / 1.200 at code k, and the
 code that brings it to 1.200 V is
 

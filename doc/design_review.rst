@@ -1,24 +1,149 @@
-Second review of the plan
-=========================
+basref design review
+====================
 
-Cases from a second review of the plan (architecture, section 5 "Trim"; with section 3,
-"Trim range"), entered here where they held for the plan. Each names the row or test
-that now guards it. The first review's findings (R1-R11) and their guards are in the
-project's review table, docs/review.md.
+The plan was reviewed against the specification's limits by working concrete
+failing cases through it at the worst corner, and the first cut was reviewed
+again at schematic level over three corners and 30 dies. Every finding was
+fixed in the plan or in the project, and each names the row or test that
+guards it.
 
-Case 1: the trim treated a gain change as a fixed step
-------------------------------------------------------
+1. Findings
+-----------
 
-Held. VOUT = (VBG + Vos) / beta_k, so a code scales the die's own output by
-(1.200 V + (k - 32) x 1.5 mV) / 1.200 V; it does not add 1.5 mV. The plan's
-``code = 32 - round(error / 1.5 mV)`` lands two codes short for a die at +44.3 mV
-(code 2, 2.36 mV low, then rejected as broken though code 4 gives 1.2007 V), and
-rejection starts near 28 mV once the divider's 3% span error is added. The benches'
-bandgap is exactly 0.600 V, so their errors stay near 20 mV and no row showed it.
+R1 to R11 are the findings on the plan, S1 is a second review's case on the
+trim, and R12 to R14 are the findings on the first cut. A finding is high
+when a binding row is void or broken or a wrong part can ship, medium when a
+budget or a check would misjudge the design, and low when only the project's
+files are affected. "Latest" is the sign-off run on the extracted core
+(``signoff run signoff/basref.toml`` of 2026-12-25, four corners, 30 fixed-seed
+dies) unless a cell names another run. The findings are listed in the following table.
 
-Fixed in the trim procedure (``basref/trim.py``, ``code_for``): code = 32 +
-round(800 x (1.200 V / V32 - 1)), a computed 64 taken as 63; the verify limits are
-unchanged. Guarded by ``tests/test_trim.py``: ``test_large_errors_follow_the_scaling_law``
-(dies following the scaling law at +44.3 mV and -45.7 mV: codes 4 and 63) and
-``test_code_formula_is_the_scaling_law`` (the formula picks the best code over the
-range).
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 24 18
+
+   * - Finding
+     - Severity
+     - Fix
+     - Guarded by
+     - Latest result
+   * - R1: the shared stimulus used load parameters that three rows never set
+     - high
+     - benches/stimulus.inc holds only vdd, VBG behind 50 kOhm and the trim
+       pins. Each deck writes its own load (no DC sink in untrimmed and power,
+       its own 0-10 uA source in step).
+     - signoff/basref.limits.toml, every locked row gives values
+     - every locked row measured, none gave no value (model_agreement not
+       built, signoff/pending: model)
+   * - R2: the stability rule mixed rad/s and Hz, and the budget invited a
+       10 uA tail
+     - high
+     - fp2 = gm6/(2 pi CL) >= 2.5 fc at the lowest gm6. Tail 1.94 uA, Cc 19.3 pF.
+     - phase_margin and pm_mismatch at 500 pF, no load, every corner. Own row
+       gain_margin (signoff/basref.toml). benches/loop.sp prints fc_hz.
+     - PM >= 67.0 deg (phase_margin), >= 71.5 deg (pm_mismatch), gain margin
+       >= 22.1 dB
+   * - R3: the loop bench read loop gain as open-loop gain, and its closed
+       copy was another die
+     - medium
+     - Tian probe in benches/loop.sp with a0_db = 20 log(T0/beta) and
+       beta = v(fb)/v(vout) from the same operating point. No second instance.
+     - open_loop_gain. benches/loop.sp prints beta and a0_db.
+     - beta 0.50001 at tt, code 32. open_loop_gain >= 98.6 dB.
+   * - R4: the crossover's spread over corners broke PSRR at 100 Hz (49.7 dB
+       at ss, -40 C)
+     - high
+     - weak-inversion beta multiplier (cells/basref_bias.spice), so gm1
+       follows 1/R
+     - psrr_100hz at ss, -40 C. Loop's fc_hz at every corner.
+     - psrr_100hz >= 54.0 dB (ss, -40 C), 4.0 dB margin
+   * - R5: the model's supply term and its own code choice broke agreement
+       (1.5 mV against 1 mV)
+     - high
+     - The model bench runs the product trim on the same die and evaluates the
+       model at that code, with the die's signed DC dVOUT/dVDD.
+     - model_agreement, and an own row on the model's code
+     - not built: the Python model (signoff/pending: model)
+   * - R6: the output device was sized at the wrong current and temperature,
+       and squeezed the OTA
+     - high
+     - M6 W/L = 300 (W = 150, L = 0.5), set between vg's bottom (ss, -40 C) and
+       its top (ff, 125 C). R1 lengthened for resistors at their low corner
+       (design notes, crossings).
+     - own row headroom (signoff/basref.toml), 13 devices, every corner and
+       the project corner ss_1v62_m40_rclow x -40/27/125 C x 0/100 uA, >= 50 mV
+     - worst 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA)
+   * - R7: a dead bias could pass PSRR, noise and power, and the start-up was
+       tested on an easy ramp
+     - high
+     - Every bench prints vout_v. The startup bench runs the dead-state
+       operating point, 10 us and 1 ms ramps and a brown-out at every corner.
+     - own rows loop_vout, step_vout, psrr_vout, power_vout, noise_vout,
+       startup_vout and startup. Fault startup_removed.
+     - every vout_v 1.1996-1.2000 V, startup worst 21.1 us, fault caught
+   * - R8: the trim procedure could ship a mis-trimmed die and report a stale
+       reading
+     - high
+     - basref/trim.py verifies only within 2.25 mV, reads the final code again
+       and returns that reading, and never leaves codes 0..63.
+     - tests/test_trim.py (known answer, both signs, missing, garbled, out of
+       window, inconsistent step, end codes). Fault trim_sign_slip.
+     - 34 procedure cases pass (pytest), fault caught
+   * - R9: the divider's ratio drifted at the end codes (1.2 mV against
+       +-0.5 mV)
+     - medium
+     - head shares of segments and end strings within 0.02 (tools/gen_fb.py)
+     - own row end_code_drift at every corner
+     - worst -0.019 mV
+   * - R10: "any span within 3%" could not hold for single steps (about 40%
+       of dies outside)
+     - medium
+     - every step 1.5 mV +-15% and monotonic, spans of 8 or more within 3%
+     - own rows trim_steps and trim_spans (nominal), trim_steps_mismatch and
+       trim_spans_mismatch (30 dies, tt)
+     - nominal step -0.05%, span -0.02%. 30 dies step +1.88%, span +1.08%.
+   * - R11: the folding sinks and the mirror dominated offset and its drift
+       (3.1 mV against +-2.0 mV)
+     - medium
+     - sinks 90 um2, mirror 192 um2, pair 120 um2 (cells/basref_ota.spice)
+     - trimmed_error and untrimmed_in_range over 30 dies. Untrimmed sigma
+       from ``make mc SAMPLES=100`` for the datasheet.
+     - trimmed_error -1.75..+2.44 mV, untrimmed sigma 4.65 mV (ss, -40 C,
+       30 dies). 100-die set: doc/mismatch-set.md.
+   * - S1: the trim treated a gain change as a fixed step
+     - high
+     - basref/trim.py code_for: code = 32 + round(800 x (1.200 V / V32 - 1)),
+       a computed 64 taken as 63
+     - tests/test_trim.py test_large_errors_follow_the_scaling_law and
+       test_code_formula_is_the_scaling_law
+     - pass (3 of R8's 34 procedure cases)
+   * - R12: the core had no junction areas, so its poles and 125 C leakage
+       looked better than silicon
+     - medium
+     - Every MOS device of cells/basref_ota.spice, cells/basref_out.spice and
+       cells/basref_bias.spice carries ad/as/pd/ps of the fingers it is drawn
+       with.
+     - the loop, psrr and headroom rows
+     - extracted core, every corner: PM >= 67.0 deg, PSRR(100 Hz) >= 54.0 dB,
+       headroom >= 83.4 mV
+   * - R13: benches that probe device names break on the extracted core
+     - medium
+     - The headroom bench finds each device by its terminal nets in the
+       netlist it is given and fails when one is missing. The startup bench
+       reads the core's vg net by name, so a missing net voids the run.
+     - the headroom and startup rows at extracted level. tests/test_headroom.py
+       (schematic and extracted netlists, a missing device, a garbled netlist).
+     - headroom finds all 13 devices in the extraction (fingers as several
+       devices) at every corner, startup met (21.1 us)
+   * - R14: project files spoke of the work's process, in two review folders
+     - low
+     - one doc/ folder with one review table. README, signoff/pending and this
+       table name each missing part and its reason.
+     - reading the tracked files
+     - done (this table)
+
+S1 was found on the trim's arithmetic. A code scales the die's own output by
+(1.200 V + (k - 32) x 1.5 mV) / 1.200 V, so the fixed-step formula set a die
+at +44.3 mV to code 2 (2.36 mV low) and rejected it as broken, though code 4
+gives 1.2007 V. Rejection started near 28 mV once the divider's 3% span error
+was added. The benches' bandgap is exactly 0.600 V, so no row showed it.

@@ -1,5 +1,5 @@
 """The production trim against dies with known answers (architecture, section 5; R8;
-second plan review, case 1). Each die follows the divider's scaling law
+design review, S1). Each die follows the divider's scaling law
 VOUT(k) = V32 x (1.200 + (k - 32) x 1.5 mV) / 1.200, with optional step errors."""
 import math
 
@@ -47,7 +47,7 @@ def test_error_of_either_sign(err_mv, code):
 
 @pytest.mark.parametrize("err_mv, code", [(+44.3, 4), (-45.7, 63)])
 def test_large_errors_follow_the_scaling_law(err_mv, code):
-    """Second plan review, case 1: a fixed-step formula gives code 2 at +44.3 mV
+    """Design review, S1: a fixed-step formula gives code 2 at +44.3 mV
     (2.36 mV low, rejected); the scaling law gives code 4 (1.2007 V)."""
     r = trim(Die(1.200 + err_mv * 1e-3))
     assert r.code == code
