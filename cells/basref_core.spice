@@ -6,7 +6,4 @@
 .subckt basref_core vdd vss inp inn vout nbias pbias ncas pcas
 XOTA vdd vss inp inn vg nbias pbias ncas pcas basref_ota
 XOUT vdd vss vg vout nbias basref_out
-* wire estimate, removed when the core is drawn: vg runs from the OTA to
-* M6's gate (W=300) and to Rz
-CWVG vg vss 50f
 .ends basref_core
