@@ -1,57 +1,93 @@
-# basref: the make targets are the interface (the specification, section 1).
-#   make bench CORNER=ss_1v62_m40 [LEVEL=schematic|extracted]   every bench at one corner
-#   make mc SAMPLES=100                                          fixed-seed mismatch set
-#   make trim DIE=17 [CORNER=tt_1v80_27]                         production trim of one die
-#   make test                                                    pytest, signoff run, pending list
-#   make layout drc lvs pex model datasheet                      not built yet (signoff/pending)
+# =============================================================================
+# Makefile: basref benches, layout and sign-off
+# =============================================================================
+#   make bench CORNER=ss_1v62_m40 [LEVEL=extracted|schematic]   every bench at one corner
+#   make mc SAMPLES=100 [LEVEL=...]                              fixed-seed mismatch set
+#   make trim DIE=17 [CORNER=tt_1v80_27] [LEVEL=...]             production trim of one die
+#   make layout drc lvs pex                                      draw, check, extract the core
+#   make test                                                    pytest, layout, sign-off, pending
+#   make model datasheet                                         not built yet (signoff/pending)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/basref.toml
+CORE_CONFIG := signoff/basref_core.toml
+GDS := build/gds/basref_core.gds
 CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 BENCHES := trim untrimmed loop step psrr power noise startup headroom steps drift
 MC_BENCHES := untrimmed trim
 CORNER ?= tt_1v80_27
-LEVEL ?= schematic
+LEVEL ?= extracted
 SAMPLES ?= 100
 JOBS ?= $(shell nproc)
 
 .PHONY: bench mc trim test pytest signoff pending layout drc lvs pex model datasheet
 
+# -----------------------------------------------------------------------------
+# Argument checks
+# -----------------------------------------------------------------------------
 define check_corner
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 endef
 
-bench:
-	$(check_corner)
-	@case "$(LEVEL)" in \
-	  schematic) ;; \
-	  extracted) echo "error: LEVEL=extracted needs the drawn core, not built yet (signoff/pending: layout)" >&2; exit 2;; \
-	  *) echo "error: LEVEL is schematic or extracted, not '$(LEVEL)'" >&2; exit 2;; esac
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --schematic --samples 0 -j $(JOBS)
+LEVEL_FLAG = $(if $(filter schematic,$(LEVEL)),--schematic,)
+define check_level
+	@case "$(LEVEL)" in schematic|extracted) ;; \
+	  *) echo "error: LEVEL is extracted or schematic, not '$(LEVEL)'" >&2; exit 2;; esac
+endef
 
-mc:
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+bench: layout
+	$(check_corner)
+	$(check_level)
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(LEVEL_FLAG) --samples 0 -j $(JOBS)
+
+mc: layout
+	$(check_level)
 	@[[ "$(SAMPLES)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: SAMPLES is a whole number >= 1, not '$(SAMPLES)'" >&2; exit 2; }
 	for c in $(CORNERS); do \
-	  signoff sim $(CONFIG) $(MC_BENCHES) --corner $$c --schematic --samples $(SAMPLES) -j $(JOBS) \
+	  signoff sim $(CONFIG) $(MC_BENCHES) --corner $$c $(LEVEL_FLAG) --samples $(SAMPLES) -j $(JOBS) \
 	    --out build/mc/$$c || exit 1; done
 
-trim:
+trim: $(if $(filter extracted,$(LEVEL)),pex,)
 	$(check_corner)
+	$(check_level)
 	@[[ "$(DIE)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: DIE is a mismatch sample number 1, 2, ..., not '$(DIE)'" >&2; exit 2; }
-	$(PYTHON) -m basref.bench_trim --corner $(CORNER) --die $(DIE) --no-sweep
+	$(PYTHON) -m basref.bench_trim --corner $(CORNER) --die $(DIE) --no-sweep \
+	  $(if $(filter extracted,$(LEVEL)),--core build/extracted/basref_core.spice,)
 
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/basref_core.py
+
+drc: layout
+	signoff run $(CORE_CONFIG) --only drc
+
+lvs: layout
+	signoff run $(CORE_CONFIG) --only lvs
+
+pex: layout
+	signoff extract $(CORE_CONFIG) basref_core
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
 test: pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 
-layout drc lvs pex model datasheet:
+model datasheet:
 	@echo "error: 'make $@' is not built yet: see signoff/pending" >&2; exit 2

@@ -52,10 +52,13 @@ def main(argv=None):
     p.add_argument("--vbg", type=float, default=VBG_V,
                    help="the bandgap voltage given to the die (default 0.600 V)")
     p.add_argument("--no-sweep", action="store_true", help="trim only")
+    p.add_argument("--core", default=None,
+                   help="netlist of basref_core to use in place of cells/ (e.g. its extraction)")
     a = p.parse_args(argv)
     try:
-        tester = open_die(a.corner, seed=a.die, vbg=a.vbg)
-        print(f"* corner {a.corner}" + (f", die {a.die}" if a.die else "") + f", VBG {a.vbg} V")
+        tester = open_die(a.corner, seed=a.die, vbg=a.vbg, core_file=a.core)
+        print(f"* corner {a.corner}" + (f", die {a.die}" if a.die else "") + f", VBG {a.vbg} V"
+              + (f", core {a.core}" if a.core else ""))
         run(tester, sweep=not a.no_sweep)
     except (SetupError, SpiceError, TrimError) as e:
         print(f"trim bench failed: {type(e).__name__}: {e}", file=sys.stderr)

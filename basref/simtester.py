@@ -1,13 +1,11 @@
-"""A tester made of ngspice: one die (one mismatch draw) in one ngspice session.
+"""A tester made of ngspice: one die (one mismatch draw) in one ngspice instance.
 
 The die is the macro of cells/basref.spice with the kit's models of one corner;
 die N is mismatch sample N (`.option seed=N`). The tester sets the trim pins and
 reads VOUT like the production tester, and also sets the supply, temperature and
 load for the checks after the trim. Every reading is an operating point that must
-converge cleanly; its value is checked finite by the session.
+converge cleanly; its value is checked finite by NgSpice.
 """
-import os
-
 from . import kit
 from .ngspice import NgSpice
 from .trim import Tester
@@ -59,18 +57,7 @@ class SimulatedTester(Tester):
         return self.spice.value("v(vout)")
 
 
-def open_die(corner, seed=None, vbg=VBG_V):
-    """A simulated tester on one die. Under signoff (a command bench), the corner's
-    header and the leaf netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; else
-    from the kit and cells/ at `corner`, mismatch sample `seed` (None: no mismatch).
-    `vbg` is the bandgap voltage the die is given (the chip's own may be off)."""
-    header_file = os.environ.get("SIGNOFF_HEADER")
-    leaves_file = os.environ.get("SIGNOFF_NETLIST")
-    if header_file or leaves_file:
-        if not (header_file and leaves_file):
-            raise kit.SetupError("signoff gave only one of SIGNOFF_HEADER and SIGNOFF_NETLIST")
-        with open(header_file) as f:
-            header = f.read().splitlines()
-    else:
-        header = kit.model_header(corner, seed)
-    return SimulatedTester(header, kit.macro_netlist(leaves_file), vbg=vbg)
+def open_die(corner, seed=None, vbg=VBG_V, core_file=None):
+    """A simulated tester on one die (kit.die_netlists); `vbg` is the bandgap
+    voltage the die is given (the chip's own may be off)."""
+    return SimulatedTester(*kit.die_netlists(corner, seed, core_file), vbg=vbg)
