@@ -26,6 +26,9 @@ let tol = 5m
 op
 let vsup = v(vdd)
 let vdead = v(vout)
+* A nodeset on a node that does not exist is dropped silently, so vg is read
+* back here: a renamed core net then gives an ngspice error, which voids the run.
+let vgdead = v(xdut.xcore.vg)
 tran 50n 150u
 let vf = v(vout)[length(v(vout)) - 1]
 let tl = vecmax(time * (abs(v(vout) - vf) gt tol))
@@ -33,7 +36,7 @@ let s1 = tl * 1e6
 if abs(vf - 1.2) gt 50m
   let s1 = win * 1e6
 end
-echo "* case 1: dead-state operating point gave vout $&op1.vdead V, settled to $&vf V"
+echo "* case 1: dead-state operating point gave vout $&op1.vdead V, vg $&op1.vgdead V, settled to $&vf V"
 echo "settle_us = $&s1"
 echo "vout_v = $&vf"
 * 2. 10 us ramp
