@@ -109,7 +109,8 @@ dies) unless a cell names another run. The findings are listed in the following 
      - trimmed_error and untrimmed_in_range over 30 dies. Untrimmed sigma
        from ``make mc SAMPLES=100`` for the datasheet.
      - trimmed_error -1.75..+2.44 mV, untrimmed sigma 4.65 mV (ss, -40 C,
-       30 dies). 100-die set: doc/mismatch-set.md.
+       30 dies). 100 dies (make mc, extracted): sigma 4.39 mV, worst
+       +11.04 mV (ss, -40 C), doc/mismatch-set.md.
    * - S1: the trim treated a gain change as a fixed step
      - high
      - basref/trim.py code_for: code = 32 + round(800 x (1.200 V / V32 - 1)),

@@ -5,8 +5,9 @@ error amplifiers and the housekeeping ADC. It drives 50-500 pF and 0-100 uA, and
 one production trim (six trim pins, 1.5 mV steps) its output holds within 5 mV of
 1.200 V from 1.62 to 1.98 V and -40 to 125 C, at every process corner and mismatch
 sample. VOUT = VBG / beta(code): a folded-cascode OTA with a PMOS output stage holds
-the selected tap of a poly divider equal to VBG. The specification (its section 1)
-is the brief; architecture and design review are the plan it was built from.
+the selected tap of a poly divider equal to VBG. The specification (section 1) sets
+basref's requirements, and the architecture and the design review are the plan it was
+built from.
 
 ```
             vdd
@@ -28,58 +29,80 @@ is the brief; architecture and design review are the plan it was built from.
 
 ## Results
 
-Schematic level (the core is not drawn yet), from `signoff run signoff/basref.toml`
-(run of 2026-12-25 on the cells and benches of this commit; 16.7 min on 8 cores; verdict SIGNOFF
-OPEN: every unmet item is on signoff/pending). "Worst" is over every condition the
-row names; samples are the fixed-seed mismatch dies 1-30.
+Every row runs on the extracted core (basref_core drawn in layout/basref_core.py,
+DRC clean and LVS matched, capacitance extracted by Magic), with the bias block and
+the divider at schematic level (they are not drawn). The extracted column comes from
+`signoff run signoff/basref.toml` (run of 2026-12-25 on the cells, layout and benches
+of this commit; 17 min on 8 cores; verdict SIGNOFF OPEN, with every unmet item on
+signoff/pending). The schematic column comes from `signoff sim signoff/basref.toml
+<every bench> --schematic` on the same cells (same day). "Worst" is over every
+condition the row names and the four corners (the three of the specification and the
+project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
+samples are the fixed-seed mismatch dies 1-30. A die number draws other mismatch in
+the extraction than in the schematic, because the extraction has one device a finger.
 
-| row (the specification, section 2) | limit | worst | where | result |
+| row (the specification, section 2) | limit | schematic, worst | extracted, worst | where (extracted) | result |
+|---|---|---|---|---|---|
+| trimmed_error, trim.error_mv | -5..+5 mV | +2.58 mV (ss, die 10) | +2.44 mV (range -1.75..+2.44) | ss_1v62_m40, die 16 | met |
+| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | +10.66 mV (ss, -40 C, die 27) | -10.43 mV (range -10.43..+10.35) | ss_1v62_m40, -40 C, die 17 | met |
+| pm_mismatch, loop.pm_deg | >= 45 deg | 72.0 deg | 71.5 deg | ss, 125 C, 500 pF, 0 uA, die 3 | met |
+| open_loop_gain, loop.a0_db | >= 70 dB | 98.7 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 150 pF, 100 uA | met |
+| phase_margin, loop.pm_deg | >= 50 deg | 67.5 deg | 67.0 deg | ff, 125 C, 500 pF, 0 uA | met |
+| load_step_settling, step.settle_us | <= 20 us | 5.49 us | 5.18 us | ss, -40 C | met |
+| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 53.5 dB | 54.0 dB | ss, -40 C, 500 pF, 100 uA | met |
+| quiescent_power, power.pq_uw | <= 270 uW | 130.6 uW | 129.4 uW | tt | met |
+| model_agreement, model.trim_delta_mv | -1..+1 mV | - | - | - | not built (pending) |
+| psrr_100khz (stretch) | >= 30 dB | -0.10 dB | -0.13 dB | ss, -40 C, 500 pF, 0 uA | missed (pending) |
+| output_noise (stretch) | <= 100 uVrms | 99.8 uVrms | 88.8 uVrms | ss, 500 pF, 0 uA | met |
+
+The project's own rows (signoff/basref.toml) come from the same two runs.
+
+| row | limit | schematic, worst | extracted, worst | result |
 |---|---|---|---|---|
-| trimmed_error, trim.error_mv | -5..+5 mV | -1.98 mV (range -1.98..+1.73) | ss_1v62_m40, die 29 | met |
-| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | +9.90 mV (sigma 4.33 mV at -40 C, 3.46 at 125 C) | ss_1v62_m40, -40 C, die 27 | met |
-| pm_mismatch, loop.pm_deg | >= 45 deg | 74.8 deg | ss, 125 C, 500 pF, 0 uA, die 12 | met |
-| open_loop_gain, loop.a0_db | >= 70 dB | 99.4 dB | ss, -40 C, 150 pF, 100 uA | met (schematic; extracted pending) |
-| phase_margin, loop.pm_deg | >= 50 deg | 70.9 deg | ff, 125 C, 500 pF, 0 uA | met (schematic; extracted pending) |
-| load_step_settling, step.settle_us | <= 20 us | 4.88 us | ss, -40 C | met |
-| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 53.5 dB | ss, -40 C, 500 pF, 100 uA | met (schematic; extracted pending) |
-| quiescent_power, power.pq_uw | <= 270 uW | 163.0 uW | tt | met |
-| model_agreement, model.trim_delta_mv | -1..+1 mV | - | - | not built (pending) |
-| psrr_100khz (stretch) | >= 30 dB | 0.06 dB | ss, -40 C, 500 pF, 0 uA | missed (pending) |
-| output_noise (stretch) | <= 100 uVrms | 88.6 uVrms | ss, 500 pF, 0 uA | met |
+| trim_typical (nominal die, tt) | -5..+5 mV | -0.43 mV | -0.38 mV | met |
+| gain_margin (where the loop's phase is past -180 deg; as phase_margin) | >= 10 dB | 22.7 dB | 22.1 dB (ss_1v62_m40_rclow, 125 C, 500 pF, 0 uA) | met |
+| startup (dead-state op, 10 us and 1 ms ramps, brown-out; every corner) | <= 100 us | 23.5 us | 21.1 us (ss) | met |
+| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | -0.05% | met |
+| trim_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | -0.02% | met |
+| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +1.68% | +1.88% | met |
+| trim_spans_mismatch (30 dies, tt) | +-3% | +1.06% | +1.08% | met |
+| end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | -0.019 mV | met |
+| headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 71.6 mV (ff, -40 C) | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
+| loop/step/psrr/power/noise/startup vout_v | 1.10-1.30 V | 1.1996-1.2001 V | 1.1996-1.2000 V | met |
 
-Own rows (signoff/basref.toml), same run:
+Typical corner (tt_1v80_27, nominal die, 27 C, extracted core), same run: A0 104.6 dB,
+phase margin 72.4 deg, gain margin 25.5 dB and crossover 71.0 kHz at 500 pF and no load
+(schematic: A0 103.5 dB, phase margin 73.3 deg, crossover 69.1 kHz, so extraction
+moves the phase margin by -0.9 deg and the crossover by +1.9 kHz); load-step settling
+3.77 us; PSRR at 100 Hz 57.5 dB; quiescent power 129.4 uW; output noise 85.5 uVrms
+(500 pF). Faults: start-up removed, two tree levels swapped and a sign slip in the trim
+are each caught (signoff's faults check, same run).
 
-| row | limit | worst | result |
-|---|---|---|---|
-| trim_typical (nominal die, tt) | -5..+5 mV | -0.33 mV | met |
-| gain_margin (where the loop's phase is past -180 deg; as phase_margin) | >= 10 dB | 24.8 dB (ff, 125 C, 500 pF, 10 uA) | met |
-| startup (dead-state op, 10 us and 1 ms ramps, brown-out; every corner) | <= 100 us | 22.0 us (ss) | met |
-| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | met |
-| trim_spans (spans of 8+, nominal, tt) | +-3% | +0.02% | met |
-| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +1.65% | met |
-| trim_spans_mismatch (30 dies, tt) | +-3% | +1.03% | met |
-| end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | met |
-| headroom (Vds - Vdsat, 13 core devices) | >= 50 mV | 76.0 mV (ff, -40 C) | met |
-| loop/step/psrr/power/noise/startup vout_v | 1.10-1.30 V | 1.1997-1.2000 V | met |
+The drawn core alone (`signoff run signoff/basref_core.toml`, SIGNOFF PASS, same day):
+22 458 um2 (228.2 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in
+Magic's full rules, LVS matched (15 devices, 9 ports), DC gain 101.3 dB or more at
+the three corners (row core_gain: 500 pF, no load), and the layout fault (one pair
+finger wired to the other side) caught by LVS. The input pair is a common-centroid quad, ABBA over BAAB in
+two-finger units (8 fingers of 7.5 um a device) with a dummy at each row end, in an
+n-well of its own tied to the pair's common source.
 
-Typical corner (tt_1v80_27, nominal die, 27 C), same run: A0 105.3 dB, phase margin
-75.8 deg, gain margin 28.0 dB and crossover 70.4 kHz at 500 pF and no load; load-step settling 3.47 us;
-PSRR at 100 Hz 57.4 dB; quiescent power 163.0 uW; output noise 82.5 uVrms (500 pF).
-Faults: start-up removed, two tree levels swapped and a sign slip in the trim are each
-caught (signoff's faults check, same run).
+![basref_core layout](doc/basref_core.png)
 
 ## Set up and run
 
-On the chip machine (ngspice with libngspice, the sky130A kit under PDK_ROOT, and
-`signoff`):
+On the chip machine (ngspice with libngspice, the sky130A kit under PDK_ROOT, Magic,
+netgen, and `signoff`):
 
     bash .ci/run          # installs the Python packages in .venv, then runs make test
-    make trim DIE=17      # production trim of mismatch die 17: prints the code and VOUT
+    make trim DIE=17      # production trim of mismatch die 17 (extracted core): code and VOUT
 
-The test command is `make test`: pytest, `signoff run signoff/basref.toml`, then the
-pending list. Other targets: `make bench CORNER=ss_1v62_m40` (every bench at one
-corner, schematic level), `make mc SAMPLES=100` (fixed-seed mismatch set of the
-untrimmed and trim benches at every corner, into build/mc/). `make layout drc lvs pex
+The test command is `make test`: pytest, `make layout`, `signoff run` on
+signoff/basref_core.toml and signoff/basref.toml, then the pending list. Other
+targets: `make layout` (build/gds/basref_core.gds and doc/basref_core.png), `make drc`,
+`make lvs`, `make pex` (build/extracted/basref_core.spice), `make bench
+CORNER=ss_1v62_m40` (every bench at one corner, LEVEL=extracted by default or
+LEVEL=schematic), `make mc SAMPLES=100` (fixed-seed mismatch set of the untrimmed and
+trim benches at every corner, into build/mc/; results in doc/mismatch-set.md). `make
 model datasheet` are not built yet (signoff/pending).
 
 ## Pins (cells/basref.spice)
@@ -95,19 +118,23 @@ model datasheet` are not built yet (signoff/pending).
 
 - `cells/`: one block a file (hand-written ngspice subcircuits; basref_fb.spice is
   written by tools/gen_fb.py, which holds its sizing).
+- `layout/basref_core.py`: the core's layout, drawn with klayout.db.
 - `benches/`: plain ngspice decks with the shared stimulus; `basref/`: the trim
-  procedure (product code), the simulated tester (one die in one libngspice session)
-  and the command benches trim, steps and drift.
+  procedure (product code), the simulated tester (one die in one libngspice instance)
+  and the command benches trim, steps, drift and headroom (which finds the core's
+  devices by their nets, so it reads the schematic and the extraction alike).
 - `signoff/`: the locked limits (an equal copy of the specification's), the project's
-  configuration and the pending list. `tests/`: pytest cases and the planted faults.
-- `docs/review.md`: the design review's findings and what guards each;
-  `docs/design-notes.md`: design failures with cause and fix;
-  `doc/design_review.rst`: cases of the second plan review.
+  configuration (basref.toml), the drawn core's own (basref_core.toml) and the pending
+  list. `tests/`: pytest cases, their inputs (tests/cases/) and the planted faults.
+- `doc/design_review.rst`: the design review's findings, each with its severity, fix,
+  guard and latest result; `doc/design-notes.md`: design failures with cause and fix,
+  and the crossing runs; `doc/mismatch-set.md`: the 100-die set.
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command: `signoff run
 signoff/basref.toml` runs every bench at every corner and sample the rows name and
-judges them against the locked limits. Its last line is the verdict: only
+judges them against the locked limits, and `signoff run signoff/basref_core.toml`
+checks the drawn core (DRC, LVS, extraction, area). Its last line is the verdict: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
 signoff/pending (the rows not met and the parts not built yet); `SIGNOFF FAIL` fails CI.

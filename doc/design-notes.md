@@ -98,10 +98,86 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
 - **ngspice's default gmin hides leakage** (it shifts VOUT by about -25 uV at any
   temperature). Fix: leakage measured with `option gmin=1e-15` against the bare string.
 
+## Crossings
+
+Each block's short benches were run once, outside CI, at four crossings of the
+specification's ranges: X1 slow transistors at 1.62 V with resistors and capacitors
+low; X2 fast transistors at 1.62 V, 125 C, with resistors and capacitors high; X3 and
+X3b fast transistors at 1.98 V, -40 C, with resistors and capacitors low and high.
+The runs were `signoff sim` of the untrimmed, headroom, loop, startup, psrr, step,
+power, steps, drift and trim benches on a scratch configuration that adds the four
+corners to signoff/basref.toml, at schematic level (cells with junction areas, before
+the fix below). Rows that sweep temperature ran at their own temperatures. The worst
+figures are given in the following table.
+
+| bench (limit) | X1 | X2 | X3 | X3b |
+|---|---|---|---|---|
+| untrimmed error (+-46.5 mV) | -0.11 mV | -0.15 mV | -0.26 mV | -0.38 mV |
+| headroom (>= 50 mV) | -41.4 mV (XM5, 125 C): missed | 68.0 mV | 76.0 mV | 70.7 mV |
+| loop A0 / PM / gain margin | 88.6 dB / 70.8 deg / 24.5 dB | 98.6 / 75.1 / 27.0 | 99.6 / 70.8 / 25.3 | 101.6 / 75.0 / 27.8 |
+| PSRR at 100 Hz (>= 50 dB) | 42.1 dB (125 C, no load): missed | 53.3 dB | 58.5 dB | 53.7 dB |
+| startup (<= 100 us) | 13.6 us | 9.9 us | 8.0 us | 14.5 us |
+| step settling (<= 20 us) | 2.63 us | 5.37 us | 2.81 us | 5.21 us |
+| power | 152.5 uW | 147.8 uW | 169.8 uW | 127.0 uW |
+| step / span error (+-15% / +-3%) | 0.66 / 0.65% | -0.64 / -0.61% | -0.61 / -0.58% | -0.64 / -0.61% |
+| end-code drift (+-0.5 mV) | -0.020 mV | -0.018 mV | -0.019 mV | -0.018 mV |
+| trimmed error, nominal die (+-5 mV) | -0.21..+0.46 mV | -0.53..-0.14 mV | -0.37..-0.05 mV | -0.53..-0.14 mV |
+
+- **X1 put the OTA's NMOS cascodes in triode at 125 C and PSRR at 100 Hz fell to
+  42.1 dB.** Cause: with the resistors low, Iref = n UT ln 8 / R1 rose 34% (1.11 to
+  1.49 uA). The mirror diode's Vsg rose 74 mV, which lowered md, and the ncas
+  replica's triode device XMNT raised the folding node fd by 58 mV, since its Vds
+  grows with the current. XM5 was left with Vds 0.095 V against Vdsat 0.137 V, and
+  its Vds then followed the supply, which let the diode branch's current follow it
+  too. XM6 had 3.3 mV under a 100 uA load, because M6's Vsg rose with the output
+  sink's current. A wider mirror mended XM5 but left the PMOS cascode XM7 at 3 mV at
+  ff, 1.98 V, 125 C with resistors low, and a wider M6 left XM8 at 51 mV. Fix: R1
+  from l = 142 to 180 um (Iref 0.79 uA at tt, x 0.79), and Cc from 110 x 110 to
+  98 x 98 um so that the crossover (and PSRR at 100 Hz at ss, -40 C) stays where it
+  was. On the extracted core X1 then gives a headroom of 83.4 mV and PSRR at 100 Hz
+  of 56.9 dB (`signoff sim signoff/basref.toml headroom psrr --corner
+  ss_1v62_m40_rclow`). The cost is noise: the output noise at ss rose about 12% with
+  gm1 (schematic scratch runs gave 99.85 uVrms against the stretch limit of 100).
+  X1 is kept as the project corner ss_1v62_m40_rclow of signoff/basref.toml, and the
+  headroom row now also runs at 27 C.
+
+After the fix, on the extracted core, the other crossings were run again with the
+untrimmed (30 dies), headroom, psrr, step, startup and power benches (`signoff sim
+build/xing/crossings.toml ... --corner X`, the scratch configuration above). Every row
+holds, as the following table shows.
+
+| bench (limit) | X2 | X3 | X3b |
+|---|---|---|---|
+| untrimmed error, 30 dies (+-46.5 mV) | -10.69 mV | +10.37 mV | -10.50 mV |
+| headroom (>= 50 mV) | 77.6 mV | 85.6 mV | 80.8 mV |
+| PSRR at 100 Hz (>= 50 dB) | 53.6 dB | 58.7 dB | 54.1 dB |
+| step settling (<= 20 us) | 5.63 us | 3.05 us | 5.45 us |
+| startup (<= 100 us) | 8.4 us | 7.1 us | 13.0 us |
+| power | 117.8 uW | 135.0 uW | 101.0 uW |
+
+## Layout (layout/basref_core.py)
+
+- **The two pair rows shorted fo to fd** (first LVS: fo and fd one net, the two
+  folding sinks merged into one device). Cause: the rows share their diffusion
+  strips' x positions, and a bottom-row lead to one middle track overlapped the
+  top-row lead above it going to the other. Fix: each row has its own fo and fd
+  tracks on its side of the shared ts track, so the two rows' leads never meet.
+  The two tracks of a net join at its bus.
+- **KLayout m1.4 and Magic met1.4 on the dummies** (4 and 16 errors, first DRC). Cause:
+  the dummy gate heads had an mcon but no met1, since the dummy is tied to its outer
+  strip in li. Fix: no mcon on a dummy head.
+- **LVS refused the schematic: ideal elements.** Cause: the wire-load estimates
+  (CW* capacitors) in basref_ota and basref_core can't be drawn. Fix: removed; the
+  benches now simulate the extracted core, whose wiring capacitance is Magic's.
+- **signoff's analog kind needs one row that a bench measures on the block**, and
+  the core's configuration first held only the area row (spec check: "no binding row
+  is measured by a bench"). Fix: row core_gain, the extracted core's DC gain in the
+  loop bench at the three corners (500 pF, no load).
+
 ## Benches and trim
 
 - **The trim's fixed-step code formula rejected good dies with large errors**
-  (second plan review, case 1). Cause: a code scales the die's own output. Fix:
+  (design review, S1). Cause: a code scales the die's own output. Fix:
   code = 32 + round(800 x (1.200 / V32 - 1)); see doc/design_review.rst.
 - **The start-up's operating-point case does not catch a missing start-up.** Cause:
   ngspice's solver finds the running state even without the start-up (block runs).
