@@ -1,1 +1,3 @@
-"""basref: production trim, simulated tester and model of the basref 1.2 V reference buffer."""
+# =============================================================================
+# __init__.py: basref's trim, simulated tester and model
+# =============================================================================

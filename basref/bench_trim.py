@@ -1,14 +1,6 @@
-"""The `trim` bench: the production trim on one die, then the trimmed error over
-supply, temperature and load (the specification, section 2, row trimmed_error).
-
-Under signoff (a command bench) it reads the corner's header and the leaf netlist
-from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; `make trim DIE=N` runs it on mismatch
-sample N of a named corner. It prints "name = number" lines:
-  code, mid_vout_v, trim_vout_v: the trim's result at 27 C, 1.8 V, no load
-  (vout_v repeats trim_vout_v, as every bench prints vout_v);
-  error_mv: VOUT - 1.200 V, once for every condition below.
-Exit status 1 when a simulation fails or the die can't be trimmed.
-"""
+# =============================================================================
+# bench_trim.py: production trim, then trimmed error sweep
+# =============================================================================
 import argparse
 import os
 import sys
@@ -45,7 +37,7 @@ def run(tester, sweep=True, out=sys.stdout):
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p = argparse.ArgumentParser(description="basref trim bench")
     p.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v80_27"))
     p.add_argument("--die", type=int, default=None,
                    help="mismatch sample number (1, 2, ...); none: the nominal die")

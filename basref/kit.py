@@ -1,9 +1,6 @@
-"""Netlists for one die: the kit's model header of a corner, and the macro's cells.
-
-The header has the same includes, in the same order, as the sign-off runs of
-the specification's corners (signoff/basref.limits.toml), so mismatch sample N
-here is die N there: `.option seed=N` with the kit's mismatch switch on.
-"""
+# =============================================================================
+# kit.py: kit model header and macro netlist of one die
+# =============================================================================
 import os
 import re
 import tomllib
@@ -34,6 +31,8 @@ def corner(name):
     return table[name]
 
 
+# The includes and their order match the sign-off runs' headers, so that mismatch
+# sample N here draws the same die as sample N there.
 def model_header(name, seed=None):
     """The kit's models at corner `name`; seed = N (>= 1) switches on mismatch sample N."""
     c = corner(name)

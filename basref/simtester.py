@@ -1,11 +1,6 @@
-"""A tester made of ngspice: one die (one mismatch draw) in one ngspice instance.
-
-The die is the macro of cells/basref.spice with the kit's models of one corner;
-die N is mismatch sample N (`.option seed=N`). The tester sets the trim pins and
-reads VOUT like the production tester, and also sets the supply, temperature and
-load for the checks after the trim. Every reading is an operating point that must
-converge cleanly; its value is checked finite by NgSpice.
-"""
+# =============================================================================
+# simtester.py: one die on a simulated production tester
+# =============================================================================
 from . import kit
 from .ngspice import NgSpice
 from .trim import Tester

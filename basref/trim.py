@@ -1,29 +1,17 @@
-"""The production trim of basref (architecture, section 5; the specification, section 1).
-
-VOUT = (VBG + Vos) / beta_k, and the divider's taps make beta_32 / beta_k =
-(1.200 V + (k - 32) x 1.5 mV) / 1.200 V: a code scales the die's own output, it
-does not add a fixed step (design review, S1). So a die that reads V32
-at mid-code reads V32 x (1.200 + (k - 32) x 0.0015) / 1.200 at code k, and the
-code that brings it to 1.200 V is
-
-    k = 32 + 1.200 V x 1.200 V / (V32 x 1.5 mV) - 800 = 32 + 800 x (1.200 / V32 - 1).
-
-The tester sets mid-code, reads VOUT unloaded at 27 C and 1.8 V, sets the
-computed code, reads again and moves at most one step. Every reading is checked:
-a reading that is missing, not a finite number or outside 1.0-1.4 V raises, and
-so does a die that does not follow the known step.
-"""
+# =============================================================================
+# trim.py: production trim of one die
+# =============================================================================
 import math
 from dataclasses import dataclass, field
 
 TARGET_V = 1.200        # the specification's output
-STEP_V = 1.5e-3         # output step per code at 1.200 V (the specification, section 1)
+STEP_V   = 1.5e-3       # output step per code at 1.200 V (the specification, section 1)
 MID_CODE = 32           # the nominal tap
-CODES = range(0, 64)    # six trim pins
+CODES    = range(0, 64) # six trim pins
 WINDOW_V = (1.0, 1.4)   # a plausible VOUT reading; anything else is a fault
-DONE_V = 0.75e-3        # half a step: no better code exists
+DONE_V   = 0.75e-3      # half a step: no better code exists
 VERIFY_V = 2.25e-3      # a step and a half: more means the die did not follow the step
-FINAL_V = 1.5e-3        # after the one allowed move
+FINAL_V  = 1.5e-3       # after the one allowed move
 
 
 class TrimError(RuntimeError):
@@ -89,6 +77,9 @@ def predicted(mid_vout, code):
     return mid_vout * (TARGET_V + (code - MID_CODE) * STEP_V) / TARGET_V
 
 
+# A code selects a divider ratio, so it scales the die's own output:
+# V(k) = V32 (1.200 + (k - 32) x 1.5 mV) / 1.200, and 1.200 V needs
+# k = 32 + 800 (1.200 / V32 - 1).
 def code_for(mid_vout):
     """The code that brings a die reading `mid_vout` at mid-code to 1.200 V."""
     code = MID_CODE + round(TARGET_V * TARGET_V / (mid_vout * STEP_V) - TARGET_V / STEP_V)

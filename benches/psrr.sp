@@ -1,21 +1,33 @@
 basref psrr: supply rejection, closed loop (the specification, rows psrr_100hz, psrr_100khz)
-* AC of 1 V on vdd (the trim pins follow it, as logic on vdd would); PSRR = -20 log10
-* |vout/vdd| at 100 Hz and 100 kHz. Loads: {cload}, {iload} (R1).
+* =============================================================================
+* psrr.sp: supply rejection at 100 Hz and 100 kHz
+* =============================================================================
+* The trim pins follow vdd, as logic on vdd would. Each row sets the loads
+* (design review, R1).
 .param cload=500p iload=0
 .include ../cells/basref.spice
 .include stimulus.inc
+
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
+
+* loads
 Cl vout 0 {cload}
 Il vout 0 dc {iload}
+
 .control
+* operating point
 op
 let vout_op = v(vout)
+
+* 1 V of AC on vdd
 alter vdd ac=1
 ac dec 20 10 1meg
 meas ac g100 find vdb(vout) at=100
 meas ac g100k find vdb(vout) at=100k
 let p100 = -g100
 let p100k = -g100k
+
+* figures
 echo "vout_v = $&op1.vout_op"
 echo "psrr_100hz_db = $&p100"
 echo "psrr_100khz_db = $&p100k"

@@ -1,33 +1,34 @@
 basref startup: the macro starts itself (own row startup; design review, R7)
-* Four cases, in this order, each printing settle_us: the time after the event until
-* VOUT stays within 5 mV of its settled value (its value at the end of the window,
-* 150 us after the event). A case whose settled value is not a running macro
-* (outside 1.2 V +- 50 mV) prints the whole window, 150 us, which fails the row.
-*  1. an operating point started at the dead state (.nodeset below: every bias rail
-*     and the beta multiplier's own nodes (cells/basref_bias.spice) off, vg at vdd,
-*     VOUT at 0), then 150 us of transient from it;
-*  2. a 10 us supply ramp from 0 V, every node at 0 V (uic);
-*  3. a 1 ms supply ramp from 0 V (its displacement current is too small to start a
-*     beta multiplier that has no start-up);
-*  4. a brown-out: from the running state, the supply falls to 0.8 V in 1 us, stays
-*     20 us, and returns in 1 us.
-* The trim pins follow the supply (stimulus). Load: 500 pF, no DC sink.
+* =============================================================================
+* startup.sp: start-up from the dead state, ramps and brown-out
+* =============================================================================
+* Each case prints settle_us, the time after its event until VOUT stays within
+* 5 mV of its value at the end of the window, 150 us after the event. A case
+* that settles outside 1.2 V +- 50 mV prints the whole window, 150 us, which
+* fails the row. The trim pins follow the supply (stimulus).
 .include ../cells/basref.spice
 .include stimulus.inc
+
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
 Cl vout 0 500p
+
+* dead state
+* Every bias rail and the beta multiplier's own nodes (cells/basref_bias.spice)
+* are off, vg is at vdd and VOUT at 0.
 .nodeset v(vout)=0 v(xdut.fb)=0 v(xdut.nbias)=0 v(xdut.ncas)=0 v(xdut.pbias)={vdd} v(xdut.pcas)={vdd}
 + v(xdut.xbias.ng)=0 v(xdut.xbias.ncb)=0 v(xdut.xbias.pg)={vdd} v(xdut.xbias.su)=0
 + v(xdut.xcore.vg)={vdd}
+
 .control
 let win = 150u
 let tol = 5m
-* 1. operating point from the dead state
+
+* case 1, operating point from the dead state
 op
 let vsup = v(vdd)
 let vdead = v(vout)
 * A nodeset on a node that does not exist is dropped silently, so vg is read
-* back here: a renamed core net then gives an ngspice error, which voids the run.
+* back here. A renamed core net then gives an ngspice error, which voids the run.
 let vgdead = v(xdut.xcore.vg)
 tran 50n 150u
 let vf = v(vout)[length(v(vout)) - 1]
@@ -39,7 +40,8 @@ end
 echo "* case 1: dead-state operating point gave vout $&op1.vdead V, vg $&op1.vgdead V, settled to $&vf V"
 echo "settle_us = $&s1"
 echo "vout_v = $&vf"
-* 2. 10 us ramp
+
+* case 2, 10 us supply ramp from 0 V, every node at 0 V
 alter @vdd[pwl] = [ 0 0 10u $&op1.vsup ]
 tran 50n 160u uic
 let vf = v(vout)[length(v(vout)) - 1]
@@ -53,7 +55,10 @@ if abs(vf - 1.2) gt 50m
 end
 echo "* case 2: 10 us ramp settled to $&vf V"
 echo "settle_us = $&s2"
-* 3. 1 ms ramp
+
+* case 3, 1 ms supply ramp from 0 V
+* Its displacement current is too small to start a beta multiplier that has no
+* start-up.
 alter @vdd[pwl] = [ 0 0 1m $&op1.vsup ]
 tran 200n 1.15m uic
 let vf = v(vout)[length(v(vout)) - 1]
@@ -67,7 +72,9 @@ if abs(vf - 1.2) gt 50m
 end
 echo "* case 3: 1 ms ramp settled to $&vf V"
 echo "settle_us = $&s3"
-* 4. brown-out to 0.8 V from the running state
+
+* case 4, brown-out from the running state
+* The supply falls to 0.8 V in 1 us, stays 20 us, and returns in 1 us.
 alter @vdd[pwl] = [ 0 $&op1.vsup 20u $&op1.vsup 21u 0.8 41u 0.8 42u $&op1.vsup ]
 tran 50n 192u
 let vf = v(vout)[length(v(vout)) - 1]

@@ -1,8 +1,6 @@
-* basref: the trimmed 1.2 V reference buffer macro (architecture, section 1).
-* VOUT = VBG / beta(code): the core's OTA holds fb (the divider tap that the six trim
-* pins select) equal to VBG. Three instances, no devices of its own.
-* Pins: vdd vss (supply), vbg (0.6 V from the chip's bandgap), vout (1.2 V rail,
-* 50-500 pF, 0-100 uA), trim0..trim5 (code = sum trim_i x 2^i, 32 nominal).
+* =============================================================================
+* basref.spice: trimmed 1.2 V reference buffer, top level
+* =============================================================================
 .include basref_bias.spice
 .include basref_core.spice
 .include basref_fb.spice

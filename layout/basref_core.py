@@ -28,18 +28,18 @@ LAYERS = {
 # -----------------------------------------------------------------------------
 # Drawing rules used here (um)
 # -----------------------------------------------------------------------------
-SD      = 0.29    # source/drain strip: one licon column
-CUT     = 0.17    # licon and mcon
-LICON_P = 0.34
-MCON_P  = 0.36
-ENDCAP  = 0.13    # poly past diffusion
-HEAD_Y  = 0.30    # gate licon above diffusion (licon to diff >= 0.19)
-LEAD    = 0.29    # met1 lead width
-TRACK   = 0.30    # met2 track width
-RING    = 0.41    # tap ring: licon with 0.12 on both sides
-RING_GAP = 0.60   # diffusion or poly to the ring's inside edge
-BUS     = 0.60    # met3 bus width
-BUS_P   = 1.20
+SD       = 0.29    # source/drain strip: one licon column
+CUT      = 0.17    # licon and mcon
+LICON_P  = 0.34
+MCON_P   = 0.36
+ENDCAP   = 0.13    # poly past diffusion
+HEAD_Y   = 0.30    # gate licon above diffusion (licon to diff >= 0.19)
+LEAD     = 0.29    # met1 lead width
+TRACK    = 0.30    # met2 track width
+RING     = 0.41    # tap ring: licon with 0.12 on both sides
+RING_GAP = 0.60    # diffusion or poly to the ring's inside edge
+BUS      = 0.60    # met3 bus width
+BUS_P    = 1.20
 
 
 def nm(value):

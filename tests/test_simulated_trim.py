@@ -1,7 +1,6 @@
-"""The production trim on the macro's transistors (simulated tester, tt, no mismatch),
-with the chip's bandgap off by as much as the trim range allows, so that the code's
-scaling law is exercised on the real divider (design review, S1). Each case
-is one ngspice instance in its own process (one instance per process)."""
+# =============================================================================
+# test_simulated_trim.py: production trim on the macro's transistors
+# =============================================================================
 import os
 import re
 import subprocess

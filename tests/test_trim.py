@@ -1,6 +1,6 @@
-"""The production trim against dies with known answers (architecture, section 5; R8;
-design review, S1). Each die follows the divider's scaling law
-VOUT(k) = V32 x (1.200 + (k - 32) x 1.5 mV) / 1.200, with optional step errors."""
+# =============================================================================
+# test_trim.py: production trim on dies with known answers
+# =============================================================================
 import math
 
 import pytest
