@@ -6,7 +6,9 @@
 #   make trim DIE=17 [CORNER=tt_1v80_27] [LEVEL=...]             production trim of one die
 #   make layout drc lvs pex                                      draw, check, extract the core
 #   make test                                                    pytest, layout, sign-off, pending
-#   make model datasheet                                         not built yet (signoff/pending)
+#   make model CORNER=ss_1v62_m40 [DIE=5]                        model fitted on one die, beside its transistors
+#   make curves                                                  the datasheet's curves (doc/*.png)
+#   make datasheet                                               doc/datasheet.rst, its tables and curves
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/basref.toml
@@ -20,7 +22,7 @@ LEVEL ?= extracted
 SAMPLES ?= 100
 JOBS ?= $(shell nproc)
 
-.PHONY: bench mc trim test pytest signoff pending layout drc lvs pex model datasheet
+.PHONY: bench mc trim test pytest signoff pending layout drc lvs pex model curves datasheet
 
 # -----------------------------------------------------------------------------
 # Argument checks
@@ -89,5 +91,31 @@ pending:
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 
-model datasheet:
-	@echo "error: 'make $@' is not built yet: see signoff/pending" >&2; exit 2
+# -----------------------------------------------------------------------------
+# Model and datasheet
+# -----------------------------------------------------------------------------
+model: $(if $(filter extracted,$(LEVEL)),pex,)
+	$(check_corner)
+	$(check_level)
+	@[[ -z "$(DIE)" || "$(DIE)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: DIE is a mismatch sample number 1, 2, ..., not '$(DIE)'" >&2; exit 2; }
+	$(PYTHON) -m basref.bench_model --corner $(CORNER) $(if $(DIE),--die $(DIE),) --noise \
+	  $(if $(filter extracted,$(LEVEL)),--core build/extracted/basref_core.spice,)
+
+curves: pex
+	$(PYTHON) tools/curves.py --jobs $(JOBS) --out build/curves
+
+REPORT := build/signoff/basref/spec/values.csv
+CORE_REPORT := build/signoff/basref_core/report.json
+SOURCES := $(wildcard cells/*.spice benches/*.sp benches/*.inc basref/*.py signoff/*.toml layout/*.py)
+
+# Sign-off reports: rerun only when a source is newer than the last run
+$(CORE_REPORT): $(SOURCES)
+	$(MAKE) layout
+	signoff run $(CORE_CONFIG)
+
+$(REPORT): $(SOURCES)
+	$(MAKE) layout
+	signoff run $(CONFIG)
+
+datasheet: pex curves $(CORE_REPORT) $(REPORT)
+	$(PYTHON) tools/datasheet.py --jobs $(JOBS) --samples $(SAMPLES) --report build/signoff/basref

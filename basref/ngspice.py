@@ -1,10 +1,6 @@
-"""One ngspice instance in this process, through libngspice (ctypes).
-
-The trim of one die must keep that die's mismatch draw for every reading, so the
-whole search runs in one instance: the circuit is loaded once, and codes, supply,
-temperature and load are changed with `alter` and `option` between operating points
-(Tool notes, section 2).
-"""
+# =============================================================================
+# ngspice.py: one libngspice instance a process
+# =============================================================================
 import ctypes
 import ctypes.util
 import math
@@ -32,6 +28,8 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
                          ctypes.c_void_p)
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
+SOLVER_OPTIONS = "noopiter gminfactor=3"
+
 # Lines of ngspice's output that mean the last analysis can't be trusted.
 _BAD_OUTPUT = ("error", "singular matrix", "timestep too small", "no convergence",
                "transient op", "could not find")
@@ -44,6 +42,17 @@ def _load_library():
     return ctypes.CDLL(name)
 
 
+def _strings(array):
+    names = []
+    i = 0
+    while array and array[i]:
+        names.append(array[i].decode())
+        i += 1
+    return names
+
+
+# A die keeps its mismatch draw only within one loaded circuit, so a trim search
+# loads the circuit once and changes codes and conditions with alter and option.
 class NgSpice:
     """The process's one ngspice instance; `start` may be called once per process."""
 
@@ -63,6 +72,9 @@ class NgSpice:
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         for line in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue",
                      "set ngbehavior=hsa"):
             self.command(line)
@@ -103,6 +115,11 @@ class NgSpice:
         if rc != 0 or self.exited or bad:
             raise SpiceError("ngspice could not load the circuit: " + " | ".join((bad or out)[-8:]))
 
+        # The macro's closed loop never converges by plain Newton iterations, so every
+        # operating point ends in dynamic gmin stepping: skip the failing first attempt
+        # and step gmin by 3 instead of 10, a third fewer iterations for the same point.
+        self.command(f"option {SOLVER_OPTIONS}")
+
     def op(self):
         """Run an operating point; raise unless it converged cleanly."""
         start = len(self.lines)
@@ -111,6 +128,24 @@ class NgSpice:
         for line in out:
             if any(word in line for word in _BAD_OUTPUT):
                 raise SpiceError("operating point failed: " + line.strip())
+
+    def plots(self):
+        """Names of every plot, newest first."""
+        return _strings(self.lib.ngSpice_AllPlots())
+
+    def vectors(self, plot):
+        """Names of the vectors of one plot."""
+        return _strings(self.lib.ngSpice_AllVecs(plot.encode()))
+
+    def vector(self, name):
+        """A real vector of the current plot, checked finite."""
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata or info.contents.v_length < 1:
+            raise SpiceError(f"ngspice has no real vector {name!r}")
+        values = [info.contents.v_realdata[i] for i in range(info.contents.v_length)]
+        if not all(math.isfinite(x) for x in values):
+            raise SpiceError(f"ngspice vector {name!r} is not finite")
+        return values
 
     def value(self, name):
         """A real scalar of the current plot, checked finite."""

@@ -16,7 +16,8 @@ when a binding row is void or broken or a wrong part can ship, medium when a
 budget or a check would misjudge the design, and low when only the project's
 files are affected. "Latest" is the sign-off run on the extracted core
 (``signoff run signoff/basref.toml`` of 2026-12-25, four corners, 30 fixed-seed
-dies) unless a cell names another run. The findings are listed in the following table.
+dies) unless a cell names another run.
+The findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,7 @@ dies) unless a cell names another run. The findings are listed in the following 
        pins. Each deck writes its own load (no DC sink in untrimmed and power,
        its own 0-10 uA source in step).
      - signoff/basref.limits.toml, every locked row gives values
-     - every locked row measured, none gave no value (model_agreement not
-       built, signoff/pending: model)
+     - every locked row measured, none gave no value
    * - R2: the stability rule mixed rad/s and Hz, and the budget invited a
        10 uA tail
      - high
@@ -60,10 +60,14 @@ dies) unless a cell names another run. The findings are listed in the following 
    * - R5: the model's supply term and its own code choice broke agreement
        (1.5 mV against 1 mV)
      - high
-     - The model bench runs the product trim on the same die and evaluates the
-       model at that code, with the die's signed DC dVOUT/dVDD.
-     - model_agreement, and an own row on the model's code
-     - not built: the Python model (signoff/pending: model)
+     - The model bench (basref/bench_model.py) runs the product trim on the
+       same die and evaluates the model at that code. S_vdd is the die's
+       signed DC input-referred supply term from its own core run at 1.62 and
+       1.98 V. The model's own code is reported beside the transistors'.
+     - model_agreement (30 dies, three corners, 78 conditions each), own row
+       model_code (-1..+1 codes, a difference stated as a straddle or not)
+     - model_agreement -0.022..+0.038 mV (ss, die 6). model_code 0 on all
+       90 dies.
    * - R6: the output device was sized at the wrong current and temperature,
        and squeezed the OTA
      - high
@@ -105,7 +109,7 @@ dies) unless a cell names another run. The findings are listed in the following 
    * - R11: the folding sinks and the mirror dominated offset and its drift
        (3.1 mV against +-2.0 mV)
      - medium
-     - sinks 90 um2, mirror 192 um2, pair 120 um2 (cells/basref_ota.spice)
+     - sinks 90 um2, mirror 192 um2, pair 120 um2 (design notes, sizing notes)
      - trimmed_error and untrimmed_in_range over 30 dies. Untrimmed sigma
        from ``make mc SAMPLES=100`` for the datasheet.
      - trimmed_error -1.75..+2.44 mV, untrimmed sigma 4.65 mV (ss, -40 C,

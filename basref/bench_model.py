@@ -1,0 +1,361 @@
+# =============================================================================
+# bench_model.py: model fitted on one die, against its transistors
+# =============================================================================
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import kit, model
+from .bench_trim import LOADS_A, TEMPS_C, VDDS_V
+from .ngspice import NgSpice, SpiceError
+from .simtester import SimulatedTester
+from .trim import CODES, MID_CODE, TrimError, trim
+
+FIT_TEMPS_C  = (-40.0, -10.0, 27.0, 60.0, 95.0, 125.0)
+FIXTURE_BETA = 0.5          # the ideal feedback that stands in for the divider
+TOP_V        = 1.2
+LOAD_A       = 100e-6
+A0_FREQ_HZ   = 1e-3
+NOISE_CLOAD  = "500p"
+NOISE_SWEEP  = "dec 20 10 100k"
+UNTRIMMED_TEMPS_C = (-40.0, 125.0)
+PINS = " ".join(f"trim{i}" for i in range(6))
+
+
+class BenchError(RuntimeError):
+    """A block simulation gave no usable reading."""
+
+
+# -----------------------------------------------------------------------------
+# Block deck
+# -----------------------------------------------------------------------------
+def blocks_deck(header, macro, divider):
+    """The leaves apart, instantiated in the macro's order (bias, core, divider)
+    so that each device draws the same mismatch as in the die. The core deck stops
+    before the divider; the divider deck keeps the bias and core unpowered."""
+    lines = ["* basref model bench: " + ("the divider" if divider else "the core and bias")]
+    lines += header + macro + [
+        "Vddc vddc 0 dc 1.8",
+        "Vbg vbg 0 dc 0.6 ac 0",
+        "xbias vddc 0 nbias pbias ncas pcas basref_bias",
+        "xcore vddc 0 vbg inn vout nbias pbias ncas pcas basref_core" if not divider else
+        "xcore vddc 0 0 0 0 nbias pbias ncas pcas basref_core",
+    ]
+    if divider:
+        lines += ["Vddf vddf 0 dc 1.8",
+                  f"xfb vddf 0 top fb {PINS} basref_fb",
+                  f"Vtop top 0 dc {TOP_V} ac 0"]
+        lines += ["Vcode code 0 dc 32"]
+        lines += [f"Bt{i} trim{i} 0 v = v(vddf) * (floor(v(code) / {2 ** i} + 0.01)"
+                  f" - 2 * floor(v(code) / {2 ** (i + 1)} + 0.01))" for i in range(6)]
+    else:
+        lines += [f"Efix inn fixn vout 0 {FIXTURE_BETA}",
+                  "Vx fixn 0 dc 0 ac 0",
+                  f"Cl vout 0 {NOISE_CLOAD}",
+                  "Il vout 0 dc 0"]
+    return lines + [".end"]
+
+
+class Blocks:
+    """One block deck loaded in ngspice, with its conditions."""
+
+    def __init__(self, spice, header, macro, vbg, divider):
+        self.spice = spice
+        self.divider = divider
+        spice.load(blocks_deck(header, macro, divider))
+        if divider:
+            spice.command("alter vddc dc=0")
+            spice.command("alter vbg dc=0")
+        else:
+            spice.command(f"alter vbg dc={vbg}")
+        self.vdd = 1.8
+
+    def set(self, vdd=None, temp=None, iload=None, code=None):
+        if vdd is not None:
+            self.vdd = vdd
+            self.spice.command(f"alter {'vddf' if self.divider else 'vddc'} dc={vdd}")
+        if temp is not None:
+            self.spice.command(f"option temp={temp}")
+        if iload is not None:
+            self.spice.command(f"alter il dc={iload}")
+        if code is not None:
+            self.spice.command(f"alter vcode dc={code}")
+
+    def op(self):
+        self.spice.op()
+        return self.spice
+
+    def core_error(self):
+        """e = v(inn) - v(inp): the input error that holds the output."""
+        s = self.op()
+        return s.value("v(inn)") - s.value("v(vbg)"), s.value("v(vout)")
+
+    def taps(self):
+        s = self.spice
+        top = s.value("v(top)")
+        return np.array([s.value(f"v(xfb.t{k})") / top for k in CODES])
+
+    def open_loop_gain(self):
+        s = self.spice
+        s.command("alter vx ac=1")
+        s.command(f"ac lin 1 {A0_FREQ_HZ} {A0_FREQ_HZ}")
+        s.command("let a0_mag = mag(v(vout) / v(inn))")
+        gain = s.value("a0_mag")
+        s.command("alter vx ac=0")
+        return gain
+
+    def noise(self, output, source):
+        """Frequency, output and input-referred density of one .noise run."""
+        s = self.spice
+        s.command(f"alter {source} ac=1")
+        before = set(s.plots())
+        s.command(f"noise v({output}) {source} {NOISE_SWEEP}")
+        s.command(f"alter {source} ac=0")
+        spectra = [p for p in set(s.plots()) - before if "onoise_spectrum" in s.vectors(p)]
+        if len(spectra) != 1:
+            raise BenchError(f"noise on v({output}) left {len(spectra)} spectrum plots, not one")
+        s.command(f"setplot {spectra[0]}")
+        return (np.array(s.vector("frequency")), np.array(s.vector("onoise_spectrum")),
+                np.array(s.vector("inoise_spectrum")))
+
+
+# -----------------------------------------------------------------------------
+# Fit
+# -----------------------------------------------------------------------------
+def measure(spice, header, macro, vbg, noise_vdd, noise_temp):
+    """Every reading the model needs, as a dict of arrays (volts, ohms, ratios)."""
+    readings = {"temps": np.array(FIT_TEMPS_C)}
+
+    # core and bias over temperature
+    core = Blocks(spice, header, macro, vbg, divider=False)
+    rows = {name: [] for name in ("e0", "vout0", "e_low", "e_high", "vout_load", "a0")}
+    for temp in FIT_TEMPS_C:
+        core.set(vdd=1.8, temp=temp, iload=0.0)
+        e0, vout0 = core.core_error()
+        rows["e0"].append(e0)
+        rows["vout0"].append(vout0)
+        rows["a0"].append(core.open_loop_gain())
+        core.set(iload=LOAD_A)
+        rows["vout_load"].append(core.core_error()[1])
+        core.set(iload=0.0)
+        for vdd, key in ((min(VDDS_V), "e_low"), (max(VDDS_V), "e_high")):
+            core.set(vdd=vdd)
+            rows[key].append(core.core_error()[0])
+    readings.update({k: np.array(v) for k, v in rows.items()})
+    core.set(vdd=noise_vdd, temp=noise_temp, iload=0.0)
+    core.op()
+    freq, out, inp = core.noise("vout", "vbg")
+    readings.update(noise_freq=freq, noise_core=inp, noise_gain=out / inp, noise_temp=noise_temp)
+    spice.command("remcirc")
+
+    # divider: every code at 27 C, its taps over temperature
+    divider = Blocks(spice, header, macro, vbg, divider=True)
+    divider.set(vdd=1.8, temp=model.T_REF_C)
+    spice.command(f"dc vcode {CODES.start} {CODES.stop - 1} 1")
+    fb = np.array(spice.vector("v(fb)")) / np.array(spice.vector("v(top)"))
+    if fb.shape != (len(CODES),):
+        raise BenchError(f"the code sweep gave {fb.shape} readings, not {len(CODES)}")
+    readings["beta"] = fb
+    divider.set(code=MID_CODE)
+    taps = []
+    for temp in FIT_TEMPS_C:
+        divider.set(temp=temp)
+        divider.op()
+        taps.append(divider.taps())
+    readings["taps"] = np.array(taps)
+    divider.set(vdd=noise_vdd, temp=noise_temp, code=MID_CODE)
+    divider.op()
+    freq_fb, out_fb, _ = divider.noise("fb", "vtop")
+    if freq_fb.shape != freq.shape or not np.allclose(freq, freq_fb):
+        raise BenchError("the two noise runs have different frequency grids")
+    readings["noise_divider"] = out_fb
+    spice.command("remcirc")
+    return readings
+
+
+def fit(readings, vbg):
+    """Model parameters from the block readings."""
+    temps = readings["temps"]
+    a0 = readings["a0"]
+    vos = readings["e0"] + readings["vout0"] / a0
+    s_vdd = (readings["e_high"] - readings["e_low"]) / (max(VDDS_V) - min(VDDS_V))
+    rout = (readings["vout0"] - readings["vout_load"]) / LOAD_A
+
+    # each code's drift is its own tap's: the tap nearest its 27 C reading
+    taps = readings["taps"]
+    at_ref = taps[list(temps).index(model.T_REF_C)]
+    tap_of_code = [int(np.argmin(np.abs(at_ref - b))) for b in readings["beta"]]
+    drift = np.array([model.fit_polynomial(f"beta_drift[{k}]", temps,
+                                           taps[:, tap_of_code[k]] / at_ref[tap_of_code[k]] - 1, 2)
+                      for k in CODES])
+    parameters = model.Parameters(
+        beta=readings["beta"], beta_drift=drift,
+        vos=model.fit_polynomial("vos", temps, vos, 3),
+        s_vdd=model.fit_polynomial("s_vdd", temps, s_vdd, 3),
+        log_a0=model.fit_polynomial("log_a0", temps, np.log10(a0), 3),
+        rout=model.fit_polynomial("rout", temps, rout, 3),
+        vbg=vbg)
+    spectra = model.NoiseSpectra(freq=readings["noise_freq"], core=readings["noise_core"],
+                                 divider=readings["noise_divider"], gain=readings["noise_gain"],
+                                 temp_c=readings["noise_temp"])
+    return parameters, spectra, tap_of_code
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def grid():
+    return [(vdd, temp, iload) for vdd in VDDS_V for temp in TEMPS_C for iload in LOADS_A]
+
+
+def straddles(mid_a, mid_b):
+    """True when the two mid-code readings round to codes on either side of a boundary."""
+    a, b = sorted((model.fractional_code(mid_a), model.fractional_code(mid_b)))
+    return np.floor(a + 0.5) != np.floor(b + 0.5)
+
+
+def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, noise=False,
+        out=sys.stdout):
+    def say(text):
+        print(text, file=out)
+
+    readings = measure(spice, header, macro, vbg, corner_vdd, corner_temp)
+    p, spectra, tap_of_code = fit(readings, vbg)
+    if tap_of_code != list(CODES):
+        say(f"* codes read other taps than their own: {tap_of_code}")
+
+    # parameters
+    say("* model parameters, from basref_fb and basref_core with basref_bias apart")
+    say("*   T (C)   Vos (mV)  S_vdd (uV/V)  A0 (dB)  Rout (mOhm)  beta_32 drift (ppm)")
+    for temp in FIT_TEMPS_C:
+        say(f"* {temp:7.1f} {p.vos_at(temp) * 1e3:10.4f} {p.s_vdd_at(temp) * 1e6:13.2f} "
+            f"{20 * np.log10(p.a0_at(temp)):8.2f} {p.rout_at(temp) * 1e3:12.2f} "
+            f"{np.polyval(p.beta_drift[MID_CODE], model.x_of(temp)) * 1e6:18.2f}")
+    say(f"beta_mid = {p.beta[MID_CODE]:.7f}")
+    say(f"ratio_err_ppm = {(p.beta[MID_CODE] / (vbg / model.TARGET_V) - 1) * 1e6:.2f}")
+    say(f"vos_mv = {p.vos_at(model.T_REF_C) * 1e3:.4f}")
+    say(f"a0_db = {20 * np.log10(p.a0_at(model.T_REF_C)):.2f}")
+    say(f"vn_uvrms = {model.output_noise(spectra) * 1e6:.2f}")
+    for temp in UNTRIMMED_TEMPS_C:
+        say(f"* untrimmed at {corner_vdd} V, {temp:g} C, code 32")
+        say(f"untrimmed_mv = {model.error_mv(p, MID_CODE, corner_vdd, temp, 0.0):.4f}")
+
+    # the model's own trim
+    own = model.model_trim(p)
+    say(f"model_code = {own.code}")
+    say(f"* model's mid-code reading {own.mid_vout:.7f} V (fractional code "
+        f"{model.fractional_code(own.mid_vout):.3f})")
+    own_errors = []
+    for vdd, temp, iload in grid():
+        own_errors.append(model.error_mv(p, own.code, vdd, temp, iload))
+        say(f"* vdd={vdd} temp={temp} iload={iload}")
+        say(f"model_error_mv = {own_errors[-1]:.4f}")
+    say(f"* model's trimmed error at its own code: {min(own_errors):+.3f}..{max(own_errors):+.3f} mV")
+    if not transistors:
+        return p, spectra, own, None
+
+    # the transistors: the same die, as the production tester sees it
+    tester = SimulatedTester(header, macro, vbg=vbg, spice=spice)
+    result = trim(tester)
+    say(f"code = {result.code}")
+    say(f"* transistors' mid-code reading {result.mid_vout:.7f} V (fractional code "
+        f"{model.fractional_code(result.mid_vout):.3f})")
+    diff = own.code - result.code
+    say(f"code_diff = {diff}")
+    if diff != 0:
+        why = ("the two mid-code readings straddle a code boundary"
+               if straddles(own.mid_vout, result.mid_vout) else "not a boundary straddle")
+        say(f"* codes differ by {diff}: {why}")
+    tester.set_code(MID_CODE)
+    summary = [("code", f"{own.code}", f"{result.code}")]
+    for temp in UNTRIMMED_TEMPS_C:
+        tester.conditions(corner_vdd, temp, 0.0)
+        measured = (tester.read_vout() - model.TARGET_V) * 1e3
+        predicted = model.error_mv(p, MID_CODE, corner_vdd, temp, 0.0)
+        say(f"* untrimmed at {temp:g} C: model {predicted:+.4f} mV, transistors {measured:+.4f} mV")
+        say(f"untrimmed_delta_mv = {predicted - measured:.4f}")
+        summary.append((f"untrimmed, {temp:g} C (mV)", f"{predicted:+.3f}", f"{measured:+.3f}"))
+    tester.set_code(result.code)
+    worst = 0.0
+    measured_errors = []
+    for vdd, temp, iload in grid():
+        tester.conditions(vdd, temp, iload)
+        measured = (tester.read_vout() - model.TARGET_V) * 1e3
+        predicted = model.error_mv(p, result.code, vdd, temp, iload)
+        measured_errors.append(measured)
+        worst = max(worst, predicted - measured, key=abs)
+        say(f"* vdd={vdd} temp={temp} iload={iload}: model {predicted:+.4f} mV, "
+            f"transistors {measured:+.4f} mV")
+        say(f"trim_delta_mv = {predicted - measured:.4f}")
+    say(f"* worst model - transistors {worst:+.4f} mV over {len(grid())} conditions")
+
+    summary.append(("trimmed error (mV)", f"{min(own_errors):+.3f}..{max(own_errors):+.3f}",
+                    f"{min(measured_errors):+.3f}..{max(measured_errors):+.3f}"))
+    if noise:
+        spice.command("remcirc")
+        measured = transistor_noise(spice, header, macro, vbg, corner_vdd, corner_temp)
+        summary.append(("noise, 500 pF (uVrms)", f"{model.output_noise(spectra) * 1e6:.2f}",
+                        f"{measured * 1e6:.2f}"))
+    say("* summary                      model              transistors")
+    for name, predicted, measured in summary:
+        say(f"* {name:26s} {predicted:18s} {measured}")
+    return p, spectra, own, result
+
+
+def transistor_noise(spice, header, macro, vbg, vdd, temp):
+    """Output noise of the whole die over the noise band, as the noise bench runs it."""
+    pins = [f"Vt{i} trim{i} 0 dc {vdd if (MID_CODE >> i) & 1 else 0.0}" for i in range(6)]
+    spice.load(["* basref model bench: the die's output noise"] + header + macro + [
+        f"Vdd vdd 0 dc {vdd}",
+        f"Vbg vbg_src 0 dc {vbg} ac 1",
+        f"Rbg vbg_src vbg {model.RBG_OHM}",
+        f"Xdut vdd 0 vbg vout {PINS} basref",
+        f"Cl vout 0 {NOISE_CLOAD}",
+    ] + pins + [".end"])
+    spice.command(f"option temp={temp}")
+    spice.op()
+    before = set(spice.plots())
+    spice.command(f"noise v(vout) vbg {NOISE_SWEEP}")
+    spectra = [p for p in set(spice.plots()) - before if "onoise_spectrum" in spice.vectors(p)]
+    if len(spectra) != 1:
+        raise BenchError("the die's noise run left no spectrum")
+    spice.command(f"setplot {spectra[0]}")
+    return model.integrate_rms(spice.vector("frequency"), spice.vector("onoise_spectrum"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="basref model bench")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v80_27"))
+    parser.add_argument("--die", type=int, default=None, help="mismatch sample (none: nominal)")
+    parser.add_argument("--vbg", type=float, default=model.VBG_V)
+    parser.add_argument("--core", default=None, help="basref_core netlist in place of cells/")
+    parser.add_argument("--model-only", action="store_true",
+                        help="fit and predict; no transistor trim")
+    parser.add_argument("--noise", action="store_true",
+                        help="also run the whole die's .noise beside the model's")
+    args = parser.parse_args(argv)
+    try:
+        # under signoff the corner (maybe the project's own) comes with its supply and temperature
+        if "SIGNOFF_VDD" in os.environ and "SIGNOFF_TEMP" in os.environ:
+            vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        else:
+            corner = kit.corner(args.corner)
+            vdd, temp = float(corner["vdd"]), float(corner["temp"])
+        header, macro = kit.die_netlists(args.corner, args.die, args.core)
+        die = f", die {args.die}" if args.die else ""
+        if not die and os.environ.get("SIGNOFF_SEED"):
+            die = f", SIGNOFF_SEED {os.environ['SIGNOFF_SEED']}"
+        print(f"* corner {args.corner}{die}"
+              + f", VBG {args.vbg} V" + (f", core {args.core}" if args.core else ""))
+        run(NgSpice(), header, macro, vdd, temp, args.vbg, transistors=not args.model_only,
+            noise=args.noise)
+    except (ValueError, kit.SetupError, SpiceError, TrimError, model.ModelError, BenchError) as e:
+        print(f"model bench failed: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

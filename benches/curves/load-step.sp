@@ -1,0 +1,26 @@
+basref curve: VOUT through a 0 to 10 uA load step
+* =============================================================================
+* load-step.sp: load-step response for the datasheet
+* =============================================================================
+* tools/curves.py adds the models, the subcircuits and each run's conditions,
+* and names the folder for the vectors ($curvedir).
+* Keep the step's edge and timing equal to benches/step.sp, so the settling
+* figure is the sign-off's.
+.param cload=500p
+.include ../stimulus.inc
+
+* macro, load and step
+Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
+Cl   vout 0 {cload}
+Il   vout 0 dc 0 pwl(0 0 50u 0 50.01u 10u)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+tran 20n 250u
+let vout_v = v(vout)
+wrdata $curvedir/step.dat vout_v
+.endc
+.end

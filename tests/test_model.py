@@ -1,0 +1,192 @@
+# =============================================================================
+# test_model.py: the model's equations, fits and checks
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from basref import bench_model, model
+from basref.trim import TARGET_V
+
+
+IDEAL_TAPS = 0.6 / (1.2 + (np.arange(64) - 32) * 1.5e-3)
+
+
+def die(vos=0.0, s_vdd=0.0, a0=1e5, rout=0.0, drift=(0.0, 0.0, 0.0), vbg=0.6):
+    """A die whose taps are exactly the divider's design (beta_32 = 0.5)."""
+    return model.Parameters(beta=IDEAL_TAPS, beta_drift=np.tile(drift, (64, 1)),
+                            vos=[vos], s_vdd=[s_vdd], log_a0=[math.log10(a0)], rout=[rout],
+                            vbg=vbg)
+
+
+# -----------------------------------------------------------------------------
+# Output voltage
+# -----------------------------------------------------------------------------
+def test_known_die_gives_known_vout():
+    p = die(vos=1e-3, a0=1e5)
+    assert model.vout(p, 32, 1.8, 27, 0.0) == pytest.approx(0.601 / 0.5 / (1 + 1 / 5e4), abs=1e-12)
+
+
+def test_gain_term_uses_loop_gain():
+    # A0 beta = 50: 1.2 V / 1.02; a slip to A0 alone (1.01) or 2 A0 beta (1.01) is 5.8 mV away
+    assert model.vout(die(a0=100), 32, 1.8, 27, 0.0) == pytest.approx(1.2 / 1.02, abs=1e-9)
+
+
+def test_offset_raises_the_output():
+    assert model.error_mv(die(vos=+2e-3, a0=1e12), 32, 1.8, 27, 0.0) == pytest.approx(+4.0, abs=1e-6)
+    assert model.error_mv(die(vos=-2e-3, a0=1e12), 32, 1.8, 27, 0.0) == pytest.approx(-4.0, abs=1e-6)
+
+
+def test_supply_term_is_signed():
+    p = die(s_vdd=+1e-3, a0=1e12)
+    assert model.error_mv(p, 32, 1.98, 27, 0.0) == pytest.approx(+0.36, abs=1e-6)
+    assert model.error_mv(p, 32, 1.62, 27, 0.0) == pytest.approx(-0.36, abs=1e-6)
+
+
+def test_load_lowers_the_output():
+    assert model.error_mv(die(rout=2.0, a0=1e12), 32, 1.8, 27, 100e-6) == pytest.approx(-0.2, abs=1e-6)
+
+
+def test_divider_drift_follows_temperature():
+    p = die(drift=(0.0, 1e-4, 0.0), a0=1e12)      # +100 ppm per 100 C of beta
+    assert model.vout(p, 32, 1.8, 127, 0.0) == pytest.approx(1.2 / 1.0001, abs=1e-9)
+    assert model.vout(p, 32, 1.8, -73, 0.0) == pytest.approx(1.2 / 0.9999, abs=1e-9)
+
+
+def test_polynomials_run_in_x_from_27C():
+    p = die(a0=1e12)
+    p.vos = np.array([1e-3, 0.0])                 # 1 mV per 100 C
+    assert p.vos_at(127) == pytest.approx(1e-3)
+    assert p.vos_at(27) == pytest.approx(0.0)
+
+
+# -----------------------------------------------------------------------------
+# The model's own trim
+# -----------------------------------------------------------------------------
+def test_model_trims_with_the_production_procedure():
+    p = die(vos=+2.25e-3, a0=1e12)                # reads 1.2045 V at mid-code
+    result = model.model_trim(p)
+    assert result.code == 29
+    assert abs(model.error_mv(p, result.code, 1.8, 27, 0.0)) < 0.75
+
+
+def test_fractional_code_and_straddle():
+    assert model.fractional_code(1.2) == pytest.approx(32.0)
+    assert model.fractional_code(1.2045) == pytest.approx(32 - 800 * 0.0045 / 1.2045)
+    below, above = 1.2 / (1 + 0.49 / 800), 1.2 / (1 + 0.51 / 800)
+    assert bench_model.straddles(below, above) and bench_model.straddles(above, below)
+    assert not bench_model.straddles(1.2, 1.2001)
+
+
+# -----------------------------------------------------------------------------
+# Missing or garbled parameters
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("field, value", [
+    ("vos", None), ("vos", [float("nan")]), ("vos", "garbled"), ("rout", []),
+    ("beta", np.full(63, 0.5)), ("beta", np.full(64, 0.9)), ("beta_drift", np.zeros((64, 2))),
+    ("log_a0", [0.5]), ("vbg", float("inf")), ("vos", [0.5]),
+])
+def test_bad_parameter_fails(field, value):
+    good = dict(beta=np.full(64, 0.5), beta_drift=np.zeros((64, 3)), vos=[0.0], s_vdd=[0.0],
+                log_a0=[5.0], rout=[0.0], vbg=0.6)
+    good[field] = value
+    with pytest.raises(model.ModelError):
+        model.Parameters(**good)
+
+
+def test_missing_parameter_fails():
+    with pytest.raises(TypeError):
+        model.Parameters(beta=np.full(64, 0.5), beta_drift=np.zeros((64, 3)), vos=[0.0],
+                         s_vdd=[0.0], log_a0=[5.0])
+
+
+def test_code_outside_range_fails():
+    with pytest.raises(model.ModelError):
+        model.vout(die(), 64, 1.8, 27, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Fits from block readings
+# -----------------------------------------------------------------------------
+def test_fit_polynomial_recovers_a_cubic():
+    temps = np.array(bench_model.FIT_TEMPS_C)
+    x = model.x_of(temps)
+    values = 1e-4 * x ** 3 - 2e-4 * x ** 2 + 3e-4 * x + 5e-4
+    assert np.allclose(model.fit_polynomial("vos", temps, values, 3), [1e-4, -2e-4, 3e-4, 5e-4])
+
+
+def test_fit_needs_enough_temperatures():
+    with pytest.raises(model.ModelError):
+        model.fit_polynomial("vos", [27, 27, 60, 60], [0, 0, 1, 1], 3)
+    with pytest.raises(model.ModelError):
+        model.fit_polynomial("vos", [-40, 27, 60, 125], [0, 0, None, 1], 3)
+
+
+def readings(e0=0.4e-3, vout0=1.2008, a0=2e5, e_low=0.39e-3, e_high=0.43e-3, vout_load=1.19995):
+    temps = np.array(bench_model.FIT_TEMPS_C)
+    n = len(temps)
+    taps = np.tile(np.linspace(0.5208, 0.4813, 64), (n, 1))
+    freq = np.logspace(1, 5, 81)
+    return dict(temps=temps, e0=np.full(n, e0), vout0=np.full(n, vout0), a0=np.full(n, a0),
+                e_low=np.full(n, e_low), e_high=np.full(n, e_high), vout_load=np.full(n, vout_load),
+                beta=np.linspace(0.5208, 0.4813, 64), taps=taps, noise_freq=freq,
+                noise_core=np.full(81, 50e-9), noise_gain=np.full(81, 2.0),
+                noise_divider=np.full(81, 20e-9), noise_temp=27.0)
+
+
+def test_fit_reads_each_term_with_its_sign():
+    p, spectra, tap_of_code = bench_model.fit(readings(), 0.6)
+    assert p.vos_at(27) == pytest.approx(0.4e-3 + 1.2008 / 2e5, abs=1e-12)
+    assert p.s_vdd_at(27) == pytest.approx((0.43e-3 - 0.39e-3) / 0.36, abs=1e-12)
+    assert p.rout_at(27) == pytest.approx((1.2008 - 1.19995) / 100e-6, abs=1e-9)
+    assert p.a0_at(27) == pytest.approx(2e5, rel=1e-9)
+    assert tap_of_code == list(range(64))
+    assert np.allclose(p.beta_drift, 0.0)
+
+
+def test_fit_finds_a_code_reading_another_tap():
+    r = readings()
+    r["beta"] = r["beta"].copy()
+    r["beta"][[4, 5]] = r["beta"][[5, 4]]
+    _, _, tap_of_code = bench_model.fit(r, 0.6)
+    assert tap_of_code[4] == 5 and tap_of_code[5] == 4
+
+
+def test_fit_fails_on_a_garbled_reading():
+    r = readings()
+    r["e0"] = r["e0"].copy()
+    r["e0"][2] = float("nan")
+    with pytest.raises(model.ModelError):
+        bench_model.fit(r, 0.6)
+
+
+# -----------------------------------------------------------------------------
+# Output noise
+# -----------------------------------------------------------------------------
+def test_flat_density_integrates_to_its_known_value():
+    freq = np.logspace(1, 5, 81)
+    assert model.integrate_rms(freq, np.full(81, 100e-9)) == pytest.approx(
+        100e-9 * math.sqrt(100e3 - 10), rel=1e-9)
+
+
+def test_output_noise_adds_terms_in_power_through_the_gain():
+    freq = np.logspace(1, 5, 81)
+    spectra = model.NoiseSpectra(freq=freq, core=np.full(81, 30e-9), divider=np.full(81, 40e-9),
+                                 gain=np.full(81, 2.0), temp_c=27.0, rbg=0.0)
+    assert model.output_noise(spectra) == pytest.approx(2 * 50e-9 * math.sqrt(100e3 - 10), rel=1e-9)
+
+
+def test_source_resistance_noise():
+    spectra = model.NoiseSpectra(freq=[10, 100], core=[0, 0], divider=[0, 0], gain=[1, 1],
+                                 temp_c=27.0)
+    assert spectra.source() == pytest.approx(28.78e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("field, value", [("core", [1e-9, float("nan")]), ("gain", [1.0]),
+                                          ("divider", [-1e-9, 1e-9]), ("freq", [100, 10])])
+def test_bad_noise_reading_fails(field, value):
+    good = dict(freq=[10, 100], core=[1e-9, 1e-9], divider=[1e-9, 1e-9], gain=[1, 1], temp_c=27.0)
+    good[field] = value
+    with pytest.raises(model.ModelError):
+        model.NoiseSpectra(**good)

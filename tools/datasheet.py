@@ -1,0 +1,470 @@
+#!/usr/bin/env python3
+# =============================================================================
+# datasheet.py: datasheet tables and model records from runs
+# =============================================================================
+import argparse
+import csv
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from basref import kit  # noqa: E402
+
+TEMPLATE = ROOT / "tools" / "datasheet.rst.in"
+OUTPUT   = ROOT / "doc" / "datasheet.rst"
+CONFIG   = "signoff/basref.toml"
+CORE_CONFIG = "signoff/basref_core.toml"
+CORNERS  = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_125")
+LIMIT_MV = 5.0
+PNG_MAX  = 200_000
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+CONDITION = re.compile(r"^\* vdd=(\S+) temp=(\S+) iload=(\S+)")
+
+
+class DatasheetError(RuntimeError):
+    """A run that the datasheet needs failed or left nothing to read."""
+
+
+# -----------------------------------------------------------------------------
+# Runs and their logs
+# -----------------------------------------------------------------------------
+def run(command):
+    print("+ " + " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise DatasheetError(f"{' '.join(command)} failed ({done.returncode}):\n"
+                             + (done.stdout + done.stderr)[-2000:])
+    return done.stdout
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: not finite: {text!r}")
+    return value
+
+
+def command_log(path):
+    """Figures of a command bench's log, each with the condition line above it."""
+    if not path.is_file():
+        raise DatasheetError(f"missing log {path}")
+    figures, condition = [], None
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        if line.startswith("*"):
+            match = CONDITION.match(line)
+            if match:
+                condition = tuple(number(v, path) for v in match.groups())
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise DatasheetError(f"{path}: unparsed line {line!r}")
+        figures.append((match.group(1), number(match.group(2), path), condition))
+    if not figures:
+        raise DatasheetError(f"{path}: no figures")
+    return figures
+
+
+def sample_folders(folder, corner, count):
+    paths = [folder / f"{corner}_sample_{n}" for n in range(1, count + 1)]
+    missing = [p for p in paths if not p.is_dir()]
+    if missing:
+        raise DatasheetError(f"{len(missing)} sample runs missing, first {missing[0]}")
+    return paths
+
+
+def model_set(corner, samples, jobs, out, reuse=False):
+    """The model alone on every die of the set: its untrimmed and trimmed errors."""
+    folder = out / f"model_fit_{corner}"
+    if not reuse:
+        run(["signoff", "sim", CONFIG, "model_fit", "--corner", corner, "--samples", str(samples),
+             "-j", str(jobs), "--out", str(folder)])
+    dies = []
+    for path in sample_folders(folder / "spec" / "model_fit", corner, samples):
+        figures = command_log(path / "command.log")
+        die = {"untrimmed": [v for n, v, _ in figures if n == "untrimmed_mv"],
+               "trimmed": {c: v for n, v, c in figures if n == "model_error_mv"},
+               "vn": [v for n, v, _ in figures if n == "vn_uvrms"]}
+        if len(die["untrimmed"]) != 2 or len(die["trimmed"]) != 78 or len(die["vn"]) != 1:
+            raise DatasheetError(f"{path}: expected 2 untrimmed, 78 trimmed and 1 noise figures")
+        dies.append(die)
+    return dies
+
+
+def untrimmed_set(corner, samples, jobs, out, reuse=False):
+    """The transistors' untrimmed error at -40 and 125 C on every die of the set."""
+    folder = out / f"untrimmed_{corner}"
+    if not reuse:
+        run(["signoff", "sim", CONFIG, "untrimmed", "--corner", corner, "--samples", str(samples),
+             "--at", "temp=-40,125", "-j", str(jobs), "--out", str(folder)])
+    values = {}
+    for temp in ("-40.0", "125.0"):
+        values[temp] = []
+        for n in range(1, samples + 1):
+            log = folder / "spec" / "untrimmed" / f"{corner}_temp_{temp}_sample_{n}" / "run.log"
+            if not log.is_file():
+                raise DatasheetError(f"missing log {log}")
+            found = [line for line in log.read_text().splitlines() if line.startswith("error_mv = ")]
+            if len(found) != 1:
+                raise DatasheetError(f"{log}: {len(found)} error_mv lines, not one")
+            values[temp].append(number(found[0].split("=")[1].strip(), log))
+    return values
+
+
+def transistor_trims(report, corner):
+    """The sign-off run's trimmed errors of its 30 dies at one corner."""
+    folder = report / "spec" / "trim"
+    paths = sorted(folder.glob(f"{corner}_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    if not paths:
+        raise DatasheetError(f"no trim runs of {corner} in {folder}")
+    dies = []
+    for path in paths:
+        figures = command_log(path / "command.log")
+        trimmed = {c: v for n, v, c in figures if n == "error_mv"}
+        if len(trimmed) != 78:
+            raise DatasheetError(f"{path}: {len(trimmed)} trimmed conditions, not 78")
+        dies.append(trimmed)
+    return dies
+
+
+# -----------------------------------------------------------------------------
+# Sign-off values
+# -----------------------------------------------------------------------------
+def signoff_values(report):
+    path = report / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}: run signoff run {CONFIG}")
+    rows = {}
+    with open(path, newline="") as f:
+        for record in csv.DictReader(f):
+            where = record["where"]
+            value = number(record["value"], f"{path}: {record['row']} at {where}")
+            rows.setdefault(record["row"], []).append((where, value, record["unit"]))
+    run_date = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
+    return rows, run_date
+
+
+def typical(values):
+    """Median at tt on the nominal die, else over tt's dies."""
+    nominal = [v for w, v, _ in values if w.startswith("tt_1v80_27") and "sample" not in w]
+    tt = nominal or [v for w, v, _ in values if w.startswith("tt_1v80_27")]
+    return float(np.median(tt)) if tt else None
+
+
+def extremes(values):
+    low = min(values, key=lambda r: r[1])
+    high = max(values, key=lambda r: r[1])
+    return low, high
+
+
+# Electrical characteristics: parameter, row, conditions, limit, digits
+ELECTRICAL = [
+    ("Trimmed output error", "trimmed_error", "1.62-1.98 V, -40 to 125 C, 0/100 uA, 30 dies a corner", "-5 to +5 mV", 2),
+    ("Trimmed output error, nominal die", "trim_typical", "tt, same conditions", "-5 to +5 mV", 2),
+    ("Untrimmed output error", "untrimmed_in_range", "ss, 1.62 V, -40/125 C, code 32, 30 dies", "-46.5 to +46.5 mV", 2),
+    ("Open-loop gain", "open_loop_gain", "-40/27/125 C, 50-500 pF, 0-100 uA", ">= 70 dB", 1),
+    ("Phase margin", "phase_margin", "as open-loop gain", ">= 50 deg", 1),
+    ("Phase margin, mismatch dies", "pm_mismatch", "ss, 1.62 V, -40/125 C, 50/500 pF, 0/100 uA, 30 dies", ">= 45 deg", 1),
+    ("Gain margin", "gain_margin", "as open-loop gain", ">= 10 dB", 1),
+    ("Load-step settling to 2 mV", "load_step_settling", "0 to 10 uA, 500 pF, -40/27/125 C", "<= 20 us", 2),
+    ("PSRR at 100 Hz", "psrr_100hz", "50/500 pF, 0/100 uA, -40/27/125 C", ">= 50 dB", 1),
+    ("PSRR at 100 kHz (stretch)", "psrr_100khz", "as PSRR at 100 Hz", ">= 30 dB", 1),
+    ("Quiescent power", "quiescent_power", "tt, 1.8 V, 27 C", "<= 270 uW", 1),
+    ("Output noise, 10 Hz-100 kHz (stretch)", "output_noise", "50/500 pF, 0/100 uA", "<= 100 uVrms", 1),
+    ("Start-up time to 5 mV", "startup", "dead start, 10 us and 1 ms ramps, brown-out", "<= 100 us", 1),
+    ("Trim step error", "trim_steps_mismatch", "63 steps of 1.5 mV, tt, 30 dies", "+-15 %", 2),
+    ("End-code drift", "end_code_drift", "codes 0 and 63 against 32, 27 to -40/125 C", "+-0.5 mV", 3),
+    ("Headroom (Vds - Vdsat)", "headroom", "13 core devices, -40/27/125 C, 0/100 uA", ">= 50 mV", 1),
+    ("Model against transistors", "model_agreement", "trimmed error, as trimmed error, 30 dies a corner", "-1 to +1 mV", 3),
+    ("Divider mid-code ratio error", "divider_ratio", "27 C, nominal die", "+-500 ppm", 1),
+]
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(c)) for c in col) for col in zip(header, *rows)]
+    rule = "  ".join("=" * w for w in widths)
+    line = lambda cells: "  ".join(str(c).ljust(w) for c, w in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(r) for r in rows] + [rule])
+
+
+def electrical_table(rows):
+    out = []
+    for name, row, conditions, limit, digits in ELECTRICAL:
+        if row not in rows:
+            raise DatasheetError(f"the sign-off values have no row {row}")
+        values = rows[row]
+        (low_where, low, unit), (high_where, high, _) = extremes(values)
+        typ = typical(values)
+        fmt = lambda v: "-" if v is None else f"{v:.{digits}f}"
+        out.append((name, conditions, fmt(low), fmt(typ), fmt(high), unit, limit))
+    return rst_table(("Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit"), out)
+
+
+def where_table(rows):
+    out = []
+    for name, row, *_ in ELECTRICAL:
+        (low_where, low, unit), (high_where, high, _) = extremes(rows[row])
+        out.append((row, f"{low_where}", f"{high_where}"))
+    return rst_table(("Row", "Where the minimum is", "Where the maximum is"), out)
+
+
+# -----------------------------------------------------------------------------
+# Model records
+# -----------------------------------------------------------------------------
+def sigma(values):
+    return float(np.std(values, ddof=1))
+
+
+def nominal_model_noise(report, corner):
+    """The model's noise on the nominal die, from the sign-off run's model_fit."""
+    figures = command_log(report / "spec" / "model_fit" / corner / "command.log")
+    values = [v for n, v, _ in figures if n == "vn_uvrms"]
+    if len(values) != 1:
+        raise DatasheetError(f"model_fit at {corner}: {len(values)} noise figures, not one")
+    return values[0]
+
+
+def model_table(model, untrimmed, trims, rows, nominal_noise):
+    out = []
+    noise = {w.split()[0]: v for w, v, _ in rows["output_noise"]
+             if "cload=500p" in w and "iload=0 " in w + " " and "sample" not in w}
+    agreement, dies = {}, {}
+    for where, value, _ in rows["model_agreement"]:
+        agreement.setdefault(where.split()[0], []).append(value)
+        dies.setdefault(where.split()[0], set()).add(where)
+    for corner in CORNERS:
+        for index, temp in enumerate(("-40.0", "125.0")):
+            predicted = [d["untrimmed"][index] for d in model[corner]]
+            measured = untrimmed[corner][temp]
+            out.append((corner, f"untrimmed sigma, {float(temp):.0f} C (mV)",
+                        f"{sigma(predicted):.2f}", f"{sigma(measured):.2f}",
+                        f"{len(predicted)} / {len(measured)} dies"))
+        model_trimmed = [v for d in model[corner] for v in d["trimmed"].values()]
+        transistor_trimmed = [v for d in trims[corner] for v in d.values()]
+        out.append((corner, "trimmed error range (mV)",
+                    f"{min(model_trimmed):+.2f} to {max(model_trimmed):+.2f}",
+                    f"{min(transistor_trimmed):+.2f} to {max(transistor_trimmed):+.2f}",
+                    f"{len(model[corner])} / {len(trims[corner])} dies"))
+        if corner not in noise or corner not in nominal_noise:
+            raise DatasheetError(f"the sign-off run has no nominal noise figure at {corner}")
+        out.append((corner, "output noise, 500 pF, no load (uVrms)", f"{nominal_noise[corner]:.1f}",
+                    f"{noise[corner]:.1f}", "nominal die"))
+        vn = [d["vn"][0] for d in model[corner]]
+        out.append((corner, "output noise, 500 pF, no load (uVrms)",
+                    f"{min(vn):.1f} to {max(vn):.1f}", "", f"{len(vn)} dies"))
+        worst = max(agreement.get(corner, [float("nan")]), key=abs)
+        out.append((corner, "model minus transistors, trimmed (mV)", f"{worst:+.3f} worst", "",
+                    f"{len(dies.get(corner, ()))} dies x 78 conditions"))
+    return rst_table(("Corner", "Figure", "Model", "Transistors", "Set"), out)
+
+
+def plot_trimmed(model, trims, path, stamp):
+    fig, axes = plt.subplots(1, 3, figsize=(7.5, 3.2), sharey=True, dpi=100)
+    for axis, corner in zip(axes, CORNERS):
+        temps = sorted({c[1] for c in model[corner][0]["trimmed"]})
+        for die in model[corner]:
+            axis.plot(temps, [die["trimmed"][(1.8, t, 0.0)] for t in temps], color="0.7", lw=0.5)
+        low = [min(d["trimmed"][c] for d in model[corner] for c in d["trimmed"] if c[1] == t) for t in temps]
+        high = [max(d["trimmed"][c] for d in model[corner] for c in d["trimmed"] if c[1] == t) for t in temps]
+        axis.plot(temps, low, color="tab:blue", lw=1, label="model, all conditions")
+        axis.plot(temps, high, color="tab:blue", lw=1)
+        for die in trims[corner]:
+            axis.plot(temps, [die[(1.8, t, 0.0)] for t in temps], "o", ms=1.5, color="tab:red")
+        axis.plot([], [], "o", ms=2, color="tab:red", label="transistors, 1.8 V, no load")
+        axis.axhline(LIMIT_MV, color="k", lw=0.8, ls="--")
+        axis.axhline(-LIMIT_MV, color="k", lw=0.8, ls="--")
+        axis.set_title(corner, fontsize=8)
+        axis.set_xlabel("temperature (C)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT - 1.200 V (mV)", fontsize=8)
+    axes[0].legend(fontsize=6, loc="lower left")
+    fig.suptitle("Trimmed error: model (grey, 1.8 V, no load, "
+                 f"{len(model[CORNERS[0]])} dies) and transistors", fontsize=8)
+    fig.text(0.01, 0.01, stamp, fontsize=6, color="0.4")
+    save(fig, path)
+
+
+def plot_untrimmed(model, untrimmed, path, stamp):
+    fig, axes = plt.subplots(1, 3, figsize=(7.5, 3.0), sharey=True, dpi=100)
+    bins = np.linspace(-15, 15, 31)
+    for axis, corner in zip(axes, CORNERS):
+        measured = untrimmed[corner]["-40.0"] + untrimmed[corner]["125.0"]
+        predicted = [v for d in model[corner] for v in d["untrimmed"]]
+        axis.hist(measured, bins=bins, color="tab:red", alpha=0.6, label="transistors")
+        axis.hist(predicted, bins=bins, histtype="step", color="tab:blue", lw=1.2, label="model")
+        axis.set_title(corner, fontsize=8)
+        axis.set_xlabel("VOUT - 1.200 V at code 32 (mV)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("dies x 2 temperatures", fontsize=8)
+    axes[0].legend(fontsize=6)
+    fig.suptitle("Untrimmed error at -40 and 125 C, corner supply", fontsize=8)
+    fig.text(0.01, 0.01, stamp, fontsize=6, color="0.4")
+    save(fig, path)
+
+
+def save(fig, path):
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+    if path.stat().st_size > PNG_MAX:
+        raise DatasheetError(f"{path} is {path.stat().st_size} bytes, over {PNG_MAX}")
+
+
+# -----------------------------------------------------------------------------
+# Curves, layout and open items
+# -----------------------------------------------------------------------------
+def load_curves(path):
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}: make curves writes it")
+    data = json.loads(path.read_text())
+    for key in ("loop_gain", "psrr", "load_step", "noise"):
+        if not data.get(key):
+            raise DatasheetError(f"{path} has no {key} records")
+    return data
+
+
+def curves_tables(data):
+    loop = [(r["corner"], f"{r['cload_f'] * 1e12:.0f} pF, {r['iload_a'] * 1e6:.0f} uA",
+             f"{r['a0_db']:.1f}", f"{r['pm_deg']:.1f}", f"{r['gm_db']:.1f}", f"{r['fc_hz'] / 1e3:.1f}")
+            for r in data["loop_gain"]]
+    by_corner = {}
+    for key in ("psrr", "load_step", "noise"):
+        for r in data[key]:
+            by_corner.setdefault(r["corner"], {}).update(r)
+    other = [(c, f"{r['psrr_100hz_db']:.1f}", f"{r['psrr_100khz_db']:.1f}", f"{r['dip_mv']:.2f}",
+              f"{r['settle_us']:.2f}", f"{r['density_1khz_nv']:.0f}", f"{r['vn_uvrms']:.1f}")
+             for c, r in by_corner.items()]
+    return (rst_table(("Corner", "Load", "A0 (dB)", "PM (deg)", "GM (dB)", "fc (kHz)"), loop)
+            + "\n\nAt 500 pF and no load:\n\n"
+            + rst_table(("Corner", "PSRR 100 Hz (dB)", "PSRR 100 kHz (dB)", "Step dip (mV)",
+                         "Settling (us)", "Noise at 1 kHz (nV/rtHz)", "Noise (uVrms)"), other))
+
+
+def layout_text(core_report, gds):
+    path = core_report / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}: run signoff run {CORE_CONFIG}")
+    report = json.loads(path.read_text())
+    checks = report.get("checks", {})
+    try:
+        area = report["figures"]["basref_core.area_um2"]
+        drc = checks["drc"]["items"][0]["text"]
+        lvs = checks["lvs"]["items"][0]["text"]
+    except (KeyError, IndexError) as e:
+        raise DatasheetError(f"{path} lacks {e}") from None
+    if not gds.is_file():
+        raise DatasheetError(f"missing {gds}: make layout writes it")
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    run_date = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
+    area_text = f"{area:,.0f}".replace(",", " ")
+    return textwrap.fill(
+        f"The drawn core (basref_core, the OTA and the output stage) measures "
+        f"{box.width():.1f} x {box.height():.1f} um, {area_text} um2 against the 50 000 um2 "
+        f"of its configuration. The run of ``signoff run {CORE_CONFIG}`` ({run_date}) gives "
+        f"SIGNOFF {report.get('verdict')}, with DRC \"{drc}\" and LVS \"{lvs}\".", 84)
+
+
+def pending_list(path):
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        return "None."
+    items = []
+    for line in lines:
+        key, _, reason = line.partition(" ")
+        items.append(f"- ``{key}``: {reason.strip()}")
+    return "\n".join(items)
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description="write doc/datasheet.rst from runs")
+    parser.add_argument("--report", default="build/signoff/basref", type=Path)
+    parser.add_argument("--core-report", default="build/signoff/basref_core", type=Path)
+    parser.add_argument("--samples", type=int, default=100)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default="build/datasheet", type=Path)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the set runs already in --out instead of running them")
+    args = parser.parse_args()
+    try:
+        report = ROOT / args.report
+        out = ROOT / args.out
+        out.mkdir(parents=True, exist_ok=True)
+        rows, run_date = signoff_values(report)
+        curves = load_curves(ROOT / "build" / "curves" / "curves.json")
+        layout = layout_text(ROOT / args.core_report, ROOT / "build" / "gds" / "basref_core.gds")
+
+        model, untrimmed, trims = {}, {}, {}
+        for corner in CORNERS:
+            kit.corner(corner)
+            model[corner] = model_set(corner, args.samples, args.jobs, out, args.reuse)
+            untrimmed[corner] = untrimmed_set(corner, args.samples, args.jobs, out, args.reuse)
+            trims[corner] = transistor_trims(report, corner)
+
+        today = datetime.date.today().isoformat()
+        stamp_model = (f"model: make datasheet, {today}, signoff sim model_fit, {args.samples} dies; "
+                       f"transistors: signoff run of {run_date}, extracted core")
+        plot_trimmed(model, trims, ROOT / "doc" / "trimmed-error.png", stamp_model)
+        plot_untrimmed(model, untrimmed, ROOT / "doc" / "untrimmed-error.png",
+                       f"make datasheet, {today}: signoff sim untrimmed and model_fit, "
+                       f"{args.samples} dies, extracted core")
+
+        if not TEMPLATE.is_file():
+            raise DatasheetError(f"missing template {TEMPLATE}")
+        text = TEMPLATE.read_text()
+        fills = {
+            "@GENERATED@": (".. Generated by tools/datasheet.py (make datasheet) from "
+                            "tools/datasheet.rst.in and runs: edit those, not this file."),
+            "@RUN@": f"run of ``signoff run {CONFIG}`` ({run_date})",
+            "@SAMPLES@": str(args.samples),
+            "@TODAY@": today,
+            "@ELECTRICAL@": electrical_table(rows),
+            "@WHERE@": where_table(rows),
+            "@MODEL@": model_table(model, untrimmed, trims, rows,
+                                   {c: nominal_model_noise(report, c) for c in CORNERS}),
+            "@CURVES@": curves_tables(curves),
+            "@LAYOUT@": layout,
+            "@PENDING@": pending_list(ROOT / "signoff" / "pending"),
+        }
+        for key, value in fills.items():
+            if key not in text:
+                raise DatasheetError(f"the template has no {key}")
+            text = text.replace(key, value)
+        leftover = re.findall(r"@[A-Z_]+@", text)
+        if leftover:
+            raise DatasheetError(f"unfilled template keys {leftover}")
+        OUTPUT.write_text(text)
+        print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    except (DatasheetError, kit.SetupError) as e:
+        print(f"datasheet failed: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

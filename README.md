@@ -33,9 +33,11 @@ Every row runs on the extracted core (basref_core drawn in layout/basref_core.py
 DRC clean and LVS matched, capacitance extracted by Magic), with the bias block and
 the divider at schematic level (they are not drawn). The extracted column comes from
 `signoff run signoff/basref.toml` (run of 2026-12-25 on the cells, layout and benches
-of this commit; 17 min on 8 cores; verdict SIGNOFF OPEN, with every unmet item on
+of this commit; 24.4 min for its rows and 1.5 min for its faults on 8 cores; verdict
+SIGNOFF PASS, with the missed stretch row psrr_100khz printed and listed on
 signoff/pending). The schematic column comes from `signoff sim signoff/basref.toml
-<every bench> --schematic` on the same cells (same day). "Worst" is over every
+<every bench> --schematic` on the cells before the house-style pass, which changed
+comments only (same day). The model's rows were not run at schematic level. "Worst" is over every
 condition the row names and the four corners (the three of the specification and the
 project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
 samples are the fixed-seed mismatch dies 1-30. A die number draws other mismatch in
@@ -51,7 +53,7 @@ the extraction than in the schematic, because the extraction has one device a fi
 | load_step_settling, step.settle_us | <= 20 us | 5.49 us | 5.18 us | ss, -40 C | met |
 | psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 53.5 dB | 54.0 dB | ss, -40 C, 500 pF, 100 uA | met |
 | quiescent_power, power.pq_uw | <= 270 uW | 130.6 uW | 129.4 uW | tt | met |
-| model_agreement, model.trim_delta_mv | -1..+1 mV | - | - | - | not built (pending) |
+| model_agreement, model.trim_delta_mv | -1..+1 mV | not run | +0.038 mV (range -0.022..+0.038) | ss_1v62_m40, die 6 | met |
 | psrr_100khz (stretch) | >= 30 dB | -0.10 dB | -0.13 dB | ss, -40 C, 500 pF, 0 uA | missed (pending) |
 | output_noise (stretch) | <= 100 uVrms | 99.8 uVrms | 88.8 uVrms | ss, 500 pF, 0 uA | met |
 
@@ -68,6 +70,8 @@ The project's own rows (signoff/basref.toml) come from the same two runs.
 | trim_spans_mismatch (30 dies, tt) | +-3% | +1.06% | +1.08% | met |
 | end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | -0.019 mV | met |
 | headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 71.6 mV (ff, -40 C) | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
+| model_code (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | not run | 0 on every die | met |
+| divider_ratio (mid-code ratio from the model's fit, nominal die, every corner) | +-500 ppm | not run | +29.7 ppm (ff; +3.9..+29.7) | met |
 | loop/step/psrr/power/noise/startup vout_v | 1.10-1.30 V | 1.1996-1.2001 V | 1.1996-1.2000 V | met |
 
 Typical corner (tt_1v80_27, nominal die, 27 C, extracted core), same run: A0 104.6 dB,
@@ -75,8 +79,10 @@ phase margin 72.4 deg, gain margin 25.5 dB and crossover 71.0 kHz at 500 pF and 
 (schematic: A0 103.5 dB, phase margin 73.3 deg, crossover 69.1 kHz, so extraction
 moves the phase margin by -0.9 deg and the crossover by +1.9 kHz); load-step settling
 3.77 us; PSRR at 100 Hz 57.5 dB; quiescent power 129.4 uW; output noise 85.5 uVrms
-(500 pF). Faults: start-up removed, two tree levels swapped and a sign slip in the trim
-are each caught (signoff's faults check, same run).
+(500 pF). Faults: start-up removed, two tree levels swapped, a sign slip in the trim
+and one unit of the divider's bottom string drawn at twice its length (caught by
+divider_ratio at +3769..+3804 ppm, where the trim would hide it) are each caught (signoff's
+faults check, same run).
 
 The drawn core alone (`signoff run signoff/basref_core.toml`, SIGNOFF PASS, same day):
 22 458 um2 (228.2 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in
@@ -88,6 +94,17 @@ n-well of its own tied to the pair's common source.
 
 ![basref_core layout](doc/basref_core.png)
 
+The model (basref/model.py) is fitted on each die from its blocks apart, at the same
+corner, and agrees with the transistors within +0.038 mV on the trimmed error
+(model_agreement above), with the same code on all 90 dies. Over the 100-die set of
+`make datasheet` (2026-12-25, extracted core) its untrimmed sigma at -40 / 125 C is
+4.15 / 3.46 mV at tt, 4.39 / 3.57 mV at ss and 3.93 / 3.36 mV at ff, equal to the
+transistors' on the same dies to 0.01 mV. Its output noise on the nominal die at
+500 pF is 88.2 uVrms at ss against the noise bench's 88.8 uVrms (84.9 against 85.5
+at tt, 83.4 against 84.1 at ff; the same sign-off run). The datasheet
+(doc/datasheet.rst) holds the electrical characteristics, the curves, the trim, the
+model and its agreement, the layout and the known limits.
+
 ## Set up and run
 
 On the chip machine (ngspice with libngspice, the sky130A kit under PDK_ROOT, Magic,
@@ -95,6 +112,8 @@ netgen, and `signoff`):
 
     bash .ci/run          # installs the Python packages in .venv, then runs make test
     make trim DIE=17      # production trim of mismatch die 17 (extracted core): code and VOUT
+    make model CORNER=ss_1v62_m40 DIE=5   # the model fitted on die 5, beside its transistors
+    make datasheet        # doc/datasheet.rst, its tables and curves, from runs
 
 The test command is `make test`: pytest, `make layout`, `signoff run` on
 signoff/basref_core.toml and signoff/basref.toml, then the pending list. Other
@@ -102,8 +121,17 @@ targets: `make layout` (build/gds/basref_core.gds and doc/basref_core.png), `mak
 `make lvs`, `make pex` (build/extracted/basref_core.spice), `make bench
 CORNER=ss_1v62_m40` (every bench at one corner, LEVEL=extracted by default or
 LEVEL=schematic), `make mc SAMPLES=100` (fixed-seed mismatch set of the untrimmed and
-trim benches at every corner, into build/mc/; results in doc/mismatch-set.md). `make
-model datasheet` are not built yet (signoff/pending).
+trim benches at every corner, into build/mc/; results in doc/mismatch-set.md), `make
+model CORNER=... [DIE=N]` (the model fitted on one die, with its parameters and its
+predicted untrimmed error, trimmed error and noise beside the transistors'), `make
+curves` (the datasheet's curves, tools/curves.py) and `make datasheet` (tools/datasheet.py:
+the sign-off reports, rerun when a source is newer, the model and the untrimmed bench
+over SAMPLES dies at the three corners, then doc/datasheet.rst from
+tools/datasheet.rst.in and its figures). `make datasheet` fails when a run it needs
+fails.
+
+basref has no synthesized logic: the trim selector is a transistor-level tree of
+transmission gates with six inverters, so there is no Icarus bench and no OpenROAD flow.
 
 ## Pins (cells/basref.spice)
 
@@ -117,18 +145,24 @@ model datasheet` are not built yet (signoff/pending).
 ## Layout of the project
 
 - `cells/`: one block a file (hand-written ngspice subcircuits; basref_fb.spice is
-  written by tools/gen_fb.py, which holds its sizing).
+  written by tools/gen_fb.py, and the reasons for its sizes are in the design notes).
 - `layout/basref_core.py`: the core's layout, drawn with klayout.db.
 - `benches/`: plain ngspice decks with the shared stimulus; `basref/`: the trim
-  procedure (product code), the simulated tester (one die in one libngspice instance)
-  and the command benches trim, steps, drift and headroom (which finds the core's
-  devices by their nets, so it reads the schematic and the extraction alike).
+  procedure (product code), the simulated tester (one die in one libngspice instance),
+  the model (basref/model.py) and the command benches trim, steps, drift, headroom
+  (which finds the core's devices by their nets, so it reads the schematic and the
+  extraction alike) and model (basref/bench_model.py: the blocks of one die apart, the
+  model fitted on them, and the same die's transistors trimmed beside it).
+  `benches/curves/`: the decks of the datasheet's curves.
+- `tools/`: gen_fb.py (the divider), curves.py and datasheet.py with its template
+  datasheet.rst.in (the datasheet; doc/datasheet.rst is their output).
 - `signoff/`: the locked limits (an equal copy of the specification's), the project's
   configuration (basref.toml), the drawn core's own (basref_core.toml) and the pending
   list. `tests/`: pytest cases, their inputs (tests/cases/) and the planted faults.
-- `doc/design_review.rst`: the design review's findings, each with its severity, fix,
+- `doc/datasheet.rst`: the datasheet, with its curves (doc/*.png);
+  `doc/design_review.rst`: the design review's findings, each with its severity, fix,
   guard and latest result; `doc/design-notes.md`: design failures with cause and fix,
-  and the crossing runs; `doc/mismatch-set.md`: the 100-die set.
+  the crossing runs and the sizing notes; `doc/mismatch-set.md`: the 100-die set.
 
 ## Sign-off
 

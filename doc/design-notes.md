@@ -90,7 +90,7 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   string. Fix: pfet W = 1.25 against nfet W = 1.0: -6 uV at 125 C.
 - **The divider's pole is 0.92 MHz, not the 2 MHz estimated.** Cause: the string's own
   poly capacitance (about 0.8 pF) and about 20 kOhm of switches were not counted.
-  Fix: none needed yet: it is 14 x the crossover (> 10 x), and the loop's phase
+  Fix: none needed yet: it is 13 x the 71 kHz crossover (> 10 x), and the loop's phase
   margin includes it (>= 72 deg at tt, `make bench`).
 - **End resistors of w = 0.35 units (the plan's "narrower units") would spread the
   ratio by about 3 mV sigma at VOUT** (found by calculation before simulation). Fix:
@@ -183,3 +183,159 @@ holds, as the following table shows.
   ngspice's solver finds the running state even without the start-up (block runs).
   Fix: the startup row also runs 10 us and 1 ms supply ramps from 0 V at every corner;
   the ramps at 27 C and -40 C stay dead without the start-up (fault startup_removed).
+
+## Model (basref/model.py, basref/bench_model.py)
+
+- **A model bench of separate blocks could fit another die than the transistors'.**
+  Cause: the kit draws each device's mismatch in instance order, so a block deck
+  whose devices come in another order is another die. Fix: the block decks
+  instantiate the leaves in the macro's order (bias, core, divider), the core deck
+  stops before the divider and the divider deck keeps the bias and core unpowered.
+  Check at ss_1v62_m40, dies 5 and 6 (scratch runs of the macro against the block
+  deck, extracted core): beta_32 equal to 1e-10, and the core's input error
+  v(inn) - v(inp) equal within 2 uV.
+- **With the divider and the core in one deck, each of the core's operating points
+  took 0.55 s.** Cause: the closed loop never converges by plain Newton iterations
+  and goes through dynamic gmin stepping, over the divider's 600 devices as well.
+  Fix: two decks, and the 64 codes read in one DC sweep of a code source whose bits
+  drive the trim pins: 9 s a die for the whole fit.
+- **The divider deck's first operating point failed with a singular matrix at inn.**
+  Cause: the unpowered core's inputs were left open. Fix: its signal pins on ground.
+- **The model bench refused the project corner ss_1v62_m40_rclow.** Cause: it looked
+  the corner up in the locked limits. Fix: under signoff it takes the supply and
+  temperature that signoff passes (SIGNOFF_VDD, SIGNOFF_TEMP).
+- **The transistor half of the model bench cost about 70 s a die, and the first
+  sign-off run with it took 30.4 min for its rows alone** (`signoff run`, 241 CPU
+  minutes, of which the trim and model benches took 91 each). Cause: each of a die's
+  83 operating points failed its first 100 plain Newton iterations and then took
+  about 600 more in dynamic gmin stepping (`rusage`, scratch run at ss, die 5).
+  Changing itl1, the tolerances or bypass did not make plain iterations converge.
+  Fix: every circuit loaded through basref/ngspice.py skips the failing first
+  attempt and steps gmin by 3 instead of 10 (options noopiter and gminfactor=3):
+  2261 iterations for five operating points instead of 3479. The trim bench on ss,
+  die 5 then takes 34 s and gives its 78 errors equal to the sign-off run's to the
+  printed 0.1 uV; the model bench takes 48 s with every figure equal.
+
+## Sizing notes
+
+The reasons behind each block's sizes are given below, at tt, 27 C unless a corner
+is named. These figures are the design values that stood beside the devices in the
+sources, and they were not run again on the extracted core.
+
+**Bias (cells/basref_bias.spice).** Iref = n UT ln(K) / R1 with K = 8 and R1 about
+85 kOhm gives 0.79 uA at tt, 27 C (0.57 uA at ss, -40 C and 1.14 uA at ff, 125 C,
+with about 2 %/V against vdd). A pair device of the OTA in weak inversion then has
+gm = Iref / (n UT) = ln(K) / R1, so the loop crossover follows 1/R1 and not
+temperature (design review, R4). W/L = 20 keeps the unit device XM1 in weak
+inversion at 1 uA, and its 80 um2 hold down the spread of Iref. XM2 is drawn as
+8 fingers around XM1, common centroid. R1 carries n UT ln 8 = 67 mV at 0.79 uA
+(n = 1.25) and is a serpentine of the layout width w = 0.69. The 1:1 mirror runs
+in strong inversion (Vov ~ 0.25 V) for matching. The nbias diode (nfet_01v8 W=2
+L=10) and the pbias diode (pfet_01v8 W=4 L=4) each carry Iref, and the OTA's
+sinks and tail mirror them at the same L. The ncas replica XMNC runs near the
+current density of the OTA's NMOS cascodes (W=6 L=1 at about 3.9 Iref, on sinks
+at about 5.2 Iref), so the folding node sits at XMNT's drain and a sink's Vds is
+XMNT's. That leaves the sinks about 100-190 mV above Vdsat over 1.62-1.98 V and
+-40 to 125 C (XMNC was first sized for W=4 at 2 Iref). XMPC is a third of the lvt
+cascode's width at Iref. XMPT sets the mirror's Vsd about 100 mV above its Vdsat
+at ff, 125 C, where the mirror and the cascode above vg share only about 0.19 V
+(design review, R6). In the dead state the long XMS1 pulls su up, and the
+injector XMS3 pulls the mirror gate pg low. Once the multiplier carries current,
+XMS2 (a copy of XM1 at 1/5 size that can sink about 200 nA) holds su at vss.
+ncas is then 0.95-1.16 V, rising with temperature as the threshold falls, so
+XMS1's Vsg is at most about 1.0 V and it passes subthreshold current only (nA at
+1.98 V, 125 C). The zero-current state is then no DC solution (design review,
+R7).
+
+**OTA (cells/basref_ota.spice).** The tail carries 1.94 uA, each sink 4.08 uA and
+each cascode branch 3.11 uA, 8.2 uA from vdd in all. A branch therefore keeps
+at least 2.1 uA when the pair is fully switched. The OTA is sized 1.5 x the plan's
+2 uA tail at the same current densities and voltages, so its noise, led by the
+sinks' flicker, scales as 1/sqrt(1.5) (row output_noise). The tail is 3 x the
+pbias diode at the same L = 4, and runs at Vsd = 0.4-1.0 V against the diode's
+1.2 V, with Vsd - Vdsat >= 0.27 V at ss, 1.62 V. In the pair, W/L = 30 keeps
+0.97 uA near weak inversion (gm1 = 17.6 uS), and 120 um2 a device give 1.0 mV
+sigma (A_vt 10.9 mV.um), 1.4 mV for the pair. The pair's body is on the common
+source in its own well. The sinks' W/L = 0.9 keeps gm_s (41 uS) near 2 gm1, and
+the sinks' flicker sets the output noise. The NMOS cascodes' W/L = 6 puts them in
+weak inversion (Vdsat 60-90 mV), which leaves vg room above the sinks at ss,
+-40 C, 1.62 V with 180 uA in M6. The PMOS cascodes are lvt because a pfet_01v8
+there needs pcas near 0.1 V, and W/L = 24 keeps their Vdsat near 0.11 V, which
+vg's top must leave at ff, 125 C. There this cascode's margin and the mirror's
+add up to about 0.19 V (mirror Vsg - Vdsat - cascode Vdsat), so pcas should give
+the mirror about 100 mV. The mirror is lvt in strong inversion (W/L = 0.75,
+Vdsat 0.27-0.45 V). Its Vsg of 0.75-1.04 V puts md high enough for the NMOS
+cascode and sink below it at ss, 1.62 V, -40 C, where a pfet_01v8 puts md at
+0.36 V, and Vsg - Vdsat (0.3 V) still covers the cascode above at ff, 125 C. Its
+low gm (18 uS, 0.8 x gm1) and 192 um2 a device keep its input-referred offset
+near 1 mV and its drift small (design review, R11).
+
+**Output stage (cells/basref_out.spice).** At W/L = 300, M6's Vsg stays at or
+below 1.21 V at ss, -40 C, 180 uA (vg >= 0.41 V) and at or above 0.83 V at ff,
+125 C with no load, which leaves room for the PMOS cascode and the
+strong-inversion mirror above vg. These are the two edges of vg's range (design
+review, R6). M6 then has gm6 >= 0.83 mS at 66 uA (fp2 at 500 pF >= 3.5 fc) and
+Vdsat <= 0.16 V at ss, 125 C, 180 uA against Vsd = 0.42 V. L = 0.5 is kept for
+rout (A2 about 40 dB). The sink is 59 x the nbias diode's width at the same
+L = 10 and carries 56 uA, since the wide device carries more per um than the W = 2
+diode. Rz is a 1.41 um wide res_high_po of 3.1 kOhm (2.7-3.5 over corners), above
+1/gm6 (1.2 kOhm at the lowest gm6), so the Miller zero sits in the left half
+plane. Cc is a 98 x 98 um MIM of 19.3 pF, which sets fc = beta gm1/(2 pi Cc) =
+72 kHz (gm1 = 17.6 uS at 0.97 uA a side). fc then stays >= 45 kHz at ss, -40 C
+(Iref 0.57 uA, cap high) and PSRR at 100 Hz >= 50 dB (design review, R4). The
+bottom plate (c1) is placed on vout, the stiff node.
+
+The core's devices are drawn as the fingers in the following table, and the junction
+areas (ad, as, pd, ps) on their device lines are those of these fingers.
+
+| device | fingers | arrangement |
+|---|---|---|
+| XMT, tail | 2 of 6 um | ts in the middle |
+| XM1, XM2, input pair | 8 of 7.5 um each | ABBA over BAAB in two-finger units, a dummy at each row end, every strip shared |
+| XM3, XM4, folding sinks | 2 of 4.5 um each | interdigitated fd-A-vss-B-fo-B-vss-A-fd |
+| XM5, XM6, NMOS cascodes | 2 of 3 um | drain in the middle |
+| XM7, XM8, PMOS cascodes | 4 of 6 um | sources at both ends |
+| XM9, XM10, mirror | 2 of 6 um each | interdigitated pd-A-vdd-B-po-B-vdd-A-pd |
+| M6, output device | 10 of 15 um | vdd at both ends |
+| M7, output sink | 5 of 23.6 um | diffusion within 13 um of the tap ring (latch-up limit 15 um) |
+
+**Feedback divider (tools/gen_fb.py, cells/basref_fb.spice).** The cell is generated
+because it holds 332 resistors and 264 transistors. Tap k gives beta_k = 0.600 /
+(1.200 + (k - 32) x 0.0015), so VOUT = VBG / beta_k steps by a uniform 1.5 mV at
+VBG = 0.600 V (1.152 V at code 0, 1.200 V at code 32 and 1.2465 V at code 63), which
+the single-step rows check (design review, R10). Code 0 is the tap nearest top, and
+the segment lengths grow towards it by 17%. With head share h_A above a tap and h_B
+below it, d(ln beta) = (1 - beta)(h_A - h_B) x (body drift), so the end codes keep
+the ratio of code 32 over temperature only if the segments and the end resistors
+have the same head share (design review, R9). A segment is two w = 5.73 devices in
+parallel (head 29 Ohm against 174-203 Ohm, share 0.15-0.17), where one device alone
+would have a share of 0.29-0.34 and need twice the end units. The end resistors are
+strings of w = 1.41 units whose length sets the string's head share to the segments'
+mean (about 0.156). w = 1.41 is the narrowest width whose strings keep the ratio's
+mismatch small, because the head part of a string mismatches as 0.063 sqrt(h)
+sqrt(345.8 / R) / (w + 0.156) and the body part as 0.0206 / sqrt(body area).
+The 300 kOhm string draws 4.0 uA from 1.2 V (3.4-3.6 uA at ss and 4.4-4.8 uA at ff
+over -40 to 125 C), inside the plan's 2.5-5 uA at every corner, and a lower total
+would leave that range at ff, -40 C. The tap sees about 75 kOhm. The divider's pole
+from top to fb counts the OTA's 1 pF and the string's own poly capacitance, mostly
+the wide segments at the taps, and moves to 1.25 MHz with 0.5 pF. Lengths are on
+the 0.005 um grid, and each end string mixes two lengths one grid step apart so that
+it lands within a few Ohm of its target.
+
+**Trim selector (tools/gen_fb.py, cells/basref_fb.spice).** The selector is a binary
+tree of 126 transmission gates. Level i is switched by trim_i, level 0 picks between
+adjacent taps (64 gates) and level 5 drives fb (2 gates). fb drives only the OTA's
+gate, so no DC current flows in any switch and the switch resistance only adds to
+the tap's RC. The switches pass about 0.58-0.61 V. The nfet has Vgs >= 1.0 V
+at 1.62 V, which gives about 4 kOhm at W = 1.0, and six in series stay well below
+the tap's 75 kOhm. The pfet helps little, but it balances the nfet's junction
+leakage to vss with its own from the n-well at vdd. Because each level's gates share
+one control, every tree node reaches the string through on-switches. In the kit's
+model at 125 C (any corner or supply) an nfet terminal (ad = 0.29 W, pd = 2 (W +
+0.29)) sinks about 16 pA/um2 x ad + 4.5 pA/um x (pd - W) to vss, and a pfet terminal
+sources about 7.3 pA/um x (pd - W) from its n-well with no area term. The pfet's
+W = 1.25 against the nfet's 1.0 balances them (+1 uV at 85 C). Six inverters make
+the complements, and the trim pins drive the other polarity directly. The kit's
+standard cells use pfet_01v8_hvt, which is not allowed, so the tree itself is the
+decoder. An inverter's pfet is 2x its nfet for a threshold near mid-rail, and each
+inverter drives at most 64 gates (about 0.2 pF).
