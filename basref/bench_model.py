@@ -11,7 +11,7 @@ from . import kit, model
 from .bench_trim import LOADS_A, TEMPS_C, VDDS_V
 from .ngspice import NgSpice, SpiceError
 from .simtester import SimulatedTester
-from .trim import CODES, MID_CODE, TrimError, trim
+from .trim import CODES, MID_CODE, TrimError, exact_code, trim
 
 FIT_TEMPS_C  = (-40.0, -10.0, 27.0, 60.0, 95.0, 125.0)
 FIXTURE_BETA = 0.5          # the ideal feedback that stands in for the divider
@@ -108,17 +108,22 @@ class Blocks:
 
     def noise(self, output, source):
         """Frequency, output and input-referred density of one .noise run."""
-        s = self.spice
-        s.command(f"alter {source} ac=1")
-        before = set(s.plots())
-        s.command(f"noise v({output}) {source} {NOISE_SWEEP}")
-        s.command(f"alter {source} ac=0")
-        spectra = [p for p in set(s.plots()) - before if "onoise_spectrum" in s.vectors(p)]
-        if len(spectra) != 1:
-            raise BenchError(f"noise on v({output}) left {len(spectra)} spectrum plots, not one")
-        s.command(f"setplot {spectra[0]}")
-        return (np.array(s.vector("frequency")), np.array(s.vector("onoise_spectrum")),
-                np.array(s.vector("inoise_spectrum")))
+        self.spice.command(f"alter {source} ac=1")
+        spectra = noise_run(self.spice, output, source)
+        self.spice.command(f"alter {source} ac=0")
+        return spectra
+
+
+def noise_run(spice, output, source):
+    """One .noise run over the noise band: frequency, output and input densities."""
+    before = set(spice.plots())
+    spice.command(f"noise v({output}) {source} {NOISE_SWEEP}")
+    spectra = [p for p in set(spice.plots()) - before if "onoise_spectrum" in spice.vectors(p)]
+    if len(spectra) != 1:
+        raise BenchError(f"noise on v({output}) left {len(spectra)} spectrum plots, not one")
+    spice.command(f"setplot {spectra[0]}")
+    return (np.array(spice.vector("frequency")), np.array(spice.vector("onoise_spectrum")),
+            np.array(spice.vector("inoise_spectrum")))
 
 
 # -----------------------------------------------------------------------------
@@ -212,7 +217,7 @@ def grid():
 
 def straddles(mid_a, mid_b):
     """True when the two mid-code readings round to codes on either side of a boundary."""
-    a, b = sorted((model.fractional_code(mid_a), model.fractional_code(mid_b)))
+    a, b = sorted((exact_code(mid_a), exact_code(mid_b)))
     return np.floor(a + 0.5) != np.floor(b + 0.5)
 
 
@@ -245,8 +250,8 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
     # the model's own trim
     own = model.model_trim(p)
     say(f"model_code = {own.code}")
-    say(f"* model's mid-code reading {own.mid_vout:.7f} V (fractional code "
-        f"{model.fractional_code(own.mid_vout):.3f})")
+    say(f"* model's mid-code reading {own.mid_vout:.7f} V (exact code "
+        f"{exact_code(own.mid_vout):.3f})")
     own_errors = []
     for vdd, temp, iload in grid():
         own_errors.append(model.error_mv(p, own.code, vdd, temp, iload))
@@ -260,8 +265,8 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
     tester = SimulatedTester(header, macro, vbg=vbg, spice=spice)
     result = trim(tester)
     say(f"code = {result.code}")
-    say(f"* transistors' mid-code reading {result.mid_vout:.7f} V (fractional code "
-        f"{model.fractional_code(result.mid_vout):.3f})")
+    say(f"* transistors' mid-code reading {result.mid_vout:.7f} V (exact code "
+        f"{exact_code(result.mid_vout):.3f})")
     diff = own.code - result.code
     say(f"code_diff = {diff}")
     if diff != 0:
@@ -316,13 +321,8 @@ def transistor_noise(spice, header, macro, vbg, vdd, temp):
     ] + pins + [".end"])
     spice.command(f"option temp={temp}")
     spice.op()
-    before = set(spice.plots())
-    spice.command(f"noise v(vout) vbg {NOISE_SWEEP}")
-    spectra = [p for p in set(spice.plots()) - before if "onoise_spectrum" in spice.vectors(p)]
-    if len(spectra) != 1:
-        raise BenchError("the die's noise run left no spectrum")
-    spice.command(f"setplot {spectra[0]}")
-    return model.integrate_rms(spice.vector("frequency"), spice.vector("onoise_spectrum"))
+    freq, density, _ = noise_run(spice, "vout", "vbg")
+    return model.integrate_rms(freq, density)
 
 
 def main(argv=None):

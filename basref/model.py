@@ -142,11 +142,6 @@ def model_trim(p):
     return trim(ModelTester(p))
 
 
-def fractional_code(mid_vout):
-    """The exact code that the trim rounds: 32 + 800 (1.200 V / V32 - 1)."""
-    return MID_CODE + TARGET_V / 1.5e-3 * (TARGET_V / mid_vout - 1.0)
-
-
 # -----------------------------------------------------------------------------
 # Output noise
 # -----------------------------------------------------------------------------

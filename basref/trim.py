@@ -80,9 +80,14 @@ def predicted(mid_vout, code):
 # A code selects a divider ratio, so it scales the die's own output:
 # V(k) = V32 (1.200 + (k - 32) x 1.5 mV) / 1.200, and 1.200 V needs
 # k = 32 + 800 (1.200 / V32 - 1).
+def exact_code(mid_vout):
+    """The unrounded code that brings a die reading `mid_vout` at mid-code to 1.200 V."""
+    return MID_CODE + TARGET_V * TARGET_V / (mid_vout * STEP_V) - TARGET_V / STEP_V
+
+
 def code_for(mid_vout):
     """The code that brings a die reading `mid_vout` at mid-code to 1.200 V."""
-    code = MID_CODE + round(TARGET_V * TARGET_V / (mid_vout * STEP_V) - TARGET_V / STEP_V)
+    code = round(exact_code(mid_vout))
     if code == CODES.stop:
         code = CODES.stop - 1      # just past the top: code 63 and the verify decide
     if code not in CODES:

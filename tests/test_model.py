@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from basref import bench_model, model
-from basref.trim import TARGET_V
+from basref.trim import exact_code
 
 
 IDEAL_TAPS = 0.6 / (1.2 + (np.arange(64) - 32) * 1.5e-3)
@@ -71,9 +71,9 @@ def test_model_trims_with_the_production_procedure():
     assert abs(model.error_mv(p, result.code, 1.8, 27, 0.0)) < 0.75
 
 
-def test_fractional_code_and_straddle():
-    assert model.fractional_code(1.2) == pytest.approx(32.0)
-    assert model.fractional_code(1.2045) == pytest.approx(32 - 800 * 0.0045 / 1.2045)
+def test_exact_code_and_straddle():
+    assert exact_code(1.2) == pytest.approx(32.0)
+    assert exact_code(1.2045) == pytest.approx(32 - 800 * 0.0045 / 1.2045)
     below, above = 1.2 / (1 + 0.49 / 800), 1.2 / (1 + 0.51 / 800)
     assert bench_model.straddles(below, above) and bench_model.straddles(above, below)
     assert not bench_model.straddles(1.2, 1.2001)
