@@ -184,6 +184,12 @@ holds, as the following table shows.
   Fix: the startup row also runs 10 us and 1 ms supply ramps from 0 V at every corner;
   the ramps at 27 C and -40 C stay dead without the start-up (fault startup_removed).
 
+- **The fault trim_sign_slip stopped applying** (CI: "patch exited with 1", faults
+  check). Cause: the trim's unrounded code moved into its own function, exact_code,
+  which the model bench shares, so the patched line no longer existed. Fix: the
+  patch now puts its sign slip in exact_code, and 13 of the trim's pytest cases
+  fail on the patched copy.
+
 ## Model (basref/model.py, basref/bench_model.py)
 
 - **A model bench of separate blocks could fit another die than the transistors'.**
