@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import kit, model
-from .bench_trim import LOADS_A, TEMPS_C, VDDS_V
+from .bench_trim import VDDS_V, grid
 from .ngspice import NgSpice, SpiceError
 from .simtester import SimulatedTester
 from .trim import CODES, MID_CODE, TrimError, exact_code, trim
@@ -211,10 +211,6 @@ def fit(readings, vbg):
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-def grid():
-    return [(vdd, temp, iload) for vdd in VDDS_V for temp in TEMPS_C for iload in LOADS_A]
-
-
 def straddles(mid_a, mid_b):
     """True when the two mid-code readings round to codes on either side of a boundary."""
     a, b = sorted((exact_code(mid_a), exact_code(mid_b)))

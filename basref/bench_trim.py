@@ -15,6 +15,11 @@ TEMPS_C = tuple(range(-40, 126, 15)) + (27,)   # 15 C steps from -40 to 125 C, a
 LOADS_A = (0.0, 100e-6)
 
 
+def grid():
+    """The trimmed-error conditions: (supply, temperature, load), in print order."""
+    return [(vdd, temp, iload) for vdd in VDDS_V for temp in TEMPS_C for iload in LOADS_A]
+
+
 def run(tester, sweep=True, out=sys.stdout):
     result = trim(tester)
     print(f"code = {result.code}", file=out)
@@ -23,16 +28,13 @@ def run(tester, sweep=True, out=sys.stdout):
     print(f"vout_v = {result.vout:.7f}", file=out)
     worst = 0.0
     if sweep:
-        for vdd in VDDS_V:
-            for temp in TEMPS_C:
-                for iload in LOADS_A:
-                    tester.conditions(vdd, temp, iload)
-                    err = (tester.read_vout() - TARGET_V) * 1e3
-                    worst = max(worst, abs(err), key=abs)
-                    print(f"* vdd={vdd} temp={temp} iload={iload}", file=out)
-                    print(f"error_mv = {err:.4f}", file=out)
-        print(f"* worst |error| {worst:.3f} mV over {len(VDDS_V) * len(TEMPS_C) * len(LOADS_A)} "
-              "conditions", file=out)
+        for vdd, temp, iload in grid():
+            tester.conditions(vdd, temp, iload)
+            err = (tester.read_vout() - TARGET_V) * 1e3
+            worst = max(worst, abs(err), key=abs)
+            print(f"* vdd={vdd} temp={temp} iload={iload}", file=out)
+            print(f"error_mv = {err:.4f}", file=out)
+        print(f"* worst |error| {worst:.3f} mV over {len(grid())} conditions", file=out)
     return result
 
 

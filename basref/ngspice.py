@@ -148,11 +148,5 @@ class NgSpice:
         return values
 
     def value(self, name):
-        """A real scalar of the current plot, checked finite."""
-        info = self.lib.ngGet_Vec_Info(name.encode())
-        if not info or not info.contents.v_realdata or info.contents.v_length < 1:
-            raise SpiceError(f"ngspice has no vector {name!r}")
-        x = info.contents.v_realdata[info.contents.v_length - 1]
-        if not math.isfinite(x):
-            raise SpiceError(f"ngspice vector {name!r} is not finite: {x}")
-        return x
+        """A real scalar of the current plot (a vector's last value), checked finite."""
+        return self.vector(name)[-1]
