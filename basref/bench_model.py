@@ -235,7 +235,7 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
             f"{20 * np.log10(p.a0_at(temp)):8.2f} {p.rout_at(temp) * 1e3:12.2f} "
             f"{np.polyval(p.beta_drift[MID_CODE], model.x_of(temp)) * 1e6:18.2f}")
     say(f"beta_mid = {p.beta[MID_CODE]:.7f}")
-    say(f"ratio_err_ppm = {(p.beta[MID_CODE] / (vbg / model.TARGET_V) - 1) * 1e6:.2f}")
+    say(f"ratio_err_ppm = {(p.beta[MID_CODE] / (model.VBG_V / model.TARGET_V) - 1) * 1e6:.2f}")
     say(f"vos_mv = {p.vos_at(model.T_REF_C) * 1e3:.4f}")
     say(f"a0_db = {20 * np.log10(p.a0_at(model.T_REF_C)):.2f}")
     say(f"vn_uvrms = {model.output_noise(spectra) * 1e6:.2f}")
