@@ -222,6 +222,11 @@ holds, as the following table shows.
   die 5 then takes 34 s and gives its 78 errors equal to the sign-off run's to the
   printed 0.1 uV; the model bench takes 48 s with every figure equal.
 
+- **The datasheet's agreement table first counted 25 dies at tt, not 30.** Cause:
+  signoff's values.csv keeps a row's equal values under one place only once, so
+  dividing its lines by 78 conditions undercounts. Fix: tools/datasheet.py counts
+  the distinct dies named in the rows.
+
 ## Sizing notes
 
 The reasons behind each block's sizes are given below, at tt, 27 C unless a corner
