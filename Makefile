@@ -2,9 +2,11 @@
 # Makefile: basref benches, layout and sign-off
 # =============================================================================
 #   make bench CORNER=ss_1v62_m40 [LEVEL=extracted|schematic]   every bench at one corner
-#   make mc SAMPLES=100 [LEVEL=...]                              fixed-seed mismatch set
+#   make mc SAMPLES=100 [LEVEL=...]                              fixed-seed mismatch set and its tables
+#   make mismatch-set SAMPLES=100 [LEVEL=...]                    doc/mismatch-set.md's tables from build/mc
 #   make trim DIE=17 [CORNER=tt_1v80_27] [LEVEL=...]             production trim of one die
 #   make layout drc lvs pex                                      draw, check, extract the core
+#   make picture                                                 doc/basref_core.png from the drawn core
 #   make test                                                    pytest, layout, sign-off, pending
 #   make model CORNER=ss_1v62_m40 [DIE=5]                        model fitted on one die, beside its transistors
 #   make curves                                                  the datasheet's curves (doc/*.png)
@@ -22,7 +24,7 @@ LEVEL ?= extracted
 SAMPLES ?= 100
 JOBS ?= $(shell nproc)
 
-.PHONY: bench mc trim test pytest signoff pending layout drc lvs pex model curves datasheet
+.PHONY: bench mc mismatch-set trim test pytest signoff pending layout picture drc lvs pex model curves datasheet
 
 # -----------------------------------------------------------------------------
 # Argument checks
@@ -52,6 +54,11 @@ mc: layout
 	for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) $(MC_BENCHES) --corner $$c $(LEVEL_FLAG) --samples $(SAMPLES) -j $(JOBS) \
 	    --out build/mc/$$c || exit 1; done
+	$(MAKE) mismatch-set
+
+mismatch-set:
+	$(check_level)
+	$(PYTHON) tools/mismatch_set.py --mc build/mc --samples $(SAMPLES) --level $(LEVEL)
 
 trim: $(if $(filter extracted,$(LEVEL)),pex,)
 	$(check_corner)
@@ -63,8 +70,13 @@ trim: $(if $(filter extracted,$(LEVEL)),pex,)
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
+# The picture is tracked, so only its own target renders it, and an unchanged
+# picture is left untouched.
 layout:
 	$(PYTHON) layout/basref_core.py
+
+picture: layout
+	$(PYTHON) layout/basref_core.py --picture
 
 drc: layout
 	signoff run $(CORE_CONFIG) --only drc
@@ -117,5 +129,5 @@ $(REPORT): $(SOURCES)
 	$(MAKE) layout
 	signoff run $(CONFIG)
 
-datasheet: pex curves $(CORE_REPORT) $(REPORT)
+datasheet: pex picture curves $(CORE_REPORT) $(REPORT)
 	$(PYTHON) tools/datasheet.py --jobs $(JOBS) --samples $(SAMPLES) --report build/signoff/basref

@@ -10,8 +10,9 @@ import numpy as np
 from . import kit, model
 from .bench_trim import VDDS_V, grid
 from .ngspice import NgSpice, SpiceError
-from .simtester import SimulatedTester
-from .trim import CODES, MID_CODE, TrimError, exact_code, trim
+from .simtester import CTAP_F, SimulatedTester, pin_sources
+from .trim import (CODES, MID_CODE, TAP_TARGET_V, TrimError, exact_code, tap_step, trim,
+                   trim_tap)
 
 FIT_TEMPS_C  = (-40.0, -10.0, 27.0, 60.0, 95.0, 125.0)
 FIXTURE_BETA = 0.5          # the ideal feedback that stands in for the divider
@@ -22,6 +23,14 @@ NOISE_CLOAD  = "500p"
 NOISE_SWEEP  = "dec 20 10 100k"
 UNTRIMMED_TEMPS_C = (-40.0, 125.0)
 PINS = " ".join(f"trim{i}" for i in range(6))
+TAP_PINS = " ".join(f"taptrim{i}" for i in range(6))
+
+# The ratios are read at the string's own nodes, because the trees carry no current
+# (they add under 4 ppm at vtap and 0.5 ppm at fb, at 125 C) and a reading through a
+# tree costs a whole operating point of the divider for each code. Each temperature
+# selects another code on both trees, so that the six readings through them catch
+# a tree level swapped or inverted.
+TREE_CODES = (42, 12, 48, 21, 51, 15)
 
 
 class BenchError(RuntimeError):
@@ -45,11 +54,12 @@ def blocks_deck(header, macro, divider):
     ]
     if divider:
         lines += ["Vddf vddf 0 dc 1.8",
-                  f"xfb vddf 0 top fb {PINS} basref_fb",
-                  f"Vtop top 0 dc {TOP_V} ac 0"]
-        lines += ["Vcode code 0 dc 32"]
-        lines += [f"Bt{i} trim{i} 0 v = v(vddf) * (floor(v(code) / {2 ** i} + 0.01)"
-                  f" - 2 * floor(v(code) / {2 ** (i + 1)} + 0.01))" for i in range(6)]
+                  f"xfb vddf 0 top fb {PINS} vtap {TAP_PINS} basref_fb",
+                  f"Vtop top 0 dc {TOP_V} ac 0",
+                  f"Ctap vtap 0 {CTAP_F}",
+                  "Vcode code 0 dc 32",
+                  "Vtapcode tapcode 0 dc 32"]
+        lines += pin_sources("t", "trim", "code", "vddf") + pin_sources("tt", "taptrim", "tapcode", "vddf")
     else:
         lines += [f"Efix inn fixn vout 0 {FIXTURE_BETA}",
                   "Vx fixn 0 dc 0 ac 0",
@@ -68,11 +78,15 @@ class Blocks:
         if divider:
             spice.command("alter vddc dc=0")
             spice.command("alter vbg dc=0")
+
+            # The divider converges by plain iterations from zero, in a third of the
+            # iterations that gmin stepping takes, so they get their try here.
+            spice.command("option noopiter=0")
         else:
             spice.command(f"alter vbg dc={vbg}")
         self.vdd = 1.8
 
-    def set(self, vdd=None, temp=None, iload=None, code=None):
+    def set(self, vdd=None, temp=None, iload=None, code=None, tap_code=None):
         if vdd is not None:
             self.vdd = vdd
             self.spice.command(f"alter {'vddf' if self.divider else 'vddc'} dc={vdd}")
@@ -82,6 +96,8 @@ class Blocks:
             self.spice.command(f"alter il dc={iload}")
         if code is not None:
             self.spice.command(f"alter vcode dc={code}")
+        if tap_code is not None:
+            self.spice.command(f"alter vtapcode dc={tap_code}")
 
     def op(self):
         self.spice.op()
@@ -92,10 +108,14 @@ class Blocks:
         s = self.op()
         return s.value("v(inn)") - s.value("v(vbg)"), s.value("v(vout)")
 
-    def taps(self):
+    def ratios(self):
+        """The main taps, the fine nodes, fb and vtap, each over top."""
         s = self.spice
         top = s.value("v(top)")
-        return np.array([s.value(f"v(xfb.t{k})") / top for k in CODES])
+        return {"taps": np.array([s.value(f"v(xfb.t{k})") / top for k in CODES]),
+                "fine": np.array([s.value(f"v(xfb.f{j})") / top for j in CODES]),
+                "fb": s.value("v(fb)") / top,
+                "vtap": s.value("v(vtap)") / top}
 
     def open_loop_gain(self):
         s = self.spice
@@ -155,22 +175,18 @@ def measure(spice, header, macro, vbg, noise_vdd, noise_temp):
     readings.update(noise_freq=freq, noise_core=inp, noise_gain=out / inp, noise_temp=noise_temp)
     spice.command("remcirc")
 
-    # divider: every code at 27 C, its taps over temperature
+    # divider: its nodes over temperature, through both trees at one code each
     divider = Blocks(spice, header, macro, vbg, divider=True)
-    divider.set(vdd=1.8, temp=model.T_REF_C)
-    spice.command(f"dc vcode {CODES.start} {CODES.stop - 1} 1")
-    fb = np.array(spice.vector("v(fb)")) / np.array(spice.vector("v(top)"))
-    if fb.shape != (len(CODES),):
-        raise BenchError(f"the code sweep gave {fb.shape} readings, not {len(CODES)}")
-    readings["beta"] = fb
-    divider.set(code=MID_CODE)
-    taps = []
-    for temp in FIT_TEMPS_C:
-        divider.set(temp=temp)
+    divider.set(vdd=1.8)
+    rows = {name: [] for name in ("taps", "fine", "fb", "vtap")}
+    for temp, code in zip(FIT_TEMPS_C, TREE_CODES):
+        divider.set(temp=temp, code=code, tap_code=code)
         divider.op()
-        taps.append(divider.taps())
-    readings["taps"] = np.array(taps)
-    divider.set(vdd=noise_vdd, temp=noise_temp, code=MID_CODE)
+        for name, value in divider.ratios().items():
+            rows[name].append(value)
+    readings.update({k: np.array(v) for k, v in rows.items()})
+    readings["tree_codes"] = np.array(TREE_CODES)
+    divider.set(vdd=noise_vdd, temp=noise_temp, code=MID_CODE, tap_code=MID_CODE)
     divider.op()
     freq_fb, out_fb, _ = divider.noise("fb", "vtop")
     if freq_fb.shape != freq.shape or not np.allclose(freq, freq_fb):
@@ -180,6 +196,33 @@ def measure(spice, header, macro, vbg, noise_vdd, noise_temp):
     return readings
 
 
+def drift_fits(name, temps, ratios):
+    """The nodes' ratios at 27 C, and each node's drift from its own, quadratic."""
+    ratios = model.finite_array(name, ratios, shape=(len(temps), len(CODES)))
+    at_ref = ratios[list(temps).index(model.T_REF_C)]
+    drift = [model.fit_polynomial(f"{name}[{k}]", temps, ratios[:, k] / at_ref[k] - 1, 2)
+             for k in CODES]
+    return at_ref, np.array(drift)
+
+
+def tree_misreads(readings):
+    """(tree, code, node) wherever a tree's output is nearer another node than its code's."""
+    misreads = []
+    for row, code in enumerate(readings["tree_codes"]):
+        for tree, nodes, out in (("main", "taps", "fb"), ("tap", "fine", "vtap")):
+            node = int(np.argmin(np.abs(readings[nodes][row] - readings[out][row])))
+            if node != code:
+                misreads.append((tree, int(code), node))
+    return misreads
+
+
+def tree_offsets_ppm(readings):
+    """The worst offset of fb and of vtap from their selected nodes, in ppm."""
+    rows = range(len(readings["tree_codes"]))
+    return [max(((readings[out][r] / readings[nodes][r][readings["tree_codes"][r]] - 1) * 1e6
+                 for r in rows), key=abs) for nodes, out in (("taps", "fb"), ("fine", "vtap"))]
+
+
 def fit(readings, vbg):
     """Model parameters from the block readings."""
     temps = readings["temps"]
@@ -187,16 +230,10 @@ def fit(readings, vbg):
     vos = readings["e0"] + readings["vout0"] / a0
     s_vdd = (readings["e_high"] - readings["e_low"]) / (max(VDDS_V) - min(VDDS_V))
     rout = (readings["vout0"] - readings["vout_load"]) / LOAD_A
-
-    # each code's drift is its own tap's: the tap nearest its 27 C reading
-    taps = readings["taps"]
-    at_ref = taps[list(temps).index(model.T_REF_C)]
-    tap_of_code = [int(np.argmin(np.abs(at_ref - b))) for b in readings["beta"]]
-    drift = np.array([model.fit_polynomial(f"beta_drift[{k}]", temps,
-                                           taps[:, tap_of_code[k]] / at_ref[tap_of_code[k]] - 1, 2)
-                      for k in CODES])
+    beta, beta_drift = drift_fits("beta_drift", temps, readings["taps"])
+    tap, tap_drift = drift_fits("tap_drift", temps, readings["fine"])
     parameters = model.Parameters(
-        beta=readings["beta"], beta_drift=drift,
+        beta=beta, beta_drift=beta_drift, tap=tap, tap_drift=tap_drift,
         vos=model.fit_polynomial("vos", temps, vos, 3),
         s_vdd=model.fit_polynomial("s_vdd", temps, s_vdd, 3),
         log_a0=model.fit_polynomial("log_a0", temps, np.log10(a0), 3),
@@ -205,7 +242,7 @@ def fit(readings, vbg):
     spectra = model.NoiseSpectra(freq=readings["noise_freq"], core=readings["noise_core"],
                                  divider=readings["noise_divider"], gain=readings["noise_gain"],
                                  temp_c=readings["noise_temp"])
-    return parameters, spectra, tap_of_code
+    return parameters, spectra, tree_misreads(readings)
 
 
 # -----------------------------------------------------------------------------
@@ -217,25 +254,43 @@ def straddles(mid_a, mid_b):
     return np.floor(a + 0.5) != np.floor(b + 0.5)
 
 
+def exact_tap_code(tap):
+    """The unrounded tap code that brings a tap trim's mid-code reading to 0.900 V."""
+    return MID_CODE + (TAP_TARGET_V - tap.mid_vtap) / tap_step(tap.vout)
+
+
+def tap_straddles(tap_a, tap_b):
+    """True when two tap trims' mid-code readings round to tap codes on either side
+    of a boundary."""
+    a, b = sorted((exact_tap_code(tap_a), exact_tap_code(tap_b)))
+    return np.floor(a + 0.5) != np.floor(b + 0.5)
+
+
 def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, noise=False,
         out=sys.stdout):
     def say(text):
         print(text, file=out)
 
     readings = measure(spice, header, macro, vbg, corner_vdd, corner_temp)
-    p, spectra, tap_of_code = fit(readings, vbg)
-    if tap_of_code != list(CODES):
-        say(f"* codes read other taps than their own: {tap_of_code}")
+    p, spectra, misreads = fit(readings, vbg)
+    for tree, code, node in misreads:
+        say(f"* the {tree} tree reads node {node} at code {code}")
+    fb_ppm, vtap_ppm = tree_offsets_ppm(readings)
+    say(f"* trees against their nodes, worst: fb {fb_ppm:+.2f} ppm, vtap {vtap_ppm:+.2f} ppm")
 
     # parameters
     say("* model parameters, from basref_fb and basref_core with basref_bias apart")
-    say("*   T (C)   Vos (mV)  S_vdd (uV/V)  A0 (dB)  Rout (mOhm)  beta_32 drift (ppm)")
+    say("*   T (C)   Vos (mV)  S_vdd (uV/V)  A0 (dB)  Rout (mOhm)  beta_32 drift (ppm)"
+        "  r_32 drift (ppm)")
     for temp in FIT_TEMPS_C:
         say(f"* {temp:7.1f} {p.vos_at(temp) * 1e3:10.4f} {p.s_vdd_at(temp) * 1e6:13.2f} "
             f"{20 * np.log10(p.a0_at(temp)):8.2f} {p.rout_at(temp) * 1e3:12.2f} "
-            f"{np.polyval(p.beta_drift[MID_CODE], model.x_of(temp)) * 1e6:18.2f}")
+            f"{np.polyval(p.beta_drift[MID_CODE], model.x_of(temp)) * 1e6:18.2f} "
+            f"{np.polyval(p.tap_drift[MID_CODE], model.x_of(temp)) * 1e6:17.2f}")
     say(f"beta_mid = {p.beta[MID_CODE]:.7f}")
     say(f"ratio_err_ppm = {(p.beta[MID_CODE] / (model.VBG_V / model.TARGET_V) - 1) * 1e6:.2f}")
+    say(f"tap_mid = {p.tap[MID_CODE]:.7f}")
+    say(f"tap_ratio_err_ppm = {(p.tap[MID_CODE] / (TAP_TARGET_V / model.TARGET_V) - 1) * 1e6:.2f}")
     say(f"vos_mv = {p.vos_at(model.T_REF_C) * 1e3:.4f}")
     say(f"a0_db = {20 * np.log10(p.a0_at(model.T_REF_C)):.2f}")
     say(f"vn_uvrms = {model.output_noise(spectra) * 1e6:.2f}")
@@ -248,12 +303,20 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
     say(f"model_code = {own.code}")
     say(f"* model's mid-code reading {own.mid_vout:.7f} V (exact code "
         f"{exact_code(own.mid_vout):.3f})")
-    own_errors = []
+    own_tap = model.model_trim_tap(p, own.code)
+    say(f"model_tap_code = {own_tap.code}")
+    say(f"* model's tap mid-code reading {own_tap.mid_vtap:.7f} V (exact tap code "
+        f"{exact_tap_code(own_tap):.3f})")
+    own_errors, own_tap_errors = [], []
     for vdd, temp, iload in grid():
         own_errors.append(model.error_mv(p, own.code, vdd, temp, iload))
+        own_tap_errors.append(model.tap_error_mv(p, own.code, own_tap.code, vdd, temp, iload))
         say(f"* vdd={vdd} temp={temp} iload={iload}")
         say(f"model_error_mv = {own_errors[-1]:.4f}")
+        say(f"model_tap_error_mv = {own_tap_errors[-1]:.4f}")
     say(f"* model's trimmed error at its own code: {min(own_errors):+.3f}..{max(own_errors):+.3f} mV")
+    say(f"* model's trimmed tap error at its own codes: "
+        f"{min(own_tap_errors):+.3f}..{max(own_tap_errors):+.3f} mV")
     if not transistors:
         return p, spectra, own, None
 
@@ -269,8 +332,26 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
         why = ("the two mid-code readings straddle a code boundary"
                if straddles(own.mid_vout, result.mid_vout) else "not a boundary straddle")
         say(f"* codes differ by {diff}: {why}")
+
+    # their tap, with their main code applied
+    tap = trim_tap(tester, result.vout)
+    say(f"tap_code = {tap.code}")
+    say(f"* transistors' tap mid-code reading {tap.mid_vtap:.7f} V (exact tap code "
+        f"{exact_tap_code(tap):.3f})")
+    # A main step moves vtap by about 2.25 tap steps, so the tap codes are compared
+    # at the transistors' main code.
+    compared = own_tap if diff == 0 else model.model_trim_tap(p, result.code)
+    if diff != 0:
+        say(f"* model's tap code at the transistors' main code {result.code}: {compared.code}")
+    tap_diff = compared.code - tap.code
+    say(f"tap_code_diff = {tap_diff}")
+    if tap_diff != 0:
+        why = ("the two tap mid-code readings straddle a tap code boundary"
+               if tap_straddles(compared, tap) else "not a boundary straddle")
+        say(f"* tap codes differ by {tap_diff}: {why}")
     tester.set_code(MID_CODE)
-    summary = [("code", f"{own.code}", f"{result.code}")]
+    summary = [("code", f"{own.code}", f"{result.code}"),
+               ("tap code", f"{own_tap.code}", f"{tap.code}")]
     for temp in UNTRIMMED_TEMPS_C:
         tester.conditions(corner_vdd, temp, 0.0)
         measured = (tester.read_vout() - model.TARGET_V) * 1e3
@@ -279,8 +360,9 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
         say(f"untrimmed_delta_mv = {predicted - measured:.4f}")
         summary.append((f"untrimmed, {temp:g} C (mV)", f"{predicted:+.3f}", f"{measured:+.3f}"))
     tester.set_code(result.code)
-    worst = 0.0
-    measured_errors = []
+    tester.set_tap_code(tap.code)
+    worst, worst_tap = 0.0, 0.0
+    measured_errors, measured_tap_errors = [], []
     for vdd, temp, iload in grid():
         tester.conditions(vdd, temp, iload)
         measured = (tester.read_vout() - model.TARGET_V) * 1e3
@@ -290,10 +372,20 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
         say(f"* vdd={vdd} temp={temp} iload={iload}: model {predicted:+.4f} mV, "
             f"transistors {measured:+.4f} mV")
         say(f"trim_delta_mv = {predicted - measured:.4f}")
-    say(f"* worst model - transistors {worst:+.4f} mV over {len(grid())} conditions")
+        measured = (tester.read_vtap() - TAP_TARGET_V) * 1e3
+        predicted = model.tap_error_mv(p, result.code, tap.code, vdd, temp, iload)
+        measured_tap_errors.append(measured)
+        worst_tap = max(worst_tap, predicted - measured, key=abs)
+        say(f"* tap: model {predicted:+.4f} mV, transistors {measured:+.4f} mV")
+        say(f"tap_delta_mv = {predicted - measured:.4f}")
+    say(f"* worst model - transistors {worst:+.4f} mV, tap {worst_tap:+.4f} mV, "
+        f"over {len(grid())} conditions")
 
     summary.append(("trimmed error (mV)", f"{min(own_errors):+.3f}..{max(own_errors):+.3f}",
                     f"{min(measured_errors):+.3f}..{max(measured_errors):+.3f}"))
+    summary.append(("trimmed tap error (mV)",
+                    f"{min(own_tap_errors):+.3f}..{max(own_tap_errors):+.3f}",
+                    f"{min(measured_tap_errors):+.3f}..{max(measured_tap_errors):+.3f}"))
     if noise:
         spice.command("remcirc")
         measured = transistor_noise(spice, header, macro, vbg, corner_vdd, corner_temp)
@@ -307,12 +399,14 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
 
 def transistor_noise(spice, header, macro, vbg, vdd, temp):
     """Output noise of the whole die over the noise band, as the noise bench runs it."""
-    pins = [f"Vt{i} trim{i} 0 dc {vdd if (MID_CODE >> i) & 1 else 0.0}" for i in range(6)]
+    pins = [f"V{pin}{i} {pin}{i} 0 dc {vdd if (MID_CODE >> i) & 1 else 0.0}"
+            for pin in ("trim", "taptrim") for i in range(6)]
     spice.load(["* basref model bench: the die's output noise"] + header + macro + [
         f"Vdd vdd 0 dc {vdd}",
         f"Vbg vbg_src 0 dc {vbg} ac 1",
         f"Rbg vbg_src vbg {model.RBG_OHM}",
-        f"Xdut vdd 0 vbg vout {PINS} basref",
+        f"Xdut vdd 0 vbg vout {PINS} vtap {TAP_PINS} basref",
+        f"Ctap vtap 0 {CTAP_F}",
         f"Cl vout 0 {NOISE_CLOAD}",
     ] + pins + [".end"])
     spice.command(f"option temp={temp}")

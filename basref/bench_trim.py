@@ -8,7 +8,7 @@ import sys
 from .kit import SetupError
 from .ngspice import SpiceError
 from .simtester import VBG_V, open_die
-from .trim import TARGET_V, TrimError, trim
+from .trim import TAP_TARGET_V, TARGET_V, TrimError, trim, trim_tap
 
 VDDS_V = (1.62, 1.80, 1.98)
 TEMPS_C = tuple(range(-40, 126, 15)) + (27,)   # 15 C steps from -40 to 125 C, and 27 C
@@ -26,16 +26,25 @@ def run(tester, sweep=True, out=sys.stdout):
     print(f"mid_vout_v = {result.mid_vout:.7f}", file=out)
     print(f"trim_vout_v = {result.vout:.7f}", file=out)
     print(f"vout_v = {result.vout:.7f}", file=out)
-    worst = 0.0
+
+    # the tap, with VOUT's code applied
+    tap = trim_tap(tester, result.vout)
+    print(f"tap_code = {tap.code}", file=out)
+    print(f"mid_vtap_v = {tap.mid_vtap:.7f}", file=out)
+    print(f"trim_vtap_v = {tap.vtap:.7f}", file=out)
+    print(f"tap_mid_error_mv = {tap.mid_error_mv:.4f}", file=out)
     if sweep:
+        errors, tap_errors = [], []
         for vdd, temp, iload in grid():
             tester.conditions(vdd, temp, iload)
-            err = (tester.read_vout() - TARGET_V) * 1e3
-            worst = max(worst, abs(err), key=abs)
+            errors.append((tester.read_vout() - TARGET_V) * 1e3)
+            tap_errors.append((tester.read_vtap() - TAP_TARGET_V) * 1e3)
             print(f"* vdd={vdd} temp={temp} iload={iload}", file=out)
-            print(f"error_mv = {err:.4f}", file=out)
-        print(f"* worst |error| {worst:.3f} mV over {len(grid())} conditions", file=out)
-    return result
+            print(f"error_mv = {errors[-1]:.4f}", file=out)
+            print(f"tap_error_mv = {tap_errors[-1]:.4f}", file=out)
+        print(f"* worst |error| {max(errors, key=abs):.3f} mV, tap {max(tap_errors, key=abs):.3f} mV, "
+              f"over {len(grid())} conditions", file=out)
+    return result, tap
 
 
 def main(argv=None):

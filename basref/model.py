@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .trim import CODES, MID_CODE, TARGET_V, Tester, trim
+from .trim import CODES, MID_CODE, TAP_TARGET_V, TARGET_V, Tester, trim, trim_tap
 
 # -----------------------------------------------------------------------------
 # Reference conditions
@@ -20,6 +20,7 @@ BOLTZMANN  = 1.380649e-23
 NOISE_BAND = (10.0, 100e3)
 
 BETA_RANGE = (0.4, 0.6)     # a tap ratio outside this is a broken reading
+TAP_RANGE  = (0.70, 0.80)   # likewise for the 0.9 V tap
 VOS_MAX_V  = 0.1
 A0_MIN     = 10.0
 
@@ -58,6 +59,14 @@ def fit_polynomial(name, temps_c, values, degree):
     return np.polyfit(x_of(temps), values, degree)
 
 
+def ratios(name, value, limits):
+    """One divider ratio for each code, each inside its plausible range."""
+    array = finite_array(name, value, shape=(len(CODES),))
+    if not np.all((array > limits[0]) & (array < limits[1])):
+        raise ModelError(f"{name} outside {limits}: {array.min():.6f}..{array.max():.6f}")
+    return array
+
+
 # -----------------------------------------------------------------------------
 # Parameters of one die
 # -----------------------------------------------------------------------------
@@ -65,8 +74,10 @@ def fit_polynomial(name, temps_c, values, degree):
 class Parameters:
     """One die at one corner. Polynomials are in x = (T - 27 C) / 100 C."""
 
-    beta: np.ndarray         # (64,) fb / top for each code at 27 C            basref_fb, code sweep
+    beta: np.ndarray         # (64,) fb / top for each code at 27 C            basref_fb, its taps
     beta_drift: np.ndarray   # (64, 3) beta_k(T) / beta_k(27 C) - 1, quadratic basref_fb, its taps
+    tap: np.ndarray          # (64,) vtap / top for each tap code at 27 C      basref_fb, fine nodes
+    tap_drift: np.ndarray    # (64, 3) r_j(T) / r_j(27 C) - 1, quadratic       basref_fb, fine nodes
     vos: np.ndarray          # V, input offset Vos(T)                         core + bias, fixture loop
     s_vdd: np.ndarray        # V/V, signed input-referred dVOS/dVDD (T)       core + bias, 1.62/1.98 V
     log_a0: np.ndarray       # log10 of the open-loop DC gain A0(T)           core + bias, .ac
@@ -74,10 +85,10 @@ class Parameters:
     vbg: float = VBG_V
 
     def __post_init__(self):
-        self.beta = finite_array("beta", self.beta, shape=(len(CODES),))
-        if not np.all((self.beta > BETA_RANGE[0]) & (self.beta < BETA_RANGE[1])):
-            raise ModelError(f"beta outside {BETA_RANGE}: {self.beta.min():.6f}..{self.beta.max():.6f}")
+        self.beta = ratios("beta", self.beta, BETA_RANGE)
         self.beta_drift = finite_array("beta_drift", self.beta_drift, shape=(len(CODES), 3))
+        self.tap = ratios("tap", self.tap, TAP_RANGE)
+        self.tap_drift = finite_array("tap_drift", self.tap_drift, shape=(len(CODES), 3))
         for name in ("vos", "s_vdd", "log_a0", "rout"):
             array = finite_array(name, getattr(self, name))
             if array.ndim != 1:
@@ -93,6 +104,11 @@ class Parameters:
         if code not in CODES:
             raise ModelError(f"code {code} is outside 0..63")
         return self.beta[code] * (1.0 + np.polyval(self.beta_drift[code], x_of(temp_c)))
+
+    def tap_at(self, tap_code, temp_c):
+        if tap_code not in CODES:
+            raise ModelError(f"tap code {tap_code} is outside 0..63")
+        return self.tap[tap_code] * (1.0 + np.polyval(self.tap_drift[tap_code], x_of(temp_c)))
 
     def vos_at(self, temp_c):
         return np.polyval(self.vos, x_of(temp_c))
@@ -121,25 +137,51 @@ def error_mv(p, code, vdd, temp_c, iload):
     return (vout(p, code, vdd, temp_c, iload) - TARGET_V) * 1e3
 
 
+def vtap(p, code, tap_code, vdd, temp_c, iload):
+    """vtap = VOUT r_j(T): a node of the string that VOUT drives, with no load of its own."""
+    return vout(p, code, vdd, temp_c, iload) * float(p.tap_at(tap_code, temp_c))
+
+
+def tap_error_mv(p, code, tap_code, vdd, temp_c, iload):
+    return (vtap(p, code, tap_code, vdd, temp_c, iload) - TAP_TARGET_V) * 1e3
+
+
 class ModelTester(Tester):
     """The production tester's view of the model: 27 C, 1.8 V, no load."""
 
     def __init__(self, parameters):
         self.parameters = parameters
         self.code = MID_CODE
+        self.tap_code = MID_CODE
 
     def set_code(self, code):
         if code not in CODES:
             raise ValueError(f"code {code} is outside 0..63")
         self.code = code
 
+    def set_tap_code(self, code):
+        if code not in CODES:
+            raise ValueError(f"tap code {code} is outside 0..63")
+        self.tap_code = code
+
     def read_vout(self):
         return vout(self.parameters, self.code, VDD_REF_V, T_REF_C, 0.0)
+
+    def read_vtap(self):
+        return vtap(self.parameters, self.code, self.tap_code, VDD_REF_V, T_REF_C, 0.0)
 
 
 def model_trim(p):
     """The production trim (basref.trim) run on the model's own readings."""
     return trim(ModelTester(p))
+
+
+def model_trim_tap(p, code):
+    """The tap's production trim on the model's own readings, with main code
+    `code` applied."""
+    tester = ModelTester(p)
+    tester.set_code(code)
+    return trim_tap(tester, tester.read_vout())
 
 
 # -----------------------------------------------------------------------------

@@ -29,6 +29,7 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 SOLVER_OPTIONS = "noopiter gminfactor=3"
+NODESET_OPTIONS = "gminfactor=3 itl1=40"
 
 # Lines of ngspice's output that mean the last analysis can't be trusted.
 _BAD_OUTPUT = ("error", "singular matrix", "timestep too small", "no convergence",
@@ -102,8 +103,9 @@ class NgSpice:
             raise SpiceError(f"ngspice: {text!r} failed: " + " | ".join(out[-8:]))
         return out
 
-    def load(self, netlist_lines):
-        """Load a circuit (a list of lines, title first, '.end' last)."""
+    def load(self, netlist_lines, nodesets=False):
+        """Load a circuit (a list of lines, title first, '.end' last); `nodesets`:
+        the circuit holds .nodeset lines at its running state."""
         start = len(self.lines)
         arr = (ctypes.c_char_p * (len(netlist_lines) + 1))()
         for i, line in enumerate(netlist_lines):
@@ -115,10 +117,12 @@ class NgSpice:
         if rc != 0 or self.exited or bad:
             raise SpiceError("ngspice could not load the circuit: " + " | ".join((bad or out)[-8:]))
 
-        # The macro's closed loop never converges by plain Newton iterations, so every
-        # operating point ends in dynamic gmin stepping: skip the failing first attempt
-        # and step gmin by 3 instead of 10, a third fewer iterations for the same point.
-        self.command(f"option {SOLVER_OPTIONS}")
+        # From zero the macro's closed loop never converges by plain Newton iterations,
+        # so every operating point ends in dynamic gmin stepping: skip the failing first
+        # attempt and step gmin by 3 instead of 10, a third fewer iterations for the
+        # same point. From nodesets at the running state plain iterations converge in
+        # 15-35, so they get their try, cut short where they fail.
+        self.command(f"option {NODESET_OPTIONS if nodesets else SOLVER_OPTIONS}")
 
     def op(self):
         """Run an operating point; raise unless it converged cleanly."""
@@ -128,6 +132,13 @@ class NgSpice:
         for line in out:
             if any(word in line for word in _BAD_OUTPUT):
                 raise SpiceError("operating point failed: " + line.strip())
+
+    def solution(self):
+        """Every node voltage of the last operating point, by node name."""
+        plot = self.plots()[0]
+        names = [n for n in self.vectors(plot) if "#" not in n and "(" not in n
+                 and not n.startswith("@")]
+        return {name: self.value(name) for name in names}
 
     def plots(self):
         """Names of every plot, newest first."""

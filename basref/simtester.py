@@ -1,43 +1,77 @@
 # =============================================================================
 # simtester.py: one die on a simulated production tester
 # =============================================================================
+import re
+
 from . import kit
-from .ngspice import NgSpice
+from .ngspice import NgSpice, SpiceError
 from .trim import Tester
 
 VBG_V = 0.600        # the chip's bandgap
 RBG_OHM = 50e3       # its source resistance (architecture, section 4)
+CTAP_F = 2e-12       # the tap's gate load
 TRIM_TEMP_C = 27.0   # production trim conditions (the specification, section 1)
 TRIM_VDD_V = 1.8
+ANCHOR_VDD_V = 1.62  # the nodesets' state: plain iterations reach every condition
+ANCHOR_TEMP_C = -40.0  # from the cold, low-supply state, but not from 27 C or 125 C
+
+
+def pin_sources(name, pins, code_node, supply):
+    """Six B sources that drive `pins`0..5 with the bits of the voltage on
+    `code_node`, at the level of `supply`, as logic on that supply would."""
+    return [f"B{name}{i} {pins}{i} 0 v = v({supply}) * (floor(v({code_node}) / {2 ** i} + 0.01)"
+            f" - 2 * floor(v({code_node}) / {2 ** (i + 1)} + 0.01))" for i in range(6)]
 
 
 class SimulatedTester(Tester):
     def __init__(self, header_lines, macro_lines, vbg=VBG_V, spice=None):
         self.spice = spice or NgSpice()
         self.code = 32
+        self.tap_code = 32
         self.vdd = TRIM_VDD_V
+        self.solved = False
         deck = ["* basref die on a simulated tester"] + header_lines + macro_lines + [
             f"Vdd vdd 0 dc {self.vdd}",
             f"Vbg vbg_src 0 dc {vbg}",
             f"Rbg vbg_src vbg {RBG_OHM}",
             "Iload vout 0 dc 0",
-        ] + [f"Vt{i} trim{i} 0 dc 0" for i in range(6)] + [
-            "Xdut vdd 0 vbg vout " + " ".join(f"trim{i}" for i in range(6)) + " basref",
-            ".end",
+            f"Ctap vtap 0 {CTAP_F}",
+            "Vcode code 0 dc 32",
+            "Vtapcode tapcode 0 dc 32",
+        ] + pin_sources("t", "trim", "code", "vdd") + pin_sources("tt", "taptrim", "tapcode", "vdd") + [
+            "Xdut vdd 0 vbg vout " + " ".join(f"trim{i}" for i in range(6)) + " vtap "
+            + " ".join(f"taptrim{i}" for i in range(6)) + " basref",
         ]
-        self.spice.load(deck)
-        self.conditions(TRIM_VDD_V, TRIM_TEMP_C, 0.0)
 
-    def _pins(self):
-        for i in range(6):
-            level = self.vdd if (self.code >> i) & 1 else 0.0
-            self.spice.command(f"alter vt{i} dc={level}")
+        # The running state at 1.62 V and -40 C, by gmin stepping from zero, then the
+        # die loaded again with that state as nodesets, which takes each later operating
+        # point from about 550 iterations to about 25. The header's seed draws the same
+        # mismatch again, which the first reading checks.
+        self.spice.load(deck + [".end"])
+        self.conditions(ANCHOR_VDD_V, ANCHOR_TEMP_C, 0.0)
+        self._solve()
+        state = self.spice.solution()
+        self.spice.command("remcirc")
+        self.spice.load(deck + nodesets(state) + [".end"], nodesets=True)
+        self.conditions(ANCHOR_VDD_V, ANCHOR_TEMP_C, 0.0)
+        if abs(self.read_vout() - state["vout"]) > 20e-6:
+            raise SpiceError(f"the die loaded again reads {self.read_vout():.7f} V, not "
+                             f"{state['vout']:.7f} V: another mismatch draw")
+        self.conditions(TRIM_VDD_V, TRIM_TEMP_C, 0.0)
 
     def set_code(self, code):
         if code not in range(64):
             raise ValueError(f"code {code} is outside 0..63")
         self.code = code
-        self._pins()
+        self.spice.command(f"alter vcode dc={code}")
+        self.solved = False
+
+    def set_tap_code(self, code):
+        if code not in range(64):
+            raise ValueError(f"tap code {code} is outside 0..63")
+        self.tap_code = code
+        self.spice.command(f"alter vtapcode dc={code}")
+        self.solved = False
 
     def conditions(self, vdd, temp, iload):
         """Supply in V, temperature in C, DC load in A (the trim pins follow the supply)."""
@@ -45,11 +79,31 @@ class SimulatedTester(Tester):
         self.spice.command(f"alter vdd dc={vdd}")
         self.spice.command(f"option temp={temp}")
         self.spice.command(f"alter iload dc={iload}")
-        self._pins()
+        self.solved = False
+
+    def _solve(self):
+        if not self.solved:
+            self.spice.op()
+            self.solved = True
 
     def read_vout(self):
-        self.spice.op()
+        self._solve()
         return self.spice.value("v(vout)")
+
+    def read_vtap(self):
+        self._solve()
+        return self.spice.value("v(vtap)")
+
+
+# Nodes that the bench drives, and the divider's string and trees, which converge
+# from anywhere, take no nodeset.
+_DRIVEN = re.compile(r"vdd|vbg_src|vbg|code|tapcode|(tap)?trim\d|xdut\.xfb\..*")
+
+
+def nodesets(state):
+    """.nodeset lines that start an operating point at `state` (node -> volts)."""
+    names = sorted(n for n in state if not _DRIVEN.fullmatch(n))
+    return [f".nodeset v({n})={state[n]:.9g}" for n in names]
 
 
 def open_die(corner, seed=None, vbg=VBG_V, core_file=None):

@@ -8,8 +8,10 @@ basref power: quiescent supply power, unloaded (the specification, row quiescent
 .include ../cells/basref.spice
 .include stimulus.inc
 
-Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
+Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
 Cl vout 0 50p
+Ctap vtap 0 2p
 
 .control
 * corner supply

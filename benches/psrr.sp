@@ -8,10 +8,12 @@ basref psrr: supply rejection, closed loop (the specification, rows psrr_100hz, 
 .include ../cells/basref.spice
 .include stimulus.inc
 
-Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
+Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
 
 * loads
 Cl vout 0 {cload}
+Ctap vtap 0 2p
 Il vout 0 dc {iload}
 
 .control

@@ -2,15 +2,20 @@ basref startup: the macro starts itself (own row startup; design review, R7)
 * =============================================================================
 * startup.sp: start-up from the dead state, ramps and brown-out
 * =============================================================================
-* Each case prints settle_us, the time after its event until VOUT stays within
-* 5 mV of its value at the end of the window, 150 us after the event. A case
-* that settles outside 1.2 V +- 50 mV prints the whole window, 150 us, which
-* fails the row. The trim pins follow the supply (stimulus).
+* Each transient case prints settle_us, the time after its event until VOUT
+* stays within 5 mV of its value at the end of the window, 150 us after the
+* event, and tap_settle_us, the same for vtap within 1 mV at its 2 pF. A case
+* that settles outside 1.2 V +- 50 mV (0.9 V +- 40 mV at vtap) prints the whole
+* window, 150 us, which fails the row. The operating point from the dead state
+* has no time: it prints dead_start, 1 when the macro runs there. The trim pins
+* follow the supply (stimulus).
 .include ../cells/basref.spice
 .include stimulus.inc
 
-Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
+Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
 Cl vout 0 500p
+Ctap vtap 0 2p
 
 * dead state
 * Every bias rail and the beta multiplier's own nodes (cells/basref_bias.spice)
@@ -22,6 +27,7 @@ Cl vout 0 500p
 .control
 let win = 150u
 let tol = 5m
+let taptol = 1m
 
 * case 1, operating point from the dead state
 op
@@ -30,16 +36,12 @@ let vdead = v(vout)
 * A nodeset on a node that does not exist is dropped silently, so vg is read
 * back here. A renamed core net then gives an ngspice error, which voids the run.
 let vgdead = v(xdut.xcore.vg)
-tran 50n 150u
-let vf = v(vout)[length(v(vout)) - 1]
-let tl = vecmax(time * (abs(v(vout) - vf) gt tol))
-let s1 = tl * 1e6
-if abs(vf - 1.2) gt 50m
-  let s1 = win * 1e6
+let started = 0
+if abs(vdead - 1.2) lt 50m
+  let started = 1
 end
-echo "* case 1: dead-state operating point gave vout $&op1.vdead V, vg $&op1.vgdead V, settled to $&vf V"
-echo "settle_us = $&s1"
-echo "vout_v = $&vf"
+echo "* case 1: dead-state operating point gave vout $&vdead V, vg $&vgdead V"
+echo "dead_start = $&started"
 
 * case 2, 10 us supply ramp from 0 V, every node at 0 V
 alter @vdd[pwl] = [ 0 0 10u $&op1.vsup ]
@@ -53,8 +55,19 @@ end
 if abs(vf - 1.2) gt 50m
   let s2 = win * 1e6
 end
-echo "* case 2: 10 us ramp settled to $&vf V"
+let tf = v(vtap)[length(v(vtap)) - 1]
+let tl = vecmax(time * (abs(v(vtap) - tf) gt taptol))
+let t2 = (tl - 10u) * 1e6
+if t2 lt 0
+  let t2 = 0
+end
+if abs(tf - 0.9) gt 40m
+  let t2 = win * 1e6
+end
+echo "* case 2: 10 us ramp settled to $&vf V, vtap to $&tf V"
 echo "settle_us = $&s2"
+echo "tap_settle_us = $&t2"
+echo "vout_v = $&vf"
 
 * case 3, 1 ms supply ramp from 0 V
 * Its displacement current is too small to start a beta multiplier that has no
@@ -70,8 +83,19 @@ end
 if abs(vf - 1.2) gt 50m
   let s3 = win * 1e6
 end
-echo "* case 3: 1 ms ramp settled to $&vf V"
+let tf = v(vtap)[length(v(vtap)) - 1]
+let tl = vecmax(time * (abs(v(vtap) - tf) gt taptol))
+let t3 = (tl - 1m) * 1e6
+if t3 lt 0
+  let t3 = 0
+end
+if abs(tf - 0.9) gt 40m
+  let t3 = win * 1e6
+end
+echo "* case 3: 1 ms ramp settled to $&vf V, vtap to $&tf V"
 echo "settle_us = $&s3"
+echo "tap_settle_us = $&t3"
+echo "vout_v = $&vf"
 
 * case 4, brown-out from the running state
 * The supply falls to 0.8 V in 1 us, stays 20 us, and returns in 1 us.
@@ -86,7 +110,18 @@ end
 if abs(vf - 1.2) gt 50m
   let s4 = win * 1e6
 end
-echo "* case 4: brown-out settled to $&vf V"
+let tf = v(vtap)[length(v(vtap)) - 1]
+let tl = vecmax(time * (abs(v(vtap) - tf) gt taptol))
+let t4 = (tl - 42u) * 1e6
+if t4 lt 0
+  let t4 = 0
+end
+if abs(tf - 0.9) gt 40m
+  let t4 = win * 1e6
+end
+echo "* case 4: brown-out settled to $&vf V, vtap to $&tf V"
 echo "settle_us = $&s4"
+echo "tap_settle_us = $&t4"
+echo "vout_v = $&vf"
 .endc
 .end

@@ -6,10 +6,12 @@ basref step: settling after a 0 to 10 uA load step (the specification, row load_
 .include ../cells/basref.spice
 .include stimulus.inc
 
-Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
+Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
 
 * loads, 10 uA on in 10 ns at 50 us
 Cl vout 0 {cload}
+Ctap vtap 0 2p
 Il vout 0 dc 0 pwl(0 0 50u 0 50.01u 10u)
 
 .control

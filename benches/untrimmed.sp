@@ -2,11 +2,13 @@ basref untrimmed: VOUT error at mid-code, unloaded (the specification, row untri
 * =============================================================================
 * untrimmed.sp: VOUT error at code 32, unloaded
 * =============================================================================
-* No load of any kind (design review, R1).
+* No load on VOUT (design review, R1). The tap carries its 2 pF gate load.
 .include ../cells/basref.spice
 .include stimulus.inc
 
-Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
+Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
+Ctap vtap 0 2p
 
 .control
 op

@@ -2,8 +2,11 @@
 # =============================================================================
 # basref_core.py: layout of the basref core
 # =============================================================================
+import argparse
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -429,23 +432,56 @@ def build():
 
 
 def picture(gds, png):
+    """Render the GDS to png; return False when the picture is unchanged."""
+    from PIL import Image, ImageChops
+    props = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if not gds.is_file():
+        raise FileNotFoundError(f"missing {gds}: make layout writes it")
+    if not props.is_file():
+        raise FileNotFoundError(f"missing the kit's layer colours {props}")
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                       "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.load_layer_props(str(props))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 1200, 600)
+
+    # The tracked picture is rewritten only when its pixels change, so a rebuild
+    # leaves the working tree clean.
+    with tempfile.TemporaryDirectory() as scratch:
+        fresh = Path(scratch) / png.name
+        view.save_image(str(fresh), 1200, 600)
+        if png.is_file():
+            if fresh.read_bytes() == png.read_bytes():
+                return False
+            with Image.open(fresh) as new, Image.open(png) as old:
+                if new.size == old.size and ImageChops.difference(
+                        new.convert("RGB"), old.convert("RGB")).getbbox() is None:
+                    return False
+        png.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(fresh, png)
+    return True
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw the basref core")
+    parser.add_argument("--picture", action="store_true",
+                        help=f"render {PNG.relative_to(ROOT)} from the GDS instead of drawing")
+    args = parser.parse_args(argv)
+    if args.picture:
+        try:
+            changed = picture(GDS, PNG)
+        except FileNotFoundError as error:
+            print(f"picture failed: {error}", file=sys.stderr)
+            return 1
+        print(f"{'wrote' if changed else 'unchanged'} {PNG.relative_to(ROOT)}")
+        return 0
+
     layout, top = build()
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))
     box = top.dbbox()
     print(f"wrote {GDS}: {box.width():.2f} x {box.height():.2f} um")
-    picture(GDS, PNG)
-    print(f"wrote {PNG}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -23,6 +23,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from basref import kit  # noqa: E402
+from basref.trim import (TAP_DONE_V, TAP_FINAL_V, TAP_STEP_V, TAP_TARGET_V,  # noqa: E402
+                         TAP_VERIFY_V, TAP_WINDOW_V, TARGET_V)
 
 TEMPLATE = ROOT / "tools" / "datasheet.rst.in"
 OUTPUT   = ROOT / "doc" / "datasheet.rst"
@@ -30,10 +32,15 @@ CONFIG   = "signoff/basref.toml"
 CORE_CONFIG = "signoff/basref_core.toml"
 CORNERS  = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_125")
 LIMIT_MV = 5.0
+TAP_LIMIT_MV = 3.75
 PNG_MAX  = 200_000
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 CONDITION = re.compile(r"^\* vdd=(\S+) temp=(\S+) iload=(\S+)")
+RUN_CONDITION = re.compile(r"_(cload|iload|temp|vdd|sample)_([^_]+)")
+
+# Start-up cases in the order the startup bench prints them
+STARTUP_CASES = ("10 us ramp", "1 ms ramp", "brown-out")
 
 
 class DatasheetError(RuntimeError):
@@ -103,9 +110,12 @@ def model_set(corner, samples, jobs, out, reuse=False):
         figures = command_log(path / "command.log")
         die = {"untrimmed": [v for n, v, _ in figures if n == "untrimmed_mv"],
                "trimmed": {c: v for n, v, c in figures if n == "model_error_mv"},
+               "tap_trimmed": {c: v for n, v, c in figures if n == "model_tap_error_mv"},
                "vn": [v for n, v, _ in figures if n == "vn_uvrms"]}
-        if len(die["untrimmed"]) != 2 or len(die["trimmed"]) != 78 or len(die["vn"]) != 1:
-            raise DatasheetError(f"{path}: expected 2 untrimmed, 78 trimmed and 1 noise figures")
+        if (len(die["untrimmed"]) != 2 or len(die["trimmed"]) != 78 or len(die["tap_trimmed"]) != 78
+                or len(die["vn"]) != 1):
+            raise DatasheetError(f"{path}: expected 2 untrimmed, 78 trimmed, 78 tap trimmed "
+                                 "and 1 noise figures")
         dies.append(die)
     return dies
 
@@ -130,8 +140,8 @@ def untrimmed_set(corner, samples, jobs, out, reuse=False):
     return values
 
 
-def transistor_trims(report, corner):
-    """The sign-off run's trimmed errors of its 30 dies at one corner."""
+def transistor_trims(report, corner, figure="error_mv"):
+    """The sign-off run's trimmed errors (or tap_error_mv) of its 30 dies at one corner."""
     folder = report / "spec" / "trim"
     paths = sorted(folder.glob(f"{corner}_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
     if not paths:
@@ -139,11 +149,65 @@ def transistor_trims(report, corner):
     dies = []
     for path in paths:
         figures = command_log(path / "command.log")
-        trimmed = {c: v for n, v, c in figures if n == "error_mv"}
+        trimmed = {c: v for n, v, c in figures if n == figure}
         if len(trimmed) != 78:
-            raise DatasheetError(f"{path}: {len(trimmed)} trimmed conditions, not 78")
+            raise DatasheetError(f"{path}: {len(trimmed)} {figure} conditions, not 78")
         dies.append(trimmed)
     return dies
+
+
+def run_where(name):
+    """A run folder's name as the sign-off values write a place: corner, then key=value."""
+    match = RUN_CONDITION.search(name)
+    corner = name[:match.start()] if match else name
+    parts = [f"sample {v}" if k == "sample" else f"{k}={v}" for k, v in RUN_CONDITION.findall(name)]
+    return " ".join([corner] + parts)
+
+
+def run_figures(folder, figure, count):
+    """`count` values of one figure from the run.log of every run in a bench's folder."""
+    runs = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise DatasheetError(f"no runs in {folder}")
+    values = []
+    for run in runs:
+        log = run / "run.log"
+        if not log.is_file():
+            raise DatasheetError(f"missing log {log}")
+        found = [line for line in log.read_text().splitlines() if line.startswith(f"{figure} =")]
+        if len(found) != count:
+            raise DatasheetError(f"{log}: {len(found)} {figure} lines, not {count}")
+        values.append((run_where(run.name), [number(f.split("=", 1)[1].strip(), log) for f in found]))
+    return values
+
+
+def startup_cases(report):
+    """Each start-up case's settling by corner, as rows named for their case.
+
+    The values' file lists a row's figures without their case, and drops a repeated
+    value, so the cases are read from the startup runs' logs."""
+    cases = {}
+    for figure, row in (("settle_us", "startup"), ("tap_settle_us", "tap_settling")):
+        for where, values in run_figures(report / "spec" / "startup", figure, len(STARTUP_CASES)):
+            for case, value in zip(STARTUP_CASES, values):
+                cases.setdefault(f"{row} ({case})", []).append((where, value, "us"))
+    return cases
+
+
+def check_cases(rows, cases):
+    """The logs' start-up times must be the values' own, else they come from another run."""
+    for row in ("startup", "tap_settling"):
+        logged = {v for name, values in cases.items() if name.startswith(row + " (") for _, v, _ in values}
+        listed = {v for _, v, _ in need(rows, row)}
+        if logged != listed:
+            raise DatasheetError(f"the startup logs' {row} times {sorted(logged)} are not the "
+                                 f"sign-off values' {sorted(listed)}")
+
+
+def tap_source_resistance(report):
+    """The worst (largest) vtap source resistance of the noise runs, with its place."""
+    values = [(where, v[0]) for where, v in run_figures(report / "spec" / "noise", "tap_rout_kohm", 1)]
+    return max(values, key=lambda pair: pair[1])
 
 
 # -----------------------------------------------------------------------------
@@ -176,7 +240,7 @@ def extremes(values):
     return low, high
 
 
-# Electrical characteristics: parameter, row, conditions, limit, digits
+# Electrical characteristics: parameter, row, conditions, limit, digits (None: yes or no)
 ELECTRICAL = [
     ("Trimmed output error", "trimmed_error", "1.62-1.98 V, -40 to 125 C, 0/100 uA, 30 dies a corner", "-5 to +5 mV", 2),
     ("Trimmed output error, nominal die", "trim_typical", "tt, same conditions", "-5 to +5 mV", 2),
@@ -190,13 +254,35 @@ ELECTRICAL = [
     ("PSRR at 100 kHz (stretch)", "psrr_100khz", "as PSRR at 100 Hz", ">= 30 dB", 1),
     ("Quiescent power", "quiescent_power", "tt, 1.8 V, 27 C", "<= 270 uW", 1),
     ("Output noise, 10 Hz-100 kHz (stretch)", "output_noise", "50/500 pF, 0/100 uA", "<= 100 uVrms", 1),
-    ("Start-up time to 5 mV", "startup", "dead start, 10 us and 1 ms ramps, brown-out", "<= 100 us", 1),
+    ("Start-up time to 5 mV, 10 us supply ramp", "startup (10 us ramp)", "500 pF, from the ramp's end", "<= 100 us", 1),
+    ("Start-up time to 5 mV, 1 ms supply ramp", "startup (1 ms ramp)", "500 pF, from the ramp's end", "<= 100 us", 1),
+    ("Recovery to 5 mV after a brown-out", "startup (brown-out)", "500 pF, 0.8 V for 20 us, from the supply's return", "<= 100 us", 1),
+    ("Start from the dead state", "startup_dead", "operating point from the dead state", "starts", None),
     ("Trim step error", "trim_steps_mismatch", "63 steps of 1.5 mV, tt, 30 dies", "+-15 %", 2),
     ("End-code drift", "end_code_drift", "codes 0 and 63 against 32, 27 to -40/125 C", "+-0.5 mV", 3),
     ("Headroom (Vds - Vdsat)", "headroom", "13 core devices, -40/27/125 C, 0/100 uA", ">= 50 mV", 1),
     ("Model against transistors", "model_agreement", "trimmed error, as trimmed error, 30 dies a corner", "-1 to +1 mV", 3),
     ("Divider mid-code ratio error", "divider_ratio", "27 C, nominal die", "+-500 ppm", 1),
 ]
+
+TAP_ELECTRICAL = [
+    ("Tap trimmed error", "tap_trimmed_error", "as trimmed output error, 30 dies a corner", "-3.75 to +3.75 mV", 2),
+    ("Tap trimmed error, nominal die", "tap_trim_typical", "tt, same conditions", "-3.75 to +3.75 mV", 2),
+    ("Tap untrimmed error", "tap_untrimmed_in_range", "tap code 32 after VOUT's trim, 27 C, 1.8 V, 30 dies a corner", "-15.5 to +15.5 mV", 2),
+    ("Tap step error", "tap_steps_mismatch", "63 steps of 0.5 mV, tt, 30 dies", "+-15 %", 2),
+    ("Tap end-code drift", "tap_end_code_drift", "tap codes 0 and 63 against 32, 27 to -40/125 C", "+-0.3 mV", 3),
+    ("Tap settling to 1 mV, 10 us supply ramp", "tap_settling (10 us ramp)", "2 pF, from the ramp's end", "<= 100 us", 1),
+    ("Tap settling to 1 mV, 1 ms supply ramp", "tap_settling (1 ms ramp)", "2 pF, from the ramp's end", "<= 100 us", 1),
+    ("Tap settling to 1 mV after a brown-out", "tap_settling (brown-out)", "2 pF, from the supply's return", "<= 100 us", 1),
+    ("Tap noise, 10 Hz-100 kHz", "tap_noise", "2 pF, 50/500 pF and 0/100 uA at vout, estimate from .noise", "<= 100 uVrms", 1),
+    ("Tap model against transistors", "tap_model_agreement", "tap trimmed error, as tap trimmed error", "-0.75 to +0.75 mV", 3),
+]
+
+
+def need(rows, row):
+    if row not in rows:
+        raise DatasheetError(f"the sign-off values have no row {row}")
+    return rows[row]
 
 
 def rst_table(header, rows):
@@ -206,25 +292,64 @@ def rst_table(header, rows):
     return "\n".join([rule, line(header), rule] + [line(r) for r in rows] + [rule])
 
 
-def electrical_table(rows):
+def formatted(value, digits):
+    if value is None:
+        return "-"
+    if digits is None:
+        return "yes" if value >= 1 else "no"
+    return f"{value:.{digits}f}"
+
+
+def electrical_table(rows, entries=ELECTRICAL):
     out = []
-    for name, row, conditions, limit, digits in ELECTRICAL:
-        if row not in rows:
-            raise DatasheetError(f"the sign-off values have no row {row}")
-        values = rows[row]
+    for name, row, conditions, limit, digits in entries:
+        values = need(rows, row)
         (low_where, low, unit), (high_where, high, _) = extremes(values)
         typ = typical(values)
-        fmt = lambda v: "-" if v is None else f"{v:.{digits}f}"
-        out.append((name, conditions, fmt(low), fmt(typ), fmt(high), unit, limit))
+        out.append((name, conditions, formatted(low, digits), formatted(typ, digits),
+                    formatted(high, digits), unit or "-", limit))
     return rst_table(("Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit"), out)
 
 
-def where_table(rows):
+def where_table(rows, entries=ELECTRICAL + TAP_ELECTRICAL):
     out = []
-    for name, row, *_ in ELECTRICAL:
-        (low_where, low, unit), (high_where, high, _) = extremes(rows[row])
+    for name, row, *_ in entries:
+        (low_where, low, unit), (high_where, high, _) = extremes(need(rows, row))
         out.append((row, f"{low_where}", f"{high_where}"))
     return rst_table(("Row", "Where the minimum is", "Where the maximum is"), out)
+
+
+def tap_load_text(rout, run):
+    where, kohm = rout
+    return textwrap.fill(
+        f"vtap is unbuffered. It is a node of the divider string, reached through the tap's "
+        f"tree, so it is meant for gate loads of up to 2 pF and must carry no DC load. Its "
+        f"source resistance at 10 Hz is at most {kohm:.1f} kOhm ({where}), the largest over "
+        f"the corners and conditions of the noise bench in the {run}.", 84)
+
+
+def tap_trim_text():
+    """The tap's trim procedure, with the numbers of basref/trim.py."""
+    low, high = TAP_WINDOW_V
+    return "\n\n".join([
+        textwrap.fill(
+            f"The tap is trimmed after VOUT, with VOUT's code applied and the die still at 27 C "
+            f"and 1.8 V with no load. The tester sets tap code 32 and reads vtap (V32). A tap "
+            f"step is {TAP_STEP_V * 1e3:g} mV at VOUT = {TARGET_V:.3f} V and scales with the "
+            f"die's own output, since vtap is a node of the string that VOUT drives. With VOUT "
+            f"the reading that ended the main trim, the tap code is", 84),
+        f"    tap code = 32 + round(({TAP_TARGET_V:.3f} V - V32) / ({TAP_STEP_V * 1e3:g} mV x VOUT / "
+        f"{TARGET_V:.3f} V))",
+        textwrap.fill(
+            f"The tester sets that code and reads vtap again. A reading within "
+            f"{TAP_DONE_V * 1e3:g} mV of {TAP_TARGET_V:.3f} V is accepted, and one more than "
+            f"{TAP_VERIFY_V * 1e3:g} mV away rejects the die. Otherwise the code moves one step "
+            f"against the error and is read once more. The die is rejected if that move is not "
+            f"between half a step and one and a half steps, or if vtap is still more than "
+            f"{TAP_FINAL_V * 1e3:g} mV away. A reading that is missing, not a number, or outside "
+            f"{low:.1f} to {high:.1f} V rejects the die, and no code leaves 0 to 63. The procedure is "
+            f"trim_tap in basref/trim.py.", 84),
+    ])
 
 
 # -----------------------------------------------------------------------------
@@ -243,14 +368,22 @@ def nominal_model_noise(report, corner):
     return values[0]
 
 
-def model_table(model, untrimmed, trims, rows, nominal_noise):
-    out = []
-    noise = {w.split()[0]: v for w, v, _ in rows["output_noise"]
-             if "cload=500p" in w and "iload=0 " in w + " " and "sample" not in w}
-    agreement, dies = {}, {}
-    for where, value, _ in rows["model_agreement"]:
-        agreement.setdefault(where.split()[0], []).append(value)
+def by_corner(values):
+    """A row's values and its dies, by corner."""
+    found, dies = {}, {}
+    for where, value, _ in values:
+        found.setdefault(where.split()[0], []).append(value)
         dies.setdefault(where.split()[0], set()).add(where)
+    return found, dies
+
+
+def model_table(model, untrimmed, trims, tap_trims, rows, nominal_noise):
+    out = []
+    noise = {w.split()[0]: v for w, v, _ in need(rows, "output_noise")
+             if "cload=500p" in w and "iload=0 " in w + " " and "sample" not in w}
+    agreement, dies = by_corner(need(rows, "model_agreement"))
+    tap_agreement, tap_dies = by_corner(need(rows, "tap_model_agreement"))
+    tap_codes, _ = by_corner(need(rows, "model_tap_code"))
     for corner in CORNERS:
         for index, temp in enumerate(("-40.0", "125.0")):
             predicted = [d["untrimmed"][index] for d in model[corner]]
@@ -274,31 +407,51 @@ def model_table(model, untrimmed, trims, rows, nominal_noise):
         worst = max(agreement.get(corner, [float("nan")]), key=abs)
         out.append((corner, "model minus transistors, trimmed (mV)", f"{worst:+.3f} worst", "",
                     f"{len(dies.get(corner, ()))} dies x 78 conditions"))
+
+        # the tap
+        model_tap = [v for d in model[corner] for v in d["tap_trimmed"].values()]
+        transistor_tap = [v for d in tap_trims[corner] for v in d.values()]
+        out.append((corner, "tap trimmed error range (mV)",
+                    f"{min(model_tap):+.2f} to {max(model_tap):+.2f}",
+                    f"{min(transistor_tap):+.2f} to {max(transistor_tap):+.2f}",
+                    f"{len(model[corner])} / {len(tap_trims[corner])} dies"))
+        if corner not in tap_agreement or corner not in tap_codes:
+            raise DatasheetError(f"the sign-off run has no tap agreement at {corner}")
+        worst = max(tap_agreement[corner], key=abs)
+        out.append((corner, "model minus transistors, tap trimmed (mV)", f"{worst:+.3f} worst", "",
+                    f"{len(tap_dies[corner])} dies x 78 conditions"))
+        moved = sum(1 for v in tap_codes[corner] if v != 0)
+        worst = max(tap_codes[corner], key=abs)
+        out.append((corner, "model's tap code minus transistors'",
+                    f"{worst:+.0f} worst" if worst else "0 on every die", "",
+                    f"{moved} of {len(tap_codes[corner])} dies differ"))
     return rst_table(("Corner", "Figure", "Model", "Transistors", "Set"), out)
 
 
-def plot_trimmed(model, trims, path, stamp):
+def plot_trimmed(model, trims, path, stamp, key="trimmed", limit=LIMIT_MV,
+                 label="VOUT - 1.200 V (mV)", title="Trimmed error"):
+    """An error against temperature at each corner: the model's dies and the transistors'."""
     fig, axes = plt.subplots(1, 3, figsize=(7.5, 3.2), sharey=True, dpi=100)
     for axis, corner in zip(axes, CORNERS):
-        temps = sorted({c[1] for c in model[corner][0]["trimmed"]})
+        temps = sorted({c[1] for c in model[corner][0][key]})
         for die in model[corner]:
-            axis.plot(temps, [die["trimmed"][(1.8, t, 0.0)] for t in temps], color="0.7", lw=0.5)
-        low = [min(d["trimmed"][c] for d in model[corner] for c in d["trimmed"] if c[1] == t) for t in temps]
-        high = [max(d["trimmed"][c] for d in model[corner] for c in d["trimmed"] if c[1] == t) for t in temps]
+            axis.plot(temps, [die[key][(1.8, t, 0.0)] for t in temps], color="0.7", lw=0.5)
+        low = [min(d[key][c] for d in model[corner] for c in d[key] if c[1] == t) for t in temps]
+        high = [max(d[key][c] for d in model[corner] for c in d[key] if c[1] == t) for t in temps]
         axis.plot(temps, low, color="tab:blue", lw=1, label="model, all conditions")
         axis.plot(temps, high, color="tab:blue", lw=1)
         for die in trims[corner]:
             axis.plot(temps, [die[(1.8, t, 0.0)] for t in temps], "o", ms=1.5, color="tab:red")
         axis.plot([], [], "o", ms=2, color="tab:red", label="transistors, 1.8 V, no load")
-        axis.axhline(LIMIT_MV, color="k", lw=0.8, ls="--")
-        axis.axhline(-LIMIT_MV, color="k", lw=0.8, ls="--")
+        axis.axhline(limit, color="k", lw=0.8, ls="--")
+        axis.axhline(-limit, color="k", lw=0.8, ls="--")
         axis.set_title(corner, fontsize=8)
         axis.set_xlabel("temperature (C)", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("VOUT - 1.200 V (mV)", fontsize=8)
+    axes[0].set_ylabel(label, fontsize=8)
     axes[0].legend(fontsize=6, loc="lower left")
-    fig.suptitle("Trimmed error: model (grey, 1.8 V, no load, "
+    fig.suptitle(f"{title}: model (grey, 1.8 V, no load, "
                  f"{len(model[CORNERS[0]])} dies) and transistors", fontsize=8)
     fig.text(0.01, 0.01, stamp, fontsize=6, color="0.4")
     save(fig, path)
@@ -401,6 +554,17 @@ def pending_list(path):
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
+def fill(text, fills):
+    for key, value in fills.items():
+        if key not in text:
+            raise DatasheetError(f"the template has no {key}")
+        text = text.replace(key, value)
+    leftover = re.findall(r"@[A-Z_]+@", text)
+    if leftover:
+        raise DatasheetError(f"unfilled template keys {leftover}")
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser(description="write doc/datasheet.rst from runs")
     parser.add_argument("--report", default="build/signoff/basref", type=Path)
@@ -419,17 +583,26 @@ def main():
         curves = load_curves(ROOT / "build" / "curves" / "curves.json")
         layout = layout_text(ROOT / args.core_report, ROOT / "build" / "gds" / "basref_core.gds")
 
-        model, untrimmed, trims = {}, {}, {}
+        cases = startup_cases(report)
+        check_cases(rows, cases)
+        rows = rows | cases
+        tap_rout = tap_source_resistance(report)
+
+        model, untrimmed, trims, tap_trims = {}, {}, {}, {}
         for corner in CORNERS:
             kit.corner(corner)
             model[corner] = model_set(corner, args.samples, args.jobs, out, args.reuse)
             untrimmed[corner] = untrimmed_set(corner, args.samples, args.jobs, out, args.reuse)
             trims[corner] = transistor_trims(report, corner)
+            tap_trims[corner] = transistor_trims(report, corner, "tap_error_mv")
 
         today = datetime.date.today().isoformat()
         stamp_model = (f"model: make datasheet, {today}, signoff sim model_fit, {args.samples} dies; "
                        f"transistors: signoff run of {run_date}, extracted core")
         plot_trimmed(model, trims, ROOT / "doc" / "trimmed-error.png", stamp_model)
+        plot_trimmed(model, tap_trims, ROOT / "doc" / "tap-trimmed-error.png", stamp_model,
+                     key="tap_trimmed", limit=TAP_LIMIT_MV, label="vtap - 0.900 V (mV)",
+                     title="Tap trimmed error")
         plot_untrimmed(model, untrimmed, ROOT / "doc" / "untrimmed-error.png",
                        f"make datasheet, {today}: signoff sim untrimmed and model_fit, "
                        f"{args.samples} dies, extracted core")
@@ -444,21 +617,17 @@ def main():
             "@SAMPLES@": str(args.samples),
             "@TODAY@": today,
             "@ELECTRICAL@": electrical_table(rows),
+            "@TAP_ELECTRICAL@": electrical_table(rows, TAP_ELECTRICAL),
+            "@TAP_LOAD@": tap_load_text(tap_rout, f"run of ``signoff run {CONFIG}`` ({run_date})"),
             "@WHERE@": where_table(rows),
-            "@MODEL@": model_table(model, untrimmed, trims, rows,
+            "@TAP_TRIM@": tap_trim_text(),
+            "@MODEL@": model_table(model, untrimmed, trims, tap_trims, rows,
                                    {c: nominal_model_noise(report, c) for c in CORNERS}),
             "@CURVES@": curves_tables(curves),
             "@LAYOUT@": layout,
             "@PENDING@": pending_list(ROOT / "signoff" / "pending"),
         }
-        for key, value in fills.items():
-            if key not in text:
-                raise DatasheetError(f"the template has no {key}")
-            text = text.replace(key, value)
-        leftover = re.findall(r"@[A-Z_]+@", text)
-        if leftover:
-            raise DatasheetError(f"unfilled template keys {leftover}")
-        OUTPUT.write_text(text)
+        OUTPUT.write_text(fill(text, fills))
         print(f"wrote {OUTPUT.relative_to(ROOT)}")
     except (DatasheetError, kit.SetupError) as e:
         print(f"datasheet failed: {e}", file=sys.stderr)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# gen_fb.py: writes basref_fb.spice, divider and trim selector
+# gen_fb.py: writes basref_fb.spice, divider and both trim selectors
 # =============================================================================
 import argparse
 import math
@@ -23,11 +23,21 @@ GRID      = 0.005     # um, layout grid
 # Divider
 # -----------------------------------------------------------------------------
 VBG       = 0.600
+TARGET_V  = 1.200
 R_TOTAL   = 300e3     # Ohm: 4.0 uA at 1.2 V, tt
 T_DESIGN  = 27.0      # C: the trim is done at 27 C
 W_SEG     = 5.73      # um, widest drawn width: lowest head share for a segment
 N_PAR     = 2         # devices in parallel per segment: share 0.15-0.17
 W_END     = 1.41      # um, end-string unit: about 0.8 mV sigma at VOUT
+
+# -----------------------------------------------------------------------------
+# 0.9 V tap
+# -----------------------------------------------------------------------------
+TAP_RATIO = 0.750     # vtap / VOUT at tap code 32
+TAP_STEP  = 0.5e-3    # V at vtap for VOUT = 1.200 V
+TAP_MID   = 32
+TAP_CODES = range(64)
+N_TAP_PAR = 3         # devices in parallel per fine segment: share near the units'
 
 # -----------------------------------------------------------------------------
 # Switches and inverters
@@ -38,6 +48,10 @@ W_SWP     = 1.25      # um: its n-well sidewall leakage cancels the nfet's at 12
 W_INVN    = 1.0       # um: at most 64 gates (about 0.2 pF), static trim bits
 W_INVP    = 2.0
 DIFF      = 0.29      # um, diffusion extent beside the gate (ad = W x 0.29)
+
+# Tap tree: pfet_01v8_lvt pass gates. At 0.9 V an nfet with its body effect is
+# off at ss, -40 C, 1.62 V, so it would add only leakage and capacitance.
+W_TAPP    = 1.25      # um: 110-190 kOhm for the six in series
 
 
 # -----------------------------------------------------------------------------
@@ -81,6 +95,18 @@ def targets():
     return beta, r_top, seg, r_bot
 
 
+def unit_string(r, h_target):
+    """A string of w = W_END units of total r whose head share is near h_target."""
+    n = int(round(h_target * r / head(W_END)))
+    l_exact = length_for(W_END, r / n)
+    l_lo = math.floor(l_exact / GRID + 1e-9) * GRID
+    # n_hi units one grid step longer, so the string sum lands on target
+    n_hi = int(round((l_exact - l_lo) / GRID * n))
+    lens = [snap(l_lo + GRID)] * n_hi + [snap(l_lo)] * (n - n_hi)
+    rr = sum(head(W_END) + body(W_END, l) for l in lens)
+    return dict(n=n, lens=lens, r=rr, h=n * head(W_END) / rr)
+
+
 def design():
     beta, r_top, seg, r_bot = targets()
     # segments: N_PAR equal devices, each N_PAR x seg
@@ -89,30 +115,35 @@ def design():
     h_seg = head(W_SEG) / (N_PAR * r_seg)
     # end strings: head share equal to the segments' (resistance-weighted) share
     h_target = float(np.sum(h_seg * r_seg) / np.sum(r_seg))
-    ends = {}
-    for name, r in (("top", r_top), ("bot", r_bot)):
-        n = int(round(h_target * r / head(W_END)))
-        l_exact = length_for(W_END, r / n)
-        l_lo = math.floor(l_exact / GRID + 1e-9) * GRID
-        # n_hi units one grid step longer, so the string sum lands on target
-        n_hi = int(round((l_exact - l_lo) / GRID * n))
-        lens = [snap(l_lo + GRID)] * n_hi + [snap(l_lo)] * (n - n_hi)
-        rr = sum(head(W_END) + body(W_END, l) for l in lens)
-        ends[name] = dict(n=n, lens=lens, r=rr, h=n * head(W_END) / rr)
+    ends = {"bot": unit_string(r_bot, h_target)}
+
+    # R_top holds the tap's fine section: 63 equal segments of one tap step
+    r_fine_target = R_TOTAL * TAP_STEP / TARGET_V
+    l_fine = snap(length_for(W_SEG, N_TAP_PAR * r_fine_target))
+    r_fine = (head(W_SEG) + body(W_SEG, l_fine)) / N_TAP_PAR
+    below_t0 = ends["bot"]["r"] + float(np.sum(r_seg))
+    total = below_t0 + r_top
+    r_lower = TAP_RATIO * total - (TAP_MID) * r_fine - below_t0
+    ends["lower"] = unit_string(r_lower, h_target)
+    r_upper = total - below_t0 - ends["lower"]["r"] - (len(TAP_CODES) - 1) * r_fine
+    ends["top"] = unit_string(r_upper, h_target)
+    fine = dict(l=l_fine, r=r_fine, h=head(W_SEG) / (N_TAP_PAR * r_fine))
     return dict(beta=beta, seg_target=seg, l_seg=l_seg, r_seg=r_seg, h_seg=h_seg,
-                h_target=h_target, ends=ends)
+                h_target=h_target, ends=ends, fine=fine)
 
 
 def realised(d, t=T_DESIGN):
-    """Nominal tap ratios beta_k at temperature t (tt, from the model equations)."""
+    """Nominal ratios at temperature t (tt, from the model equations): beta_k of the
+    main taps, r_j of the 0.9 V tap's, and the string's total."""
     def r(w, l):
         return head(w) + body(w, l, t)
-    r_top = sum(r(W_END, l) for l in d["ends"]["top"]["lens"])
-    r_bot = sum(r(W_END, l) for l in d["ends"]["bot"]["lens"])
+    r_end = {name: sum(r(W_END, l) for l in e["lens"]) for name, e in d["ends"].items()}
     segs = np.array([r(W_SEG, l) / N_PAR for l in d["l_seg"]])
-    below = r_bot + np.concatenate([np.cumsum(segs[::-1])[::-1], [0.0]])
-    total = r_top + np.sum(segs) + r_bot
-    return below / total, total
+    r_fine = r(W_SEG, d["fine"]["l"]) / N_TAP_PAR
+    below = r_end["bot"] + np.concatenate([np.cumsum(segs[::-1])[::-1], [0.0]])
+    below_fine = below[0] + r_end["lower"] + r_fine * np.arange(len(TAP_CODES))
+    total = below_fine[-1] + r_end["top"]
+    return below / total, below_fine / total, total
 
 
 # -----------------------------------------------------------------------------
@@ -130,30 +161,63 @@ def end_string(p, end, name, node, first, last):
         p(f"{name}{j} {nodes[j]} {nodes[j + 1]} vss sky130_fd_pr__res_high_po w={W_END} l={fmt(l)}{note}")
 
 
+def diffusion(w):
+    return (f"ad={fmt(w * DIFF)} as={fmt(w * DIFF)} "
+            f"pd={fmt(2 * (w + DIFF))} ps={fmt(2 * (w + DIFF))}")
+
+
+def inverters(p, pin, inv):
+    for i in range(6):
+        p(f"XMIP{inv}{i} {pin}b{i} {pin}{i} vdd vdd sky130_fd_pr__pfet_01v8 W={fmt(W_INVP)} "
+          f"L={fmt(L_SW)} {diffusion(W_INVP)}  $ 2x the nfet: threshold near mid-rail")
+        p(f"XMIN{inv}{i} {pin}b{i} {pin}{i} vss vss sky130_fd_pr__nfet_01v8 W={fmt(W_INVN)} "
+          f"L={fmt(L_SW)} {diffusion(W_INVN)}  $ L = 0.35 um, the project's minimum")
+
+
+def tree(p, name, leaf, node, pin, out, nfet, pfet, notes):
+    """A 6-level binary tree of switches from the 64 nodes leaf(j) to `out`; level i
+    is switched by `pin`i, and level 0 picks between adjacent nodes. nfet and pfet
+    are (model, W), and a gate without an nfet is a pfet pass gate; notes go beside
+    the first gate's two devices."""
+    for lev in range(6):
+        n_in = 64 >> lev
+        src = leaf if lev == 0 else (lambda j, lev=lev: f"{node}{lev}_{j}")
+        dst = (lambda j: out) if lev == 5 else (lambda j, lev=lev: f"{node}{lev + 1}_{j}")
+        p(f"* level {lev}, {pin}{lev}, {n_in} gates")
+        for j in range(n_in):
+            o = j >> 1
+            if j & 1:   # selected when the pin is 1
+                gn, gp = f"{pin}{lev}", f"{pin}b{lev}"
+            else:       # selected when the pin is 0
+                gn, gp = f"{pin}b{lev}", f"{pin}{lev}"
+            nn, pn = (f"  $ {notes[0]}", f"  $ {notes[1]}") if j == 0 else ("", "")
+            if nfet:
+                p(f"XSN{name}{lev}_{j} {src(j)} {gn} {dst(o)} vss sky130_fd_pr__{nfet[0]} "
+                  f"W={fmt(nfet[1])} L={fmt(L_SW)} {diffusion(nfet[1])}{nn}")
+            p(f"XSP{name}{lev}_{j} {src(j)} {gp} {dst(o)} vdd sky130_fd_pr__{pfet[0]} "
+              f"W={fmt(pfet[1])} L={fmt(L_SW)} {diffusion(pfet[1])}{pn}")
+
+
 def write_cell(d, path):
-    ad = lambda w: f"ad={fmt(w * DIFF)} as={fmt(w * DIFF)} pd={fmt(2 * (w + DIFF))} ps={fmt(2 * (w + DIFF))}"
-    beta_n, r_tot = realised(d)
+    beta_n, ratio_n, r_tot = realised(d)
+    ends, fine = d["ends"], d["fine"]
     out = []
     p = out.append
     rule = "* " + "-" * 77
     p("* " + "=" * 77)
-    p("* basref_fb.spice: feedback divider and 6-bit trim selector")
+    p("* basref_fb.spice: feedback divider, 0.9 V tap and both trim selectors")
     p("* " + "=" * 77)
     p("* Generated by tools/gen_fb.py. Change the script and rerun it instead of")
     p("* editing this file.")
     p("")
-    p(".subckt basref_fb vdd vss top fb trim0 trim1 trim2 trim3 trim4 trim5")
+    p(".subckt basref_fb vdd vss top fb " + " ".join(f"trim{i}" for i in range(6))
+      + " vtap " + " ".join(f"taptrim{i}" for i in range(6)))
     p("")
     p(rule)
     p("* Trim inverters")
     p(rule)
-    for i in range(6):
-        p(f"XMIP{i} trimb{i} trim{i} vdd vdd sky130_fd_pr__pfet_01v8 W={fmt(W_INVP)} L={fmt(L_SW)} "
-          f"{ad(W_INVP)}  $ 2x the nfet: threshold near mid-rail")
-        p(f"XMIN{i} trimb{i} trim{i} vss vss sky130_fd_pr__nfet_01v8 W={fmt(W_INVN)} L={fmt(L_SW)} "
-          f"{ad(W_INVN)}  $ L = 0.35 um, the project's minimum")
+    inverters(p, "trim", "")
     p("")
-    top, bot = d["ends"]["top"], d["ends"]["bot"]
     p(rule)
     p("* Divider")
     p(rule)
@@ -162,11 +226,26 @@ def write_cell(d, path):
     p(f"*   beta_0      {beta_n[0]:.6f}")
     p(f"*   beta_32     {beta_n[32]:.6f}")
     p(f"*   beta_63     {beta_n[63]:.6f}")
+    p(f"*   r_0         {ratio_n[0]:.6f}")
+    p(f"*   r_32        {ratio_n[TAP_MID]:.6f}")
+    p(f"*   r_63        {ratio_n[-1]:.6f}")
     p(f"*   head share  {d['h_seg'].min():.3f}-{d['h_seg'].max():.3f} segments, "
-      f"{top['h']:.3f} R_top, {bot['h']:.3f} R_bot")
+      f"{fine['h']:.3f} fine section, {ends['top']['h']:.3f}/{ends['lower']['h']:.3f} R_top, "
+      f"{ends['bot']['h']:.3f} R_bot")
     p("")
-    p(f"* R_top, {top['n']} units in series ({top['r'] / 1e3:.3f} kOhm)")
-    end_string(p, top, "XRT", "rt", "top", "t0")
+    top, lower, bot = ends["top"], ends["lower"], ends["bot"]
+    p(f"* R_top above the fine section, {top['n']} units in series ({top['r'] / 1e3:.3f} kOhm)")
+    end_string(p, top, "XRT", "rt", "top", "f63")
+    p("")
+    p(f"* fine section of the 0.9 V tap, {N_TAP_PAR} in parallel a step")
+    for j in range(len(TAP_CODES) - 1, 0, -1):
+        for m in range(N_TAP_PAR):
+            note = (f"  $ {fine['r']:.2f} Ohm a step, head share {fine['h']:.3f}"
+                    if j == len(TAP_CODES) - 1 and m == 0 else "")
+            p(f"XRF{j}_{m} f{j} f{j - 1} vss sky130_fd_pr__res_high_po w={W_SEG} l={fmt(fine['l'])}{note}")
+    p("")
+    p(f"* R_top below the fine section, {lower['n']} units in series ({lower['r'] / 1e3:.3f} kOhm)")
+    end_string(p, lower, "XRU", "ru", "f0", "t0")
     p("")
     p(f"* segments, {N_PAR} in parallel a step")
     p("* The parallel devices are separate instances, so each draws its own mismatch.")
@@ -182,21 +261,20 @@ def write_cell(d, path):
     p(rule)
     p("* Selector tree")
     p(rule)
-    for lev in range(6):
-        n_in = 64 >> lev
-        src = (lambda j: f"t{j}") if lev == 0 else (lambda j, lev=lev: f"n{lev}_{j}")
-        dst = (lambda j: "fb") if lev == 5 else (lambda j, lev=lev: f"n{lev + 1}_{j}")
-        p(f"* level {lev}, trim{lev}, {n_in} gates")
-        for j in range(n_in):
-            o = j >> 1
-            if j & 1:   # selected when trim = 1
-                gn, gp = f"trim{lev}", f"trimb{lev}"
-            else:       # selected when trim = 0
-                gn, gp = f"trimb{lev}", f"trim{lev}"
-            nn = "  $ about 4 kOhm on, off at Vgs = -0.6 V" if j == 0 else ""
-            pn = "  $ wider than the nfet: junction leakages cancel" if j == 0 else ""
-            p(f"XSN{lev}_{j} {src(j)} {gn} {dst(o)} vss sky130_fd_pr__nfet_01v8 W={fmt(W_SWN)} L={fmt(L_SW)} {ad(W_SWN)}{nn}")
-            p(f"XSP{lev}_{j} {src(j)} {gp} {dst(o)} vdd sky130_fd_pr__pfet_01v8 W={fmt(W_SWP)} L={fmt(L_SW)} {ad(W_SWP)}{pn}")
+    tree(p, "", lambda j: f"t{j}", "n", "trim", "fb", ("nfet_01v8", W_SWN), ("pfet_01v8", W_SWP),
+         ("about 4 kOhm on, off at Vgs = -0.6 V", "wider than the nfet: junction leakages cancel"))
+    p("")
+    p(rule)
+    p("* Tap inverters")
+    p(rule)
+    inverters(p, "taptrim", "T")
+    p("")
+    p(rule)
+    p("* Tap selector tree")
+    p(rule)
+    p("* Node f63 is nearest top, so a higher tap code raises vtap.")
+    tree(p, "T", lambda j: f"f{j}", "m", "taptrim", "vtap", None, ("pfet_01v8_lvt", W_TAPP),
+         (None, "lvt: Vsg = 0.9 V conducts at ss, -40 C, 1.62 V"))
     p("")
     p(".ends basref_fb")
     with open(path, "w") as f:
@@ -207,27 +285,36 @@ def write_cell(d, path):
 # Report and command line
 # -----------------------------------------------------------------------------
 def report(d):
-    beta_n, r_tot = realised(d)
+    beta_n, ratio_n, r_tot = realised(d)
     vout = VBG / beta_n
     step = np.diff(vout) * 1e3
+    vtap = TARGET_V * ratio_n
     print(f"string {r_tot / 1e3:.3f} kOhm, {1.2 / r_tot * 1e6:.3f} uA at 1.2 V")
     print(f"beta_0 {beta_n[0]:.6f}  beta_32 {beta_n[32]:.6f}  beta_63 {beta_n[63]:.6f}")
     print(f"VOUT code 0 {vout[0]:.5f}  32 {vout[32]:.5f}  63 {vout[63]:.5f}")
     print(f"step {step.min():.4f}..{step.max():.4f} mV")
     print(f"segment l {d['l_seg'].min()}..{d['l_seg'].max()} um, share {d['h_seg'].min():.3f}..{d['h_seg'].max():.3f}")
-    for name in ("top", "bot"):
+    for name in ("top", "lower", "bot"):
         e = d["ends"][name]
         print(f"R_{name}: {e['n']} units, l {min(e['lens'])}/{max(e['lens'])} um, {e['r'] / 1e3:.3f} kOhm, share {e['h']:.4f}")
+    f = d["fine"]
+    print(f"fine: l {f['l']} um, {f['r']:.3f} Ohm, share {f['h']:.4f}")
+    print(f"r_0 {ratio_n[0]:.6f}  r_32 {ratio_n[TAP_MID]:.6f}  r_63 {ratio_n[-1]:.6f}")
+    print(f"vtap at VOUT 1.2 V: code 0 {vtap[0]:.5f}  32 {vtap[TAP_MID]:.5f}  63 {vtap[-1]:.5f}, "
+          f"step {np.diff(vtap).min() * 1e3:.4f}..{np.diff(vtap).max() * 1e3:.4f} mV")
     for t in (-40.0, 125.0):
-        bt, _ = realised(d, t)
+        bt, rt, _ = realised(d, t)
         v = VBG / bt
         drift = (v - vout) - (v[32] - vout[32])
-        print(f"T {t:+.0f} C: end-code drift code 0 {drift[0] * 1e3:+.4f} mV, code 63 {drift[63] * 1e3:+.4f} mV")
+        tap = (rt - ratio_n) - (rt[TAP_MID] - ratio_n[TAP_MID])
+        print(f"T {t:+.0f} C: end-code drift code 0 {drift[0] * 1e3:+.4f} mV, code 63 {drift[63] * 1e3:+.4f} mV; "
+              f"tap code 0 {tap[0] * TARGET_V * 1e3:+.4f} mV, 63 {tap[-1] * TARGET_V * 1e3:+.4f} mV, "
+              f"tap 32 against 27 C {(rt[TAP_MID] - ratio_n[TAP_MID]) * TARGET_V * 1e3:+.4f} mV")
 
 
 def main():
     ap = argparse.ArgumentParser(description="Write cells/basref_fb.spice, basref's feedback "
-                                             "divider and 6-bit trim selector.")
+                                             "divider, its 0.9 V tap and their 6-bit selectors.")
     ap.add_argument("--out", default=os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                                   "..", "cells", "basref_fb.spice"))
     ap.add_argument("--report", action="store_true",

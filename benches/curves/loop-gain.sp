@@ -10,7 +10,8 @@ basref curve: loop gain by Tian's probe between fb and inn
 * macro, loop broken between fb and inn
 xbias vdd 0 nbias pbias ncas pcas basref_bias
 xcore vdd 0 vbg inn vout nbias pbias ncas pcas basref_core
-xfb   vdd 0 vout fb trim0 trim1 trim2 trim3 trim4 trim5 basref_fb
+xfb   vdd 0 vout fb trim0 trim1 trim2 trim3 trim4 trim5
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref_fb
 
 * Tian probe
 Vi inn fb dc 0 ac {1 - ii_run}
@@ -18,6 +19,7 @@ Ii 0   fb dc 0 ac {ii_run}
 
 * loads
 Cl vout 0 {cload}
+Ctap vtap 0 2p
 Il vout 0 dc {iload}
 
 .control

@@ -8,8 +8,10 @@ basref curve: supply rejection against frequency, closed loop
 .include ../stimulus.inc
 
 * macro and loads
-Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5 basref
+Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
 Cl   vout 0 {cload}
+Ctap vtap 0 2p
 Il   vout 0 dc {iload}
 
 .control

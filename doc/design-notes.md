@@ -98,6 +98,34 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
 - **ngspice's default gmin hides leakage** (it shifts VOUT by about -25 uV at any
   temperature). Fix: leakage measured with `option gmin=1e-15` against the bare string.
 
+## 0.9 V tap (tools/gen_fb.py, cells/basref_fb.spice)
+
+- **A tap tree of the main tree's transmission gates had 23 MOhm of source
+  resistance** at ss, -40 C, 1.62 V (178 kOhm at tt, 88 kOhm at ff, 125 C; scratch
+  runs of basref_fb alone with its top at 1.2 V and 1 A of AC into vtap). Cause: at
+  0.9 V the nfet has Vgs = 0.72 V against a threshold raised by about 0.2 V of body
+  effect, and the pfet_01v8 has Vsg = 0.9 V against |Vth| of about 1.0 V, so both
+  halves of every gate are below threshold there. Fix: pfet_01v8_lvt pass gates,
+  W = 1.25 um, with no nfet: 126 kOhm at ss, -40 C (noise bench, tap_rout_kohm).
+  Transmission gates with an lvt pfet were tried first. An nfet of W = 1 um against
+  an lvt pfet of W = 1.25 um moved vtap by -149 uV and fb by -97 uV from 27 to
+  125 C at ff, because the lvt pfet's junction sources far less leakage than the
+  pfet_01v8's that balanced the nfet in the main tree. Balance needed an lvt pfet of
+  about 5 um beside a 0.42 um nfet, and at 4 um the phase margin at ff, 125 C,
+  500 pF fell to 59.9 deg. The lvt pass gates move vtap by +21 uV and fb by +17 uV
+  over the same range.
+- **The tap took 5.3 deg of phase margin at the corners of highest crossover**
+  (66.96 to 61.67 deg at ff, 125 C and 67.08 to 61.73 deg at ss_1v62_m40_rclow,
+  125 C, 500 pF, no load; `signoff sim signoff/basref.toml loop --at temp=125 --at
+  cload=500p --at iload=0`, the cells before and after the tap). Cause: 2.0 deg come
+  from the fine section's poly capacitance and the tap tree's junctions on the
+  string near ratio 0.75 (vtap unloaded), and 3.3 deg from vtap's 2 pF, which the
+  tree's 60-130 kOhm does not isolate at the 100 kHz crossover (design review, R18).
+  No fix: the margin stays above the 60 deg that the plan asks at these corners,
+  and phase_margin and pm_mismatch run with vtap loaded. A single w = 5.73 device a
+  fine step instead of three would give back 1.0 deg, at a head share of 0.47 that
+  the R_top strings would have to offset.
+
 ## Crossings
 
 Each block's short benches were run once, outside CI, at four crossings of the
@@ -190,6 +218,26 @@ holds, as the following table shows.
   patch now puts its sign slip in exact_code, and 13 of the trim's pytest cases
   fail on the patched copy.
 
+- **The tap's divider doubled the cost of the macro's operating point** (0.6 to
+  1.3 s, 430 to 550-660 Newton iterations, scratch runs at ss, die 5, extracted
+  core), which put the trim bench at 140-180 s a die. Cause: 320 more devices in
+  basref_fb (189 fine-section resistors, 126 tap switches, 12 inverter devices), and
+  every operating point is dynamic gmin stepping from zero. Attempt 1, `dc temp`
+  sweeps (design review, R19): no gain, because this ngspice solves every point of
+  a DC sweep from its own start (a single diode-connected nfet takes its 7
+  iterations at every point of a 1 uV sweep), so a 12-point sweep of the macro
+  took 6773 iterations and 22.5 s. Attempt 2, the supply and load stepped in one
+  transient at each temperature: 2.7 times fewer iterations, but values read at the
+  end of 100-200 us plateaus were off the operating points by up to 12 uV at VOUT
+  and 82 uV at vtap. Fix: the simulated tester solves the die once by gmin stepping
+  at 1.62 V, -40 C and loads it again with .nodeset lines at that state, from which
+  plain iterations reach every condition of the trim grid in about 25 iterations
+  (0 of 78 conditions fall back to gmin stepping on four dies at tt, ss and ff; a
+  state taken at 1.8 V, 27 C leaves 20 of them falling back at ss, die 5, one at
+  1.62 V, 27 C 2 to 8, and one at 1.62 V, 125 C 41 to 44). The same seed draws the same die again, which the tester checks on its
+  first reading. The trim bench takes 27-30 s a die with the tap, and its 78
+  errors equal the gmin-stepped ones within 2 uV (ss, die 5 and ff, die 7).
+
 ## Model (basref/model.py, basref/bench_model.py)
 
 - **A model bench of separate blocks could fit another die than the transistors'.**
@@ -205,6 +253,19 @@ holds, as the following table shows.
   and goes through dynamic gmin stepping, over the divider's 600 devices as well.
   Fix: two decks, and the 64 codes read in one DC sweep of a code source whose bits
   drive the trim pins: 9 s a die for the whole fit.
+- **With the tap, the divider deck's 64-code sweep cost 16-20 s a die, and the tap's
+  codes would have added another.** Cause: every point of a DC sweep is a whole
+  operating point here (87 iterations, 0.4 s), and each code flips the trim
+  inverters. Fix: both sets of ratios are read from the string's own nodes (t0..t63,
+  f0..f63) in the six temperature operating points the fit already runs, because
+  neither tree carries current (fb within 0.5 ppm and vtap within 4 ppm of their
+  selected nodes at 125 C, ss die 6 and ff die 3). Each of the six points selects
+  another code on both trees and the bench compares fb and vtap with the nodes
+  those codes should select, so a tree level swapped or inverted still shows (tap
+  levels 0 and 2 and main levels 2 and 4 swapped in scratch netlists were both
+  reported). The divider deck tries plain iterations first (214 iterations for the
+  six points instead of 549). The model bench then takes 40 s a die at ss, die 6
+  (65 s before), with every figure it printed before within 0.5 uV and 0.24 ppm.
 - **The divider deck's first operating point failed with a singular matrix at inn.**
   Cause: the unpowered core's inputs were left open. Fix: its signal pins on ground.
 - **The model bench refused the project corner ss_1v62_m40_rclow.** Cause: it looked
