@@ -8,10 +8,10 @@ import sys
 import numpy as np
 
 from . import kit
-from .bench_model import TOP_V, blocks_deck
+from .bench_model import TOP_V, Blocks
 from .kit import SetupError
 from .ngspice import NgSpice, SpiceError
-from .simtester import SimulatedTester
+from .simtester import VBG_V, SimulatedTester
 from .trim import MID_CODE, STEP_V, TAP_STEP_V, TARGET_V
 
 SPAN_MIN = 8
@@ -67,28 +67,20 @@ def drift(tester, out=sys.stdout):
 # -----------------------------------------------------------------------------
 # The tap, on the divider alone
 # -----------------------------------------------------------------------------
-# The divider deck drives the string's top at 1.200 V, where an operating point
-# costs a fifth of the whole die's, and keeps the bias and core unpowered in their
-# places so that the die's mismatch is drawn as in the macro.
-class Divider:
-    def __init__(self, spice, header, macro):
-        self.spice = spice
-        spice.load(blocks_deck(header, macro, divider=True))
-        spice.command("alter vddc dc=0")
-        spice.command("alter vbg dc=0")
-
-    def vtap(self, temp, codes):
-        self.spice.command(f"option temp={temp}")
-        values = []
-        for code in codes:
-            self.spice.command(f"alter vtapcode dc={code}")
-            self.spice.op()
-            values.append(self.spice.value("v(vtap)"))
-        return values
+# The model bench's divider deck drives the string's top at 1.200 V and keeps the
+# bias and core unpowered in their places, so the die's mismatch is drawn as in the
+# macro.
+def tap_values(divider, temp, codes):
+    """vtap of basref_fb alone, its top at 1.200 V, at each tap code."""
+    values = []
+    for code in codes:
+        divider.set(temp=temp, tap_code=code)
+        values.append(divider.op().value("v(vtap)"))
+    return values
 
 
 def tap_steps(divider, out=sys.stdout):
-    vtap = divider.vtap(27, range(64))
+    vtap = tap_values(divider, 27, range(64))
     for code, v in enumerate(vtap):
         print(f"* tap code {code}: vtap {v:.7f} V", file=out)
     errors, span = step_errors(vtap, TAP_STEP_V * TOP_V / TARGET_V)
@@ -100,7 +92,7 @@ def tap_steps(divider, out=sys.stdout):
 def tap_drift(divider, out=sys.stdout):
     v = {}
     for temp in DRIFT_TEMPS_C:
-        for code, value in zip(END_CODES, divider.vtap(temp, END_CODES)):
+        for code, value in zip(END_CODES, tap_values(divider, temp, END_CODES)):
             v[code, temp] = value
     for (code, temp), d in end_drift(v).items():
         print(f"* tap code {code} at {temp} C", file=out)
@@ -119,7 +111,7 @@ def main(argv=None):
         tester = SimulatedTester(header, macro, spice=spice)
         (steps if a.mode == "steps" else drift)(tester)
         spice.command("remcirc")
-        divider = Divider(spice, header, macro)
+        divider = Blocks(spice, header, macro, VBG_V, divider=True)
         (tap_steps if a.mode == "steps" else tap_drift)(divider)
     except (SetupError, SpiceError) as e:
         print(f"{a.mode} bench failed: {type(e).__name__}: {e}", file=sys.stderr)

@@ -29,7 +29,7 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 SOLVER_OPTIONS = "noopiter gminfactor=3"
-NODESET_OPTIONS = "gminfactor=3 itl1=40"
+NODESET_OPTIONS = "gminfactor=3 itl1=40 klu"
 
 # Lines of ngspice's output that mean the last analysis can't be trusted.
 _BAD_OUTPUT = ("error", "singular matrix", "timestep too small", "no convergence",
@@ -121,7 +121,9 @@ class NgSpice:
         # so every operating point ends in dynamic gmin stepping: skip the failing first
         # attempt and step gmin by 3 instead of 10, a third fewer iterations for the
         # same point. From nodesets at the running state plain iterations converge in
-        # 15-35, so they get their try, cut short where they fail.
+        # 15-35, so they get their try, cut short where they fail. Such a circuit runs
+        # operating points only, where KLU solves in two thirds of Sparse's time (it
+        # must not serve .noise).
         self.command(f"option {NODESET_OPTIONS if nodesets else SOLVER_OPTIONS}")
 
     def op(self):

@@ -14,6 +14,8 @@ TRIM_TEMP_C = 27.0   # production trim conditions (the specification, section 1)
 TRIM_VDD_V = 1.8
 ANCHOR_VDD_V = 1.62  # the nodesets' state: plain iterations reach every condition
 ANCHOR_TEMP_C = -40.0  # from the cold, low-supply state, but not from 27 C or 125 C
+ANCHOR_BETA = 0.5    # fb / vout at code 32
+ANCHOR_LOAD_OHM = 300e3  # the string's DC load on vout
 
 
 def pin_sources(name, pins, code_node, supply):
@@ -43,20 +45,18 @@ class SimulatedTester(Tester):
             + " ".join(f"taptrim{i}" for i in range(6)) + " basref",
         ]
 
-        # The running state at 1.62 V and -40 C, by gmin stepping from zero, then the
-        # die loaded again with that state as nodesets, which takes each later operating
-        # point from about 550 iterations to about 25. The header's seed draws the same
-        # mismatch again, which the first reading checks.
-        self.spice.load(deck + [".end"])
-        self.conditions(ANCHOR_VDD_V, ANCHOR_TEMP_C, 0.0)
-        self._solve()
+        # The bias and core's running state at 1.62 V and -40 C, by gmin stepping from
+        # zero in a small anchor deck where a fixture stands in for the divider, then
+        # the die loaded with that state as nodesets, which takes each of its operating
+        # points from about 550 iterations to about 25. The anchor's bias and core come
+        # first, as in the die, so they draw the die's mismatch.
+        self.spice.load(anchor_deck(header_lines, macro_lines, vbg))
+        self.spice.command(f"option temp={ANCHOR_TEMP_C}")
+        self.spice.op()
         state = self.spice.solution()
         self.spice.command("remcirc")
         self.spice.load(deck + nodesets(state) + [".end"], nodesets=True)
-        self.conditions(ANCHOR_VDD_V, ANCHOR_TEMP_C, 0.0)
-        if abs(self.read_vout() - state["vout"]) > 20e-6:
-            raise SpiceError(f"the die loaded again reads {self.read_vout():.7f} V, not "
-                             f"{state['vout']:.7f} V: another mismatch draw")
+        self.spice.command("save v(vout) v(vtap)")
         self.conditions(TRIM_VDD_V, TRIM_TEMP_C, 0.0)
 
     def set_code(self, code):
@@ -93,6 +93,23 @@ class SimulatedTester(Tester):
     def read_vtap(self):
         self._solve()
         return self.spice.value("v(vtap)")
+
+
+def anchor_deck(header_lines, macro_lines, vbg):
+    """The die's bias and core with a fixed feedback fixture, at the anchor state."""
+    return ["* basref anchor: bias and core with a feedback fixture"] + header_lines + macro_lines + [
+        ".subckt basref_anchor vdd vss vbg vout",
+        "xbias vdd vss nbias pbias ncas pcas basref_bias",
+        "xcore vdd vss vbg fb vout nbias pbias ncas pcas basref_core",
+        f"Efix fb vss vout vss {ANCHOR_BETA}",
+        f"Rstring vout vss {ANCHOR_LOAD_OHM}",
+        ".ends basref_anchor",
+        f"Vdd vdd 0 dc {ANCHOR_VDD_V}",
+        f"Vbg vbg_src 0 dc {vbg}",
+        f"Rbg vbg_src vbg {RBG_OHM}",
+        "Xdut vdd 0 vbg vout basref_anchor",
+        ".end",
+    ]
 
 
 # Nodes that the bench drives, and the divider's string and trees, which converge

@@ -6,6 +6,9 @@ basref loop: loop gain by Tian's probe between fb and inn (the specification, ro
 .param cload=500p iload=0
 .include ../cells/basref.spice
 .include stimulus.inc
+* From zero the closed loop converges only by gmin stepping, so the plain first
+* attempt is skipped. KLU solves in two thirds of Sparse's time.
+.options noopiter gminfactor=3 klu
 
 * macro, loop broken between fb and inn
 xbias vdd 0 nbias pbias ncas pcas basref_bias
@@ -14,9 +17,8 @@ xfb vdd 0 vout fb trim0 trim1 trim2 trim3 trim4 trim5
 + vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref_fb
 
 * Tian probe
-Vi inn fb dc 0 ac {1 - ii_run}
-Ii 0 fb dc 0 ac {ii_run}
-.param ii_run=0
+Vi inn fb dc 0 ac 1
+Ii 0 fb dc 0 ac 0
 
 * loads
 Cl vout 0 {cload}
@@ -30,14 +32,13 @@ let beta_op = v(fb) / v(vout)
 let vout_op = v(vout)
 
 * run 1, voltage injection
-alterparam ii_run=0
-reset
 ac dec 40 0.01 100meg
 let v1 = v(fb)
 
 * run 2, current injection
-alterparam ii_run=1
-reset
+* The probe's sources are altered in place: a reset would expand the netlist again.
+alter @vi[acmag]=0
+alter @ii[acmag]=1
 ac dec 40 0.01 100meg
 let i2 = -i(vi)
 

@@ -8,6 +8,9 @@ basref noise: output and tap noise from 10 Hz to 100 kHz, from .noise (the speci
 .param cload=500p iload=0
 .include ../cells/basref.spice
 .include stimulus.inc
+* From zero the closed loop converges only by gmin stepping, so the plain first
+* attempt is skipped.
+.options noopiter gminfactor=3
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
 + vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref

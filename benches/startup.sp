@@ -45,7 +45,7 @@ echo "dead_start = $&started"
 
 * case 2, 10 us supply ramp from 0 V, every node at 0 V
 alter @vdd[pwl] = [ 0 0 10u $&op1.vsup ]
-tran 50n 160u uic
+tran 50n 160u 0 200n uic
 let vf = v(vout)[length(v(vout)) - 1]
 let tl = vecmax(time * (abs(v(vout) - vf) gt tol))
 let s2 = (tl - 10u) * 1e6
@@ -73,7 +73,7 @@ echo "vout_v = $&vf"
 * Its displacement current is too small to start a beta multiplier that has no
 * start-up.
 alter @vdd[pwl] = [ 0 0 1m $&op1.vsup ]
-tran 200n 1.15m uic
+tran 200n 1.15m 0 1u uic
 let vf = v(vout)[length(v(vout)) - 1]
 let tl = vecmax(time * (abs(v(vout) - vf) gt tol))
 let s3 = (tl - 1m) * 1e6
@@ -100,7 +100,7 @@ echo "vout_v = $&vf"
 * case 4, brown-out from the running state
 * The supply falls to 0.8 V in 1 us, stays 20 us, and returns in 1 us.
 alter @vdd[pwl] = [ 0 $&op1.vsup 20u $&op1.vsup 21u 0.8 41u 0.8 42u $&op1.vsup ]
-tran 50n 192u
+tran 50n 192u 0 200n
 let vf = v(vout)[length(v(vout)) - 1]
 let tl = vecmax(time * (abs(v(vout) - vf) gt tol))
 let s4 = (tl - 42u) * 1e6

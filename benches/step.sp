@@ -5,6 +5,9 @@ basref step: settling after a 0 to 10 uA load step (the specification, row load_
 .param cload=500p
 .include ../cells/basref.spice
 .include stimulus.inc
+* From zero the closed loop converges only by gmin stepping, so the plain first
+* attempt is skipped. KLU solves in two thirds of Sparse's time.
+.options noopiter gminfactor=3 klu
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
 + vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
@@ -15,7 +18,7 @@ Ctap vtap 0 2p
 Il vout 0 dc 0 pwl(0 0 50u 0 50.01u 10u)
 
 .control
-tran 20n 250u
+tran 20n 250u 0 100n
 meas tran vbefore find v(vout) at=49u
 
 * settling time

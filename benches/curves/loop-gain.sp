@@ -4,7 +4,7 @@ basref curve: loop gain by Tian's probe between fb and inn
 * =============================================================================
 * tools/curves.py adds the models, the subcircuits and each run's conditions,
 * and names the folder for the vectors ($curvedir).
-.param cload=500p iload=0 ii_run=0
+.param cload=500p iload=0
 .include ../stimulus.inc
 
 * macro, loop broken between fb and inn
@@ -14,8 +14,8 @@ xfb   vdd 0 vout fb trim0 trim1 trim2 trim3 trim4 trim5
 + vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref_fb
 
 * Tian probe
-Vi inn fb dc 0 ac {1 - ii_run}
-Ii 0   fb dc 0 ac {ii_run}
+Vi inn fb dc 0 ac 1
+Ii 0   fb dc 0 ac 0
 
 * loads
 Cl vout 0 {cload}
@@ -34,14 +34,13 @@ let beta = v(fb) / v(vout)
 wrdata $curvedir/op.dat vout_v beta
 
 * run 1, voltage injection
-alterparam ii_run=0
-reset
 ac dec 40 0.01 100meg
 let v1 = v(fb)
 
 * run 2, current injection
-alterparam ii_run=1
-reset
+* The probe's sources are altered in place: a reset would expand the netlist again.
+alter @vi[acmag]=0
+alter @ii[acmag]=1
 ac dec 40 0.01 100meg
 let i2 = -i(vi)
 

@@ -5,9 +5,11 @@ error amplifiers and the housekeeping ADC. It drives 50-500 pF and 0-100 uA, and
 one production trim (six trim pins, 1.5 mV steps) its output holds within 5 mV of
 1.200 V from 1.62 to 1.98 V and -40 to 125 C, at every process corner and mismatch
 sample. VOUT = VBG / beta(code): a folded-cascode OTA with a PMOS output stage holds
-the selected tap of a poly divider equal to VBG. The specification (section 1) sets
-basref's requirements, and the architecture and the design review are the plan it was
-built from.
+the selected tap of a poly divider equal to VBG. A second output, vtap, is a 0.900 V
+reference for gate inputs taken from the same divider through a second selector with
+six tap trim pins (0.5 mV steps), trimmed after VOUT to within 3.75 mV. The
+specification (section 1) sets basref's requirements, and the architecture and the
+design review are the plan it was built from.
 
 ```
             vdd
@@ -25,6 +27,9 @@ built from.
                                   top --------------------+
                                   64 taps -> 6-level TG tree -> fb
  trim0..trim5 --------------------> (6 inverters)
+                                  64 fine nodes near 0.75 -> 6-level
+                                  lvt pass-gate tree -> vtap (0.900 V, 2 pF)
+ taptrim0..taptrim5 --------------> (6 inverters)
 ```
 
 ## Results
@@ -111,17 +116,19 @@ On the chip machine (ngspice with libngspice, the sky130A kit under PDK_ROOT, Ma
 netgen, and `signoff`):
 
     bash .ci/run          # installs the Python packages in .venv, then runs make test
-    make trim DIE=17      # production trim of mismatch die 17 (extracted core): code and VOUT
+    make trim DIE=17      # production trim of mismatch die 17 (extracted core): both codes, VOUT and vtap
     make model CORNER=ss_1v62_m40 DIE=5   # the model fitted on die 5, beside its transistors
     make datasheet        # doc/datasheet.rst, its tables and curves, from runs
 
 The test command is `make test`: pytest, `make layout`, `signoff run` on
 signoff/basref_core.toml and signoff/basref.toml, then the pending list. Other
-targets: `make layout` (build/gds/basref_core.gds and doc/basref_core.png), `make drc`,
+targets: `make layout` (build/gds/basref_core.gds), `make picture` (doc/basref_core.png,
+rewritten only when its pixels change), `make drc`,
 `make lvs`, `make pex` (build/extracted/basref_core.spice), `make bench
 CORNER=ss_1v62_m40` (every bench at one corner, LEVEL=extracted by default or
 LEVEL=schematic), `make mc SAMPLES=100` (fixed-seed mismatch set of the untrimmed and
-trim benches at every corner, into build/mc/; results in doc/mismatch-set.md), `make
+trim benches at every corner, into build/mc/; then `make mismatch-set`, tools/mismatch_set.py,
+writes the tables of doc/mismatch-set.md from them), `make
 model CORNER=... [DIE=N]` (the model fitted on one die, with its parameters and its
 predicted untrimmed error, trimmed error and noise beside the transistors'), `make
 curves` (the datasheet's curves, tools/curves.py) and `make datasheet` (tools/datasheet.py:
@@ -130,8 +137,8 @@ over SAMPLES dies at the three corners, then doc/datasheet.rst from
 tools/datasheet.rst.in and its figures). `make datasheet` fails when a run it needs
 fails.
 
-basref has no synthesized logic: the trim selector is a transistor-level tree of
-transmission gates with six inverters, so there is no Icarus bench and no OpenROAD flow.
+basref has no synthesized logic: each trim selector is a transistor-level tree of
+switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
 
 ## Pins (cells/basref.spice)
 
@@ -141,6 +148,8 @@ transmission gates with six inverters, so there is no Icarus bench and no OpenRO
 | vbg | the chip's bandgap, 0.600 V (the benches give it 50 kOhm of source resistance); drives only a gate |
 | vout | 1.200 V rail, 50-500 pF, 0-100 uA DC load |
 | trim0..trim5 | CMOS levels on vdd/vss; code = sum trim_i x 2^i, 32 nominal; a step is 1.5 mV at VOUT (it scales with the die's own output) |
+| vtap | 0.900 V tap of the divider, unbuffered: gate loads only, no DC load, up to 2 pF |
+| taptrim0..taptrim5 | CMOS levels on vdd/vss; tap code = sum taptrim_i x 2^i, 32 nominal; a step is 0.5 mV at vtap (it scales with the die's own VOUT); trimmed after VOUT |
 
 ## Layout of the project
 
@@ -148,14 +157,16 @@ transmission gates with six inverters, so there is no Icarus bench and no OpenRO
   written by tools/gen_fb.py, and the reasons for its sizes are in the design notes).
 - `layout/basref_core.py`: the core's layout, drawn with klayout.db.
 - `benches/`: plain ngspice decks with the shared stimulus; `basref/`: the trim
-  procedure (product code), the simulated tester (one die in one libngspice instance),
+  procedure of both outputs (product code), the simulated tester (one die in one
+  libngspice instance, started from nodesets at its own cold, low-supply state),
   the model (basref/model.py) and the command benches trim, steps, drift, headroom
   (which finds the core's devices by their nets, so it reads the schematic and the
-  extraction alike) and model (basref/bench_model.py: the blocks of one die apart, the
+  extraction alike), with the tap's steps and drift from basref_fb alone, and model (basref/bench_model.py: the blocks of one die apart, the
   model fitted on them, and the same die's transistors trimmed beside it).
   `benches/curves/`: the decks of the datasheet's curves.
-- `tools/`: gen_fb.py (the divider), curves.py and datasheet.py with its template
-  datasheet.rst.in (the datasheet; doc/datasheet.rst is their output).
+- `tools/`: gen_fb.py (the divider and both selectors), curves.py and datasheet.py with
+  its template datasheet.rst.in (the datasheet; doc/datasheet.rst is their output), and
+  mismatch_set.py (the tables of doc/mismatch-set.md).
 - `signoff/`: the locked limits (an equal copy of the specification's), the project's
   configuration (basref.toml), the drawn core's own (basref_core.toml) and the pending
   list. `tests/`: pytest cases, their inputs (tests/cases/) and the planted faults.

@@ -229,14 +229,35 @@ holds, as the following table shows.
   took 6773 iterations and 22.5 s. Attempt 2, the supply and load stepped in one
   transient at each temperature: 2.7 times fewer iterations, but values read at the
   end of 100-200 us plateaus were off the operating points by up to 12 uV at VOUT
-  and 82 uV at vtap. Fix: the simulated tester solves the die once by gmin stepping
-  at 1.62 V, -40 C and loads it again with .nodeset lines at that state, from which
-  plain iterations reach every condition of the trim grid in about 25 iterations
-  (0 of 78 conditions fall back to gmin stepping on four dies at tt, ss and ff; a
-  state taken at 1.8 V, 27 C leaves 20 of them falling back at ss, die 5, one at
-  1.62 V, 27 C 2 to 8, and one at 1.62 V, 125 C 41 to 44). The same seed draws the same die again, which the tester checks on its
-  first reading. The trim bench takes 27-30 s a die with the tap, and its 78
-  errors equal the gmin-stepped ones within 2 uV (ss, die 5 and ff, die 7).
+  and 82 uV at vtap. Fix: the simulated tester solves the die's bias and core at
+  1.62 V, -40 C by gmin stepping in a small anchor deck (the die's bias and core,
+  which come first and so draw the die's mismatch, with a feedback fixture of 0.5
+  and 300 kOhm of load standing in for the divider), and loads the die with that
+  state as nodesets. Plain iterations then reach every condition of the trim grid
+  in about 25 iterations (0 of 78 conditions fall back to gmin stepping on three of
+  four dies at tt, ss and ff, 2 on the fourth). A state taken at 1.8 V, 27 C
+  instead left 20 conditions falling back at ss, die 5, and one at 1.62 V, 125 C 41
+  to 44. The tester's circuit solves with KLU, which takes two thirds of Sparse's
+  time, and saves only vout and vtap. The trim bench takes 16-18 s a die (four at
+  once), and its 78 errors equal the gmin-stepped ones within 2.1 uV (ss, die 5
+  and ff, die 7).
+- **The first sign-off run with the tap took 52 min** (`signoff run`, rows 43 min,
+  faults 8.5 min), against the specification's aim of 30 for CI. Causes, from the
+  runs' logs and `rusage`: ngspice expanded the netlist in 5-8 s a run, and the
+  expansion grows faster than the device count (100, 200, 400 and 800 nfet
+  instances took 0.6, 1.4, 4.2 and 14.2 s), so the tap's 138 MOS devices added
+  about 2.5 s to every run; the loop bench's `alterparam` and `reset` expanded it
+  twice more a run; the step and startup transients ran at their print step (20 to
+  200 ns, up to 12 500 points); and the dead circuit of the fault startup_removed
+  took 8 min. Fix: the configurations give ngspice the kit's own start-up settings
+  (ngbehavior=hsa and ng_nomodcheck, which the command benches already used), which
+  expand the netlist four times faster with the same mismatch draw (untrimmed error
+  of dies 1 and 2 at ss equal within 0.3 uV); the loop bench switches its probe
+  with `alter` of the sources' AC values; decks without .noise skip the failing
+  plain first attempt and solve with KLU (loop figures equal to the printed digits);
+  the step bench caps its internal step at 100 ns (settling 5.01 against 5.09 us,
+  dip 8.446 against 8.437 mV at ss, -40 C) and the startup cases at 0.2 and 1 us
+  (times within 1 us of the 50-200 ns runs).
 
 ## Model (basref/model.py, basref/bench_model.py)
 
