@@ -82,7 +82,9 @@ class SimulatedTester(Tester):
         self.solved = False
 
     def _solve(self):
+        # Old plots slow every later operating point, so each reading keeps only its own.
         if not self.solved:
+            self.spice.command("destroy all")
             self.spice.op()
             self.solved = True
 

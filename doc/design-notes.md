@@ -415,6 +415,26 @@ the wide segments at the taps, and moves to 1.25 MHz with 0.5 pF. Lengths are on
 the 0.005 um grid, and each end string mixes two lengths one grid step apart so that
 it lands within a few Ohm of its target.
 
+**0.9 V tap (tools/gen_fb.py, cells/basref_fb.spice).** The tap is node j of a fine
+section of 63 equal segments inside R_top, at ratio r_j = 0.750 + (j - 32) x 125 Ohm /
+300 kOhm from the bottom, so vtap = VOUT x r_j steps by 0.5 mV at 1.200 V and a higher
+tap code raises vtap. A segment is three w = 5.73 devices of 375 Ohm in parallel (l =
+5.335 um, 124.98 Ohm), whose head share of 0.157 equals the strings' (design review,
+R9). R_top becomes two strings of w = 1.41 units, 50 above the fine section (71.13
+kOhm) and 46 below it (64.75 kOhm), sized so that r_32 = 0.750000 with the segments and
+R_bot as they were, so R_total (300.001 kOhm) and beta_32 (0.500000 against 0.500002)
+do not move. The model equations give a tap step of 0.4999 mV and a drift of tap
+codes 0 and 63 against code 32 within 0.5 uV from -40 to 125 C. The tap's selector is
+a second 6-level tree of 126 pfet_01v8_lvt pass gates (W = 1.25 um, L = 0.35 um) with
+its own six inverters. At 0.9 V the lvt pfet's Vsg of 0.9 V still conducts at ss,
+-40 C, 1.62 V, where an nfet would be off, and the six in series with the string's
+56 kOhm give a source resistance of 60 kOhm (ff, 125 C) to 126 kOhm (ss, -40 C) in
+the noise bench. The pass gates'
+junctions source 21 uV at vtap and 17 uV at fb from 27 to 125 C at ff (basref_fb
+alone), within the 0.1 mV that the tap's budget gives leakage. vtap drives gates only,
+and its 2 pF and the tree's junctions cost the loop 5.3 deg of phase margin at the
+corners of highest crossover (the design failure above).
+
 **Trim selector (tools/gen_fb.py, cells/basref_fb.spice).** The selector is a binary
 tree of 126 transmission gates. Level i is switched by trim_i, level 0 picks between
 adjacent taps (64 gates) and level 5 drives fb (2 gates). fb drives only the OTA's
