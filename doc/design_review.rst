@@ -11,7 +11,8 @@ guards it.
 -----------
 
 R1 to R11 are the findings on the plan, S1 is a second review's case on the
-trim, and R12 to R14 are the findings on the first cut. A finding is high
+trim, R12 to R14 are the findings on the first cut, and R15 to R19 are the
+findings on the plan for the 0.9 V tap and the drawn macro. A finding is high
 when a binding row is void or broken or a wrong part can ship, medium when a
 budget or a check would misjudge the design, and low when only the project's
 files are affected. "Latest" is the sign-off run on the extracted core
@@ -146,6 +147,49 @@ The findings are listed in the following table.
        table name each missing part and its reason.
      - reading the tracked files
      - done (this table)
+   * - R15: drawing a block voids its planted faults (a size slip inside
+       LVS's tolerance, a removed device failing LVS instead of a row)
+     - high
+     - A fault in a drawn block patches the schematic and the layout source
+       together, with ``build = "make layout"``. The tap's fault already
+       patches the divider's generator (tools/gen_fb.py) and rebuilds the
+       cell from it (``build = "python3 tools/gen_fb.py"``), as the drawn
+       divider's faults will.
+     - the faults check once basref_bias and basref_fb are drawn
+     - not yet: both blocks run from their schematics (signoff/pending rows
+       bias_drawn and divider_drawn). The five faults of this run are each
+       caught.
+   * - R16: the macro's own wiring is in no binding row (9 Ohm of shared vout
+       route drops 1.0 mV at 100 uA)
+     - medium
+     - force and sense routes for vout and vss in the top, and a whole-macro
+       row at 0 and 100 uA on its rc extraction
+     - that row, in the macro's own configuration
+     - not yet: the top is not drawn (signoff/pending row macro_drawn)
+   * - R17: the tap budget understated VOUT's drift (margin 0.29 mV, not
+       0.95 mV)
+     - medium
+     - The budget carries the measured drift and states the thin margin.
+       The tap's verify window is half a step (0.25 mV).
+     - own row tap_trimmed_error (30 dies, three corners), and the 4.5 sigma
+       figures of ``make mc SAMPLES=100`` (doc/mismatch-set.md)
+     - @R17@
+   * - R18: the divider pole left out the tap's 2 pF
+     - medium
+     - Every bench that drives the macro loads vtap with 2 pF. The phase
+       margin at the corners of highest crossover is stated before and after
+       the tap (design notes, 0.9 V tap).
+     - phase_margin and pm_mismatch with vtap loaded
+     - @R18@
+   * - R19: the CI time claim did not hold with the tap
+     - medium
+     - The tap's figures come from the trim bench's operating points, its
+       steps and drift from basref_fb alone. ``dc temp`` sweeps gave no gain
+       in this ngspice, so the simulated tester starts each die from nodesets
+       at its own anchor state, and the decks run with the kit's start-up
+       settings (design notes, benches and trim).
+     - the CI time of a fresh clone
+     - @R19@
 
 S1 was found on the trim's arithmetic. A code scales the die's own output by
 (1.200 V + (k - 32) x 1.5 mV) / 1.200 V, so the fixed-step formula set a die

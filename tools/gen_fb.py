@@ -37,6 +37,7 @@ TAP_RATIO = 0.750     # vtap / VOUT at tap code 32
 TAP_STEP  = 0.5e-3    # V at vtap for VOUT = 1.200 V
 TAP_MID   = 32
 TAP_CODES = range(64)
+POLY_DW   = 0.011     # um, width bias at the ss and ff corners
 N_TAP_PAR = 3         # devices in parallel per fine segment: share near the units'
 
 # -----------------------------------------------------------------------------
@@ -62,16 +63,17 @@ def body_factor(t):
     return 1.0 + TC1 * d + TC2 * d * d
 
 
-def weff(w):
-    return w - 0.001 - 0.0672 * max(0.69 - w, 0.0)
+# dw: the process corner's poly width bias (2e6 x sw_polycd um: +0.011 at ss, -0.011 at ff)
+def weff(w, dw=0.0):
+    return w + dw - 0.001 - 0.0672 * max(0.69 - w, 0.0)
 
 
-def head(w):
-    return RHEAD / (weff(w) + 0.1558)
+def head(w, dw=0.0):
+    return RHEAD / (weff(w, dw) + 0.1558)
 
 
-def body(w, l, t=T_DESIGN):
-    return RSH * (l + 0.247) / weff(w) * body_factor(t)
+def body(w, l, t=T_DESIGN, dw=0.0):
+    return RSH * (l + 0.247) / weff(w, dw) * body_factor(t)
 
 
 def length_for(w, r, t=T_DESIGN):
@@ -121,28 +123,43 @@ def design():
     r_fine_target = R_TOTAL * TAP_STEP / TARGET_V
     l_fine = snap(length_for(W_SEG, N_TAP_PAR * r_fine_target))
     r_fine = (head(W_SEG) + body(W_SEG, l_fine)) / N_TAP_PAR
-    below_t0 = ends["bot"]["r"] + float(np.sum(r_seg))
-    total = below_t0 + r_top
-    r_lower = TAP_RATIO * total - (TAP_MID) * r_fine - below_t0
-    ends["lower"] = unit_string(r_lower, h_target)
-    r_upper = total - below_t0 - ends["lower"]["r"] - (len(TAP_CODES) - 1) * r_fine
-    ends["top"] = unit_string(r_upper, h_target)
     fine = dict(l=l_fine, r=r_fine, h=head(W_SEG) / (N_TAP_PAR * r_fine))
-    return dict(beta=beta, seg_target=seg, l_seg=l_seg, r_seg=r_seg, h_seg=h_seg,
-                h_target=h_target, ends=ends, fine=fine)
+
+    # The fine section's wide devices sit above code 32's tap only, so a poly width
+    # bias would move beta_32 and r_32 with the process corner. Single fine devices
+    # (ballast) in R_top above the section and in R_bot balance the two sides.
+    def build(n_top, n_bot):
+        r_ball = N_TAP_PAR * r_fine
+        ends = {"bot": unit_string(r_bot - n_bot * r_ball, h_target)}
+        below_t0 = ends["bot"]["r"] + n_bot * r_ball + float(np.sum(r_seg))
+        total = below_t0 + r_top
+        r_lower = TAP_RATIO * total - TAP_MID * r_fine - below_t0
+        ends["lower"] = unit_string(r_lower, h_target)
+        r_upper = total - below_t0 - ends["lower"]["r"] - (len(TAP_CODES) - 1) * r_fine
+        ends["top"] = unit_string(r_upper - n_top * r_ball, h_target)
+        return dict(beta=beta, seg_target=seg, l_seg=l_seg, r_seg=r_seg, h_seg=h_seg,
+                    h_target=h_target, ends=ends, fine=fine, ballast=dict(top=n_top, bot=n_bot))
+
+    def spread(d):
+        (b_ss, r_ss, _), (b_ff, r_ff, _) = realised(d, dw=POLY_DW), realised(d, dw=-POLY_DW)
+        return abs(b_ss[32] - b_ff[32]) / beta[32] + abs(r_ss[TAP_MID] - r_ff[TAP_MID]) / TAP_RATIO
+
+    return min((build(n_top, n_bot) for n_top in range(0, 31) for n_bot in range(0, 61)), key=spread)
 
 
-def realised(d, t=T_DESIGN):
-    """Nominal ratios at temperature t (tt, from the model equations): beta_k of the
-    main taps, r_j of the 0.9 V tap's, and the string's total."""
+def realised(d, t=T_DESIGN, dw=0.0):
+    """Nominal ratios at temperature t and poly width bias dw (tt, from the model
+    equations): beta_k of the main taps, r_j of the 0.9 V tap's, and the total."""
     def r(w, l):
-        return head(w) + body(w, l, t)
+        return head(w, dw) + body(w, l, t, dw)
     r_end = {name: sum(r(W_END, l) for l in e["lens"]) for name, e in d["ends"].items()}
+    r_ball = r(W_SEG, d["fine"]["l"])
     segs = np.array([r(W_SEG, l) / N_PAR for l in d["l_seg"]])
-    r_fine = r(W_SEG, d["fine"]["l"]) / N_TAP_PAR
-    below = r_end["bot"] + np.concatenate([np.cumsum(segs[::-1])[::-1], [0.0]])
+    r_fine = r_ball / N_TAP_PAR
+    bottom = r_end["bot"] + d["ballast"]["bot"] * r_ball
+    below = bottom + np.concatenate([np.cumsum(segs[::-1])[::-1], [0.0]])
     below_fine = below[0] + r_end["lower"] + r_fine * np.arange(len(TAP_CODES))
-    total = below_fine[-1] + r_end["top"]
+    total = below_fine[-1] + d["ballast"]["top"] * r_ball + r_end["top"]
     return below / total, below_fine / total, total
 
 
@@ -159,6 +176,16 @@ def end_string(p, end, name, node, first, last):
     for j, l in enumerate(end["lens"]):
         note = f"  $ unit: head {head(W_END):.0f} Ohm of {head(W_END) / end['h']:.0f}" if j == 0 else ""
         p(f"{name}{j} {nodes[j]} {nodes[j + 1]} vss sky130_fd_pr__res_high_po w={W_END} l={fmt(l)}{note}")
+
+
+def ballast_string(p, d, name, node, first, last):
+    """The ballast devices of one end, single fine devices in series."""
+    n, l = d["ballast"][name], d["fine"]["l"]
+    nodes = [first] + [f"{node}{j}" for j in range(1, n)] + [last]
+    r_ball = head(W_SEG) + body(W_SEG, l)
+    for j in range(n):
+        note = f"  $ {r_ball:.1f} Ohm, a fine device alone: width balance" if j == 0 else ""
+        p(f"XR{node.upper()}{j} {nodes[j]} {nodes[j + 1]} vss sky130_fd_pr__res_high_po w={W_SEG} l={fmt(l)}{note}")
 
 
 def diffusion(w):
@@ -234,8 +261,12 @@ def write_cell(d, path):
       f"{ends['bot']['h']:.3f} R_bot")
     p("")
     top, lower, bot = ends["top"], ends["lower"], ends["bot"]
-    p(f"* R_top above the fine section, {top['n']} units in series ({top['r'] / 1e3:.3f} kOhm)")
-    end_string(p, top, "XRT", "rt", "top", "f63")
+    r_ball = head(W_SEG) + body(W_SEG, fine["l"])
+    nb = d["ballast"]
+    p(f"* R_top above the fine section, {top['n']} units in series ({top['r'] / 1e3:.3f} kOhm) "
+      f"and {nb['top']} ballast devices ({nb['top'] * r_ball / 1e3:.3f} kOhm)")
+    end_string(p, top, "XRT", "rt", "top", "wt0")
+    ballast_string(p, d, "top", "wt", "wt0", "f63")
     p("")
     p(f"* fine section of the 0.9 V tap, {N_TAP_PAR} in parallel a step")
     for j in range(len(TAP_CODES) - 1, 0, -1):
@@ -255,8 +286,10 @@ def write_cell(d, path):
                     if m == 0 else "")
             p(f"XRS{k}_{m} t{k} t{k + 1} vss sky130_fd_pr__res_high_po w={W_SEG} l={fmt(l)}{note}")
     p("")
-    p(f"* R_bot, {bot['n']} units in series ({bot['r'] / 1e3:.3f} kOhm)")
-    end_string(p, bot, "XRB", "rb", "t63", "vss")
+    p(f"* R_bot, {nb['bot']} ballast devices ({nb['bot'] * r_ball / 1e3:.3f} kOhm) and "
+      f"{bot['n']} units in series ({bot['r'] / 1e3:.3f} kOhm)")
+    ballast_string(p, d, "bot", "wb", "t63", "wb0")
+    end_string(p, bot, "XRB", "rb", "wb0", "vss")
     p("")
     p(rule)
     p("* Selector tree")
@@ -298,7 +331,12 @@ def report(d):
         e = d["ends"][name]
         print(f"R_{name}: {e['n']} units, l {min(e['lens'])}/{max(e['lens'])} um, {e['r'] / 1e3:.3f} kOhm, share {e['h']:.4f}")
     f = d["fine"]
-    print(f"fine: l {f['l']} um, {f['r']:.3f} Ohm, share {f['h']:.4f}")
+    print(f"fine: l {f['l']} um, {f['r']:.3f} Ohm, share {f['h']:.4f}; ballast {d['ballast']['top']} "
+          f"above the fine section, {d['ballast']['bot']} in R_bot")
+    for dw in (POLY_DW, -POLY_DW):
+        b, r, _ = realised(d, dw=dw)
+        print(f"poly width bias {dw:+.3f} um: beta_32 {(b[32] / beta_n[32] - 1) * 1e6:+.1f} ppm, "
+              f"r_32 {(r[TAP_MID] / ratio_n[TAP_MID] - 1) * 1e6:+.1f} ppm")
     print(f"r_0 {ratio_n[0]:.6f}  r_32 {ratio_n[TAP_MID]:.6f}  r_63 {ratio_n[-1]:.6f}")
     print(f"vtap at VOUT 1.2 V: code 0 {vtap[0]:.5f}  32 {vtap[TAP_MID]:.5f}  63 {vtap[-1]:.5f}, "
           f"step {np.diff(vtap).min() * 1e3:.4f}..{np.diff(vtap).max() * 1e3:.4f} mV")

@@ -125,6 +125,20 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   and phase_margin and pm_mismatch run with vtap loaded. A single w = 5.73 device a
   fine step instead of three would give back 1.0 deg, at a head share of 0.47 that
   the R_top strings would have to offset.
+- **The fine section made the main ratio follow the process corner: divider_ratio
+  went from +3.9..+29.7 ppm to -129.7..+198.7 ppm** (`signoff run`, nominal die;
+  -165.6 ppm at ss and +170.6 ppm at ff with gmin 1e-15 in scratch runs of basref_fb
+  alone, against -1.8 and +6.2 ppm for the resistor corners alone). Cause: the kit's
+  process corners move the poly width (sw_polycd, +0.011 um at ss and -0.011 um at
+  ff), which moves a w = 1.41 unit about four times as much as a w = 5.73 device,
+  and the fine section's 7.9 kOhm of wide devices sat above code 32's tap only. Fix:
+  tools/gen_fb.py balances the two sides with single fine devices (375 Ohm, w =
+  5.73) that replace narrow units of equal resistance, 17 in R_top above the fine
+  section and 40 at the top of R_bot, the counts that zero the change of beta_32
+  and r_32 for a width bias of +-0.011 um in the model equations (+-1.3 and +-0.5
+  ppm left). divider_ratio is then +14.2..+42.5 ppm and the tap's ratio error
+  +10.7..+26.0 ppm at the four corners (`signoff sim signoff/basref.toml
+  model_fit`).
 
 ## Crossings
 
@@ -420,10 +434,12 @@ section of 63 equal segments inside R_top, at ratio r_j = 0.750 + (j - 32) x 125
 300 kOhm from the bottom, so vtap = VOUT x r_j steps by 0.5 mV at 1.200 V and a higher
 tap code raises vtap. A segment is three w = 5.73 devices of 375 Ohm in parallel (l =
 5.335 um, 124.98 Ohm), whose head share of 0.157 equals the strings' (design review,
-R9). R_top becomes two strings of w = 1.41 units, 50 above the fine section (71.13
-kOhm) and 46 below it (64.75 kOhm), sized so that r_32 = 0.750000 with the segments and
-R_bot as they were, so R_total (300.001 kOhm) and beta_32 (0.500000 against 0.500002)
-do not move. The model equations give a tap step of 0.4999 mV and a drift of tap
+R9). R_top becomes two strings of w = 1.41 units, 46 above the fine section (64.75
+kOhm, with 17 single fine devices of 375 Ohm below them) and 46 below it (64.75
+kOhm), and R_bot holds 40 such devices above its 91 units (129.41 kOhm). The single
+devices balance the wide material on the two sides of the taps (the design failure
+above). The strings are sized so that r_32 = 0.750000, R_total stays 300.001 kOhm and
+beta_32 stays 0.500000 (0.500002 before). The model equations give a tap step of 0.4999 mV and a drift of tap
 codes 0 and 63 against code 32 within 0.5 uV from -40 to 125 C. The tap's selector is
 a second 6-level tree of 126 pfet_01v8_lvt pass gates (W = 1.25 um, L = 0.35 um) with
 its own six inverters. At 0.9 V the lvt pfet's Vsg of 0.9 V still conducts at ss,
