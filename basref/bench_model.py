@@ -266,6 +266,17 @@ def tap_straddles(tap_a, tap_b):
     return np.floor(a + 0.5) != np.floor(b + 0.5)
 
 
+def why_codes_differ(own, result, straddle):
+    """Why the model's trim and the transistors' chose codes one apart."""
+    if straddle:
+        return "the two mid-code readings straddle a code boundary"
+    moved = [r for r in (own, result) if len(r.readings) > 2]
+    if moved:
+        return ("the " + " and the ".join("model's" if r is own else "transistors'" for r in moved)
+                + " trim moved a step at its verify")
+    return "not a boundary straddle"
+
+
 def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, noise=False,
         out=sys.stdout):
     def say(text):
@@ -329,9 +340,7 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
     diff = own.code - result.code
     say(f"code_diff = {diff}")
     if diff != 0:
-        why = ("the two mid-code readings straddle a code boundary"
-               if straddles(own.mid_vout, result.mid_vout) else "not a boundary straddle")
-        say(f"* codes differ by {diff}: {why}")
+        say(f"* codes differ by {diff}: {why_codes_differ(own, result, straddles(own.mid_vout, result.mid_vout))}")
 
     # their tap, with their main code applied
     tap = trim_tap(tester, result.vout)
@@ -346,9 +355,7 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
     tap_diff = compared.code - tap.code
     say(f"tap_code_diff = {tap_diff}")
     if tap_diff != 0:
-        why = ("the two tap mid-code readings straddle a tap code boundary"
-               if tap_straddles(compared, tap) else "not a boundary straddle")
-        say(f"* tap codes differ by {tap_diff}: {why}")
+        say(f"* tap codes differ by {tap_diff}: {why_codes_differ(compared, tap, tap_straddles(compared, tap))}")
     tester.set_code(MID_CODE)
     summary = [("code", f"{own.code}", f"{result.code}"),
                ("tap code", f"{own_tap.code}", f"{tap.code}")]

@@ -7,15 +7,15 @@ from . import kit
 from .ngspice import NgSpice, SpiceError
 from .trim import Tester
 
-VBG_V = 0.600        # the chip's bandgap
-RBG_OHM = 50e3       # its source resistance (architecture, section 4)
-CTAP_F = 2e-12       # the tap's gate load
-TRIM_TEMP_C = 27.0   # production trim conditions (the specification, section 1)
-TRIM_VDD_V = 1.8
-ANCHOR_VDD_V = 1.62  # the nodesets' state: plain iterations reach every condition
-ANCHOR_TEMP_C = -40.0  # from the cold, low-supply state, but not from 27 C or 125 C
-ANCHOR_BETA = 0.5    # fb / vout at code 32
-ANCHOR_LOAD_OHM = 300e3  # the string's DC load on vout
+VBG_V           = 0.600    # the chip's bandgap
+RBG_OHM         = 50e3     # its source resistance (architecture, section 4)
+CTAP_F          = 2e-12    # the tap's gate load
+TRIM_TEMP_C     = 27.0     # production trim conditions (the specification, section 1)
+TRIM_VDD_V      = 1.8
+ANCHOR_VDD_V    = 1.62     # the nodesets' state: plain iterations reach every condition
+ANCHOR_TEMP_C   = -40.0    # from the cold, low-supply state, but not from 27 C or 125 C
+ANCHOR_BETA     = 0.5      # fb / vout at code 32
+ANCHOR_LOAD_OHM = 300e3    # the string's DC load on vout
 
 
 def pin_sources(name, pins, code_node, supply):

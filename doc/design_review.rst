@@ -15,9 +15,9 @@ trim, R12 to R14 are the findings on the first cut, and R15 to R19 are the
 findings on the plan for the 0.9 V tap and the drawn macro. A finding is high
 when a binding row is void or broken or a wrong part can ship, medium when a
 budget or a check would misjudge the design, and low when only the project's
-files are affected. "Latest" is the sign-off run on the extracted core
-(``signoff run signoff/basref.toml`` of 2026-12-25, four corners, 30 fixed-seed
-dies) unless a cell names another run.
+files are affected. "Latest" is the sign-off run on the extracted core with
+the 0.9 V tap (``signoff run signoff/basref.toml`` of 2026-12-26 on commit
+27ab5e0, four corners, 30 fixed-seed dies) unless a cell names another run.
 The findings are listed in the following table.
 
 .. list-table::
@@ -42,15 +42,15 @@ The findings are listed in the following table.
      - fp2 = gm6/(2 pi CL) >= 2.5 fc at the lowest gm6. Tail 1.94 uA, Cc 19.3 pF.
      - phase_margin and pm_mismatch at 500 pF, no load, every corner. Own row
        gain_margin (signoff/basref.toml). benches/loop.sp prints fc_hz.
-     - PM >= 67.0 deg (phase_margin), >= 71.5 deg (pm_mismatch), gain margin
-       >= 22.1 dB
+     - PM >= 61.3 deg (phase_margin), >= 65.8 deg (pm_mismatch), gain margin
+       >= 17.6 dB
    * - R3: the loop bench read loop gain as open-loop gain, and its closed
        copy was another die
      - medium
      - Tian probe in benches/loop.sp with a0_db = 20 log(T0/beta) and
        beta = v(fb)/v(vout) from the same operating point. No second instance.
      - open_loop_gain. benches/loop.sp prints beta and a0_db.
-     - beta 0.50001 at tt, code 32. open_loop_gain >= 98.6 dB.
+     - beta 0.50002 at tt, code 32. open_loop_gain >= 98.6 dB.
    * - R4: the crossover's spread over corners broke PSRR at 100 Hz (49.7 dB
        at ss, -40 C)
      - high
@@ -67,8 +67,9 @@ The findings are listed in the following table.
        1.98 V. The model's own code is reported beside the transistors'.
      - model_agreement (30 dies, three corners, 78 conditions each), own row
        model_code (-1..+1 codes, a difference stated as a straddle or not)
-     - model_agreement -0.022..+0.038 mV (ss, die 6). model_code 0 on all
-       90 dies.
+     - model_agreement -0.053..+0.041 mV (ss, die 16). model_code 0 on 89
+       dies and -1 on one (ss, die 29, where the transistors' trim moved a step
+       at its verify).
    * - R6: the output device was sized at the wrong current and temperature,
        and squeezed the OTA
      - high
@@ -85,7 +86,8 @@ The findings are listed in the following table.
        operating point, 10 us and 1 ms ramps and a brown-out at every corner.
      - own rows loop_vout, step_vout, psrr_vout, power_vout, noise_vout,
        startup_vout and startup. Fault startup_removed.
-     - every vout_v 1.1996-1.2000 V, startup worst 21.1 us, fault caught
+     - every vout_v 1.1997-1.2000 V, startup worst 20.3 us, dead_start 1 at
+       every corner (own row startup_dead), fault caught
    * - R8: the trim procedure could ship a mis-trimmed die and report a stale
        reading
      - high
@@ -93,29 +95,30 @@ The findings are listed in the following table.
        and returns that reading, and never leaves codes 0..63.
      - tests/test_trim.py (known answer, both signs, missing, garbled, out of
        window, inconsistent step, end codes). Fault trim_sign_slip.
-     - 34 procedure cases pass (pytest), fault caught
+     - 34 procedure cases pass (pytest), and 56 of the tap's trim
+       (tests/test_trim_tap.py), fault caught
    * - R9: the divider's ratio drifted at the end codes (1.2 mV against
        +-0.5 mV)
      - medium
      - head shares of segments and end strings within 0.02 (tools/gen_fb.py)
-     - own row end_code_drift at every corner
-     - worst -0.019 mV
+     - own rows end_code_drift and tap_end_code_drift at every corner
+     - worst -0.019 mV, and -0.002 mV at vtap
    * - R10: "any span within 3%" could not hold for single steps (about 40%
        of dies outside)
      - medium
      - every step 1.5 mV +-15% and monotonic, spans of 8 or more within 3%
      - own rows trim_steps and trim_spans (nominal), trim_steps_mismatch and
        trim_spans_mismatch (30 dies, tt)
-     - nominal step -0.05%, span -0.02%. 30 dies step +1.88%, span +1.08%.
+     - nominal step -0.09%, span +0.02%. 30 dies step +1.81%, span +0.90%.
    * - R11: the folding sinks and the mirror dominated offset and its drift
        (3.1 mV against +-2.0 mV)
      - medium
      - sinks 90 um2, mirror 192 um2, pair 120 um2 (design notes, sizing notes)
      - trimmed_error and untrimmed_in_range over 30 dies. Untrimmed sigma
        from ``make mc SAMPLES=100`` for the datasheet.
-     - trimmed_error -1.75..+2.44 mV, untrimmed sigma 4.65 mV (ss, -40 C,
-       30 dies). 100 dies (make mc, extracted): sigma 4.39 mV, worst
-       +11.04 mV (ss, -40 C), doc/mismatch-set.md.
+     - trimmed_error -2.25..+2.64 mV, untrimmed sigma 4.91 mV (ss, -40 C,
+       30 dies). 100 dies (make mc, extracted): sigma 4.57 mV, worst
+       -9.89 mV (ss, -40 C), doc/mismatch-set.md.
    * - S1: the trim treated a gain change as a fixed step
      - high
      - basref/trim.py code_for: code = 32 + round(800 x (1.200 V / V32 - 1)),
@@ -130,7 +133,7 @@ The findings are listed in the following table.
        cells/basref_bias.spice carries ad/as/pd/ps of the fingers it is drawn
        with.
      - the loop, psrr and headroom rows
-     - extracted core, every corner: PM >= 67.0 deg, PSRR(100 Hz) >= 54.0 dB,
+     - extracted core, every corner: PM >= 61.3 deg, PSRR(100 Hz) >= 54.0 dB,
        headroom >= 83.4 mV
    * - R13: benches that probe device names break on the extracted core
      - medium
@@ -140,7 +143,7 @@ The findings are listed in the following table.
      - the headroom and startup rows at extracted level. tests/test_headroom.py
        (schematic and extracted netlists, a missing device, a garbled netlist).
      - headroom finds all 13 devices in the extraction (fingers as several
-       devices) at every corner, startup met (21.1 us)
+       devices) at every corner, startup met (20.3 us)
    * - R14: project files spoke of the work's process, in two review folders
      - low
      - one doc/ folder with one review table. README, signoff/pending and this
@@ -173,14 +176,21 @@ The findings are listed in the following table.
        The tap's verify window is half a step (0.25 mV).
      - own row tap_trimmed_error (30 dies, three corners), and the 4.5 sigma
        figures of ``make mc SAMPLES=100`` (doc/mismatch-set.md)
-     - @R17@
+     - tap_trimmed_error -1.54..+1.61 mV (ss, die 16). 100 dies (make mc,
+       extracted, doc/mismatch-set.md): VOUT's drift at ss, 1.62 V, -40 C,
+       100 uA -3.31 mV at 4.5 sigma, -2.48 mV at vtap against the budget's
+       2.56 mV, and the tap's trimmed error -2.61 mV at 4.5 sigma against
+       3.75 mV
    * - R18: the divider pole left out the tap's 2 pF
      - medium
      - Every bench that drives the macro loads vtap with 2 pF. The phase
        margin at the corners of highest crossover is stated before and after
        the tap (design notes, 0.9 V tap).
      - phase_margin and pm_mismatch with vtap loaded
-     - @R18@
+     - at 500 pF and no load, 61.32 deg at ff, 125 C and 61.36 deg at
+       ss_1v62_m40_rclow, 125 C (66.96 and 67.08 deg before the tap, scratch
+       runs of the loop bench); phase_margin >= 61.3 deg, pm_mismatch >=
+       65.8 deg
    * - R19: the CI time claim did not hold with the tap
      - medium
      - The tap's figures come from the trim bench's operating points, its
@@ -189,7 +199,9 @@ The findings are listed in the following table.
        at its own anchor state, and the decks run with the kit's start-up
        settings (design notes, benches and trim).
      - the CI time of a fresh clone
-     - @R19@
+     - the sign-off rows took 23.5 min and the faults 2.3 min (run of
+       2026-12-26 on commit 27ab5e0, 8 cores), against 24.4 and 1.5 min
+       before the tap (run of 2026-12-25 on commit d12fb2d)
 
 S1 was found on the trim's arithmetic. A code scales the die's own output by
 (1.200 V + (k - 32) x 1.5 mV) / 1.200 V, so the fixed-step formula set a die

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from basref import bench_model, model
-from basref.trim import TapTrimResult, exact_code
+from basref.trim import TapTrimResult, TrimResult, exact_code
 
 
 IDEAL_TAPS = 0.6 / (1.2 + (np.arange(64) - 32) * 1.5e-3)
@@ -321,3 +321,14 @@ def test_bad_noise_reading_fails(field, value):
     good[field] = value
     with pytest.raises(model.ModelError):
         model.NoiseSpectra(**good)
+
+
+def test_code_difference_is_explained():
+    done = TrimResult(code=28, vout=1.2, mid_vout=1.2053, readings=[(32, 1.2053), (28, 1.2007)])
+    moved = TrimResult(code=29, vout=1.2, mid_vout=1.2053,
+                       readings=[(32, 1.2053), (28, 1.2008), (29, 1.1993)])
+    assert "straddle a code boundary" in bench_model.why_codes_differ(done, moved, True)
+    assert bench_model.why_codes_differ(done, moved, False) == \
+        "the transistors' trim moved a step at its verify"
+    assert bench_model.why_codes_differ(moved, done, False) == "the model's trim moved a step at its verify"
+    assert bench_model.why_codes_differ(done, done, False) == "not a boundary straddle"

@@ -52,7 +52,7 @@ DIFF      = 0.29      # um, diffusion extent beside the gate (ad = W x 0.29)
 
 # Tap tree: pfet_01v8_lvt pass gates. At 0.9 V an nfet with its body effect is
 # off at ss, -40 C, 1.62 V, so it would add only leakage and capacitance.
-W_TAPP    = 1.25      # um: 110-190 kOhm for the six in series
+W_TAPP    = 1.25      # um: vtap's source 60-126 kOhm with the string's 56 kOhm
 
 
 # -----------------------------------------------------------------------------
@@ -117,7 +117,6 @@ def design():
     h_seg = head(W_SEG) / (N_PAR * r_seg)
     # end strings: head share equal to the segments' (resistance-weighted) share
     h_target = float(np.sum(h_seg * r_seg) / np.sum(r_seg))
-    ends = {"bot": unit_string(r_bot, h_target)}
 
     # R_top holds the tap's fine section: 63 equal segments of one tap step
     r_fine_target = R_TOTAL * TAP_STEP / TARGET_V

@@ -36,58 +36,84 @@ design review are the plan it was built from.
 
 Every row runs on the extracted core (basref_core drawn in layout/basref_core.py,
 DRC clean and LVS matched, capacitance extracted by Magic), with the bias block and
-the divider at schematic level (they are not drawn). The extracted column comes from
-`signoff run signoff/basref.toml` (run of 2026-12-25 on the cells, layout and benches
-of this commit; 24.4 min for its rows and 1.5 min for its faults on 8 cores; verdict
+the divider at schematic level (they are not drawn yet, so signoff reports each row as
+met "on the schematic"). The column "with the tap" comes from `signoff run
+signoff/basref.toml` of 2026-12-26 on commit 27ab5e0 (the cells, layout and benches of
+this README): 23.5 min for its rows and 2.3 min for its faults on 8 cores, verdict
 SIGNOFF PASS, with the missed stretch row psrr_100khz printed and listed on
-signoff/pending). The schematic column comes from `signoff sim signoff/basref.toml
-<every bench> --schematic` on the cells before the house-style pass, which changed
-comments only (same day). The model's rows were not run at schematic level. "Worst" is over every
+signoff/pending. The column "before the tap" is the sign-off run of 2026-12-25 on
+commit d12fb2d (24.4 min for the rows, 1.5 min for the faults). "Worst" is over every
 condition the row names and the four corners (the three of the specification and the
 project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
-samples are the fixed-seed mismatch dies 1-30. A die number draws other mismatch in
-the extraction than in the schematic, because the extraction has one device a finger.
+samples are the fixed-seed mismatch dies 1-30. The tap's devices come after the main
+divider's in basref_fb, but its R_top and R_bot changed, so a die number draws other
+divider mismatch than before the tap.
 
-| row (the specification, section 2) | limit | schematic, worst | extracted, worst | where (extracted) | result |
+| row (the specification, section 2) | limit | before the tap | with the tap, worst | where (with the tap) | result |
 |---|---|---|---|---|---|
-| trimmed_error, trim.error_mv | -5..+5 mV | +2.58 mV (ss, die 10) | +2.44 mV (range -1.75..+2.44) | ss_1v62_m40, die 16 | met |
-| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | +10.66 mV (ss, -40 C, die 27) | -10.43 mV (range -10.43..+10.35) | ss_1v62_m40, -40 C, die 17 | met |
-| pm_mismatch, loop.pm_deg | >= 45 deg | 72.0 deg | 71.5 deg | ss, 125 C, 500 pF, 0 uA, die 3 | met |
-| open_loop_gain, loop.a0_db | >= 70 dB | 98.7 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 150 pF, 100 uA | met |
-| phase_margin, loop.pm_deg | >= 50 deg | 67.5 deg | 67.0 deg | ff, 125 C, 500 pF, 0 uA | met |
-| load_step_settling, step.settle_us | <= 20 us | 5.49 us | 5.18 us | ss, -40 C | met |
-| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 53.5 dB | 54.0 dB | ss, -40 C, 500 pF, 100 uA | met |
-| quiescent_power, power.pq_uw | <= 270 uW | 130.6 uW | 129.4 uW | tt | met |
-| model_agreement, model.trim_delta_mv | -1..+1 mV | not run | +0.038 mV (range -0.022..+0.038) | ss_1v62_m40, die 6 | met |
-| psrr_100khz (stretch) | >= 30 dB | -0.10 dB | -0.13 dB | ss, -40 C, 500 pF, 0 uA | missed (pending) |
-| output_noise (stretch) | <= 100 uVrms | 99.8 uVrms | 88.8 uVrms | ss, 500 pF, 0 uA | met |
+| trimmed_error, trim.error_mv | -5..+5 mV | +2.44 mV | +2.64 mV (range -2.25..+2.64) | ss_1v62_m40, die 16 | met |
+| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | -10.43 mV | -9.86 mV (range -9.86..+8.24) | ss_1v62_m40, -40 C, die 17 | met |
+| pm_mismatch, loop.pm_deg | >= 45 deg | 71.5 deg | 65.8 deg | ss, 125 C, 500 pF, 0 uA, die 5 | met |
+| open_loop_gain, loop.a0_db | >= 70 dB | 98.6 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 50 pF, 100 uA | met |
+| phase_margin, loop.pm_deg | >= 50 deg | 67.0 deg | 61.3 deg | ff, 125 C, 500 pF, 0 uA | met |
+| load_step_settling, step.settle_us | <= 20 us | 5.18 us | 5.01 us | ss, -40 C | met |
+| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 54.0 dB | 54.0 dB | ss, -40 C, 50 pF, 100 uA | met |
+| quiescent_power, power.pq_uw | <= 270 uW | 129.4 uW | 129.4 uW | tt | met |
+| model_agreement, model.trim_delta_mv | -1..+1 mV | +0.038 mV | -0.053 mV (range -0.053..+0.041) | ss_1v62_m40, die 16 | met |
+| psrr_100khz (stretch) | >= 30 dB | -0.13 dB | -0.97 dB | ss, 125 C, 500 pF, 0 uA | missed (pending) |
+| output_noise (stretch) | <= 100 uVrms | 88.8 uVrms | 90.7 uVrms | ss, 500 pF, 0 uA | met |
 
 The project's own rows (signoff/basref.toml) come from the same two runs.
 
-| row | limit | schematic, worst | extracted, worst | result |
+| row | limit | before the tap | with the tap, worst | result |
 |---|---|---|---|---|
-| trim_typical (nominal die, tt) | -5..+5 mV | -0.43 mV | -0.38 mV | met |
-| gain_margin (where the loop's phase is past -180 deg; as phase_margin) | >= 10 dB | 22.7 dB | 22.1 dB (ss_1v62_m40_rclow, 125 C, 500 pF, 0 uA) | met |
-| startup (dead-state op, 10 us and 1 ms ramps, brown-out; every corner) | <= 100 us | 23.5 us | 21.1 us (ss) | met |
-| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | -0.05% | met |
-| trim_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | -0.02% | met |
-| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +1.68% | +1.88% | met |
-| trim_spans_mismatch (30 dies, tt) | +-3% | +1.06% | +1.08% | met |
+| trim_typical (nominal die, tt) | -5..+5 mV | -0.38 mV | -0.38 mV | met |
+| gain_margin (where the loop's phase is past -180 deg; as phase_margin) | >= 10 dB | 22.1 dB | 17.6 dB (ff, 125 C, 500 pF, 0 uA) | met |
+| startup (10 us and 1 ms ramps, brown-out; every corner) | <= 100 us | 21.1 us (and the dead-state operating point) | 20.3 us (ss) | met |
+| startup_dead (operating point from the dead state is the running macro; every corner) | 1 | in startup | 1 at every corner | met |
+| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | -0.09% | met |
+| trim_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | +0.02% | met |
+| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +1.88% | +1.81% | met |
+| trim_spans_mismatch (30 dies, tt) | +-3% | +1.08% | +0.90% | met |
 | end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | -0.019 mV | met |
-| headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 71.6 mV (ff, -40 C) | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
-| model_code (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | not run | 0 on every die | met |
-| divider_ratio (mid-code ratio from the model's fit, nominal die, every corner) | +-500 ppm | not run | +29.7 ppm (ff; +3.9..+29.7) | met |
-| loop/step/psrr/power/noise/startup vout_v | 1.10-1.30 V | 1.1996-1.2001 V | 1.1996-1.2000 V | met |
+| headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 83.4 mV | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
+| model_code (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | 0 on every die | -1 on one die (ss, die 29, whose transistor trim moved a step at its verify), 0 on the other 89 | met |
+| divider_ratio (mid-code ratio from the model's fit, nominal die, every corner) | +-500 ppm | +3.9..+29.7 ppm | +14.2..+42.5 ppm (ss) | met |
+| loop/step/psrr/power/noise/startup vout_v | 1.10-1.30 V | 1.1996-1.2000 V | 1.1997-1.2000 V | met |
+
+The 0.9 V tap's rows (signoff/basref.toml) come from the run with the tap.
+
+| row | limit | worst | where | result |
+|---|---|---|---|---|
+| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | +1.61 mV (range -1.54..+1.61) | ss_1v62_m40, die 16 | met |
+| tap_trim_typical (nominal die, tt) | -3.75..+3.75 mV | -0.27 mV (range -0.27..-0.05) | tt | met |
+| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | -1.79 mV (range -1.79..+0.81) | ff_1v98_125, die 17 | met |
+| tap_steps (63 tap steps, basref_fb alone, nominal, tt) | 0.5 mV +-15% | -0.02% | tt | met |
+| tap_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | tt | met |
+| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.23% | die 23 | met |
+| tap_spans_mismatch (30 dies, tt) | +-3% | -0.41% | die 23 | met |
+| tap_end_code_drift (tap codes 0, 63 vs 32; every corner) | +-0.3 mV | -0.002 mV | ss_1v62_m40 | met |
+| tap_settling (vtap within 1 mV at 2 pF after the ramps and the brown-out) | <= 100 us | 23.7 us | ss_1v62_m40 | met |
+| tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 68.4 uVrms | ss, 500 pF, 0 uA | met |
+| tap_model_agreement (30 dies, three corners) | -0.75..+0.75 mV | +0.031 mV (range -0.023..+0.031) | ss_1v62_m40, die 6 | met |
+| model_tap_code (the model's own tap code at the transistors' main code) | -1..+1 codes | -1 on one die (ff, die 30, a tap code boundary straddle), 0 on the other 89 | ff_1v98_125 | met |
+
+vtap's source resistance, read in the noise bench as 1 A of AC into vtap at 10 Hz, is
+at most 125.8 kOhm (ss_1v62_m40, -40 C) and 75.4 kOhm at tt. The phase margin at the
+corners of highest crossover (500 pF, no load) went from 66.96 to 61.32 deg at ff,
+125 C and from 67.08 to 61.36 deg at ss_1v62_m40_rclow, 125 C with the tap and its
+2 pF (`signoff sim signoff/basref.toml loop --at temp=125 --at cload=500p --at
+iload=0`, on commits d12fb2d and 27ab5e0), above the 60 deg the plan keeps there.
 
 Typical corner (tt_1v80_27, nominal die, 27 C, extracted core), same run: A0 104.6 dB,
-phase margin 72.4 deg, gain margin 25.5 dB and crossover 71.0 kHz at 500 pF and no load
-(schematic: A0 103.5 dB, phase margin 73.3 deg, crossover 69.1 kHz, so extraction
-moves the phase margin by -0.9 deg and the crossover by +1.9 kHz); load-step settling
-3.77 us; PSRR at 100 Hz 57.5 dB; quiescent power 129.4 uW; output noise 85.5 uVrms
-(500 pF). Faults: start-up removed, two tree levels swapped, a sign slip in the trim
-and one unit of the divider's bottom string drawn at twice its length (caught by
-divider_ratio at +3769..+3804 ppm, where the trim would hide it) are each caught (signoff's
-faults check, same run).
+phase margin 67.6 deg, gain margin 20.5 dB and crossover 70.4 kHz at 500 pF and no load
+(72.4 deg, 25.5 dB and 71.0 kHz before the tap); load-step settling 3.71 us; PSRR at
+100 Hz 57.6 dB; quiescent power 129.4 uW; output noise 87.8 uVrms and vtap noise 66.0
+uVrms (500 pF). Faults: start-up removed, two tree levels swapped, a sign slip in the
+trim, one unit of the divider's bottom string drawn at twice its length (caught by
+divider_ratio at +3798..+3847 ppm, where the trim would hide it) and the fine
+section's nodes wired to the tap's tree in reverse in the divider's generator (caught
+by tap_steps at -200%) are each caught (signoff's faults check, same run).
 
 The drawn core alone (`signoff run signoff/basref_core.toml`, SIGNOFF PASS, same day):
 22 458 um2 (228.2 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in
@@ -100,15 +126,20 @@ n-well of its own tied to the pair's common source.
 ![basref_core layout](doc/basref_core.png)
 
 The model (basref/model.py) is fitted on each die from its blocks apart, at the same
-corner, and agrees with the transistors within +0.038 mV on the trimmed error
-(model_agreement above), with the same code on all 90 dies. Over the 100-die set of
-`make datasheet` (2026-12-25, extracted core) its untrimmed sigma at -40 / 125 C is
-4.15 / 3.46 mV at tt, 4.39 / 3.57 mV at ss and 3.93 / 3.36 mV at ff, equal to the
-transistors' on the same dies to 0.01 mV. Its output noise on the nominal die at
-500 pF is 88.2 uVrms at ss against the noise bench's 88.8 uVrms (84.9 against 85.5
-at tt, 83.4 against 84.1 at ff; the same sign-off run). The datasheet
-(doc/datasheet.rst) holds the electrical characteristics, the curves, the trim, the
-model and its agreement, the layout and the known limits.
+corner, and agrees with the transistors within -0.053 mV on the trimmed error and
++0.031 mV on the tap's trimmed error (model_agreement and tap_model_agreement above).
+It predicts vtap as VOUT x r_j(T), with the fine section's ratios read from basref_fb
+alone. Over the 100-die set of `make datasheet` (2026-12-26, extracted core) its
+untrimmed sigma at -40 / 125 C is 4.31 / 3.59 mV at tt, 4.56 / 3.70 mV at ss and
+4.08 / 3.48 mV at ff, equal to the transistors' on the same dies within 0.01 mV. Its
+output noise on the nominal die at 500 pF is 88.2 uVrms at ss against the noise
+bench's 90.7 uVrms (84.9 against 87.8 at tt, 83.4 against 86.2 at ff; the same
+sign-off run). The gap grew from 0.6 to 2.5-2.9 uVrms with the tap, because the
+model's closed-loop gain comes from the core behind an ideal feedback of 0.5, without
+the divider's pole and vtap's 2 pF that take 5 deg of phase margin and raise the
+noise near the crossover; no row compares the two noise figures. The datasheet
+(doc/datasheet.rst) holds the electrical characteristics of both outputs, the curves,
+both trims, the model and its agreement, the layout and the known limits.
 
 ## Set up and run
 

@@ -114,17 +114,19 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   about 5 um beside a 0.42 um nfet, and at 4 um the phase margin at ff, 125 C,
   500 pF fell to 59.9 deg. The lvt pass gates move vtap by +21 uV and fb by +17 uV
   over the same range.
-- **The tap took 5.3 deg of phase margin at the corners of highest crossover**
-  (66.96 to 61.67 deg at ff, 125 C and 67.08 to 61.73 deg at ss_1v62_m40_rclow,
+- **The tap took 5.7 deg of phase margin at the corners of highest crossover**
+  (66.96 to 61.32 deg at ff, 125 C and 67.08 to 61.36 deg at ss_1v62_m40_rclow,
   125 C, 500 pF, no load; `signoff sim signoff/basref.toml loop --at temp=125 --at
-  cload=500p --at iload=0`, the cells before and after the tap). Cause: 2.0 deg come
-  from the fine section's poly capacitance and the tap tree's junctions on the
-  string near ratio 0.75 (vtap unloaded), and 3.3 deg from vtap's 2 pF, which the
-  tree's 60-130 kOhm does not isolate at the 100 kHz crossover (design review, R18).
-  No fix: the margin stays above the 60 deg that the plan asks at these corners,
-  and phase_margin and pm_mismatch run with vtap loaded. A single w = 5.73 device a
-  fine step instead of three would give back 1.0 deg, at a head share of 0.47 that
-  the R_top strings would have to offset.
+  cload=500p --at iload=0`, the cells before the tap and the final ones). Cause,
+  from the same runs on the cells before the ballast devices below (61.67 deg at
+  ff): 1.9 deg come from the fine section's poly capacitance and the tap tree's
+  junctions on the string near ratio 0.75 (vtap unloaded), 3.4 deg from vtap's 2 pF,
+  which the tree's 60-130 kOhm does not isolate at the 100 kHz crossover (design
+  review, R18), and 0.35 deg from the ballast devices. No fix: the margin stays
+  above the 60 deg that the plan asks at these corners, and phase_margin and
+  pm_mismatch run with vtap loaded. A single w = 5.73 device a fine step instead of
+  three would give back 1.0 deg, at a head share of 0.47 that the R_top strings
+  would have to offset.
 - **The fine section made the main ratio follow the process corner: divider_ratio
   went from +3.9..+29.7 ppm to -129.7..+198.7 ppm** (`signoff run`, nominal die;
   -165.6 ppm at ss and +170.6 ppm at ff with gmin 1e-15 in scratch runs of basref_fb
@@ -272,6 +274,15 @@ holds, as the following table shows.
   the step bench caps its internal step at 100 ns (settling 5.01 against 5.09 us,
   dip 8.446 against 8.437 mV at ss, -40 C) and the startup cases at 0.2 and 1 us
   (times within 1 us of the 50-200 ns runs).
+- **The datasheet's start-up row gave a minimum of 0.0 us**, which was the
+  operating point from the dead state, a case with no time. Fix: the startup bench
+  prints that case as dead_start (1 when the macro runs there, own row startup_dead)
+  and settle_us only for the ramps and the brown-out, and the datasheet gives each
+  transient case its own row (a 0 is then a slow ramp that VOUT follows within 5 mV).
+- **`make test` and `make trim` left doc/basref_core.png modified.** Cause: `make
+  layout` rendered the picture on every run. Fix: the picture comes only from `make
+  picture` (which `make datasheet` calls), and it is rewritten only when its pixels
+  change.
 
 ## Model (basref/model.py, basref/bench_model.py)
 
@@ -448,7 +459,7 @@ its own six inverters. At 0.9 V the lvt pfet's Vsg of 0.9 V still conducts at ss
 the noise bench. The pass gates'
 junctions source 21 uV at vtap and 17 uV at fb from 27 to 125 C at ff (basref_fb
 alone), within the 0.1 mV that the tap's budget gives leakage. vtap drives gates only,
-and its 2 pF and the tree's junctions cost the loop 5.3 deg of phase margin at the
+and its 2 pF and the tree's junctions cost the loop 5.7 deg of phase margin at the
 corners of highest crossover (the design failure above).
 
 **Trim selector (tools/gen_fb.py, cells/basref_fb.spice).** The selector is a binary
