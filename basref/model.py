@@ -74,9 +74,9 @@ def ratios(name, value, limits):
 class Parameters:
     """One die at one corner. Polynomials are in x = (T - 27 C) / 100 C."""
 
-    beta: np.ndarray         # (64,) fb / top for each code at 27 C            basref_fb, its taps
+    beta: np.ndarray         # (64,) t_k / top for each code at 27 C           basref_fb, its taps
     beta_drift: np.ndarray   # (64, 3) beta_k(T) / beta_k(27 C) - 1, quadratic basref_fb, its taps
-    tap: np.ndarray          # (64,) vtap / top for each tap code at 27 C      basref_fb, fine nodes
+    tap: np.ndarray          # (64,) f_j / top for each tap code at 27 C       basref_fb, fine nodes
     tap_drift: np.ndarray    # (64, 3) r_j(T) / r_j(27 C) - 1, quadratic       basref_fb, fine nodes
     vos: np.ndarray          # V, input offset Vos(T)                         core + bias, fixture loop
     s_vdd: np.ndarray        # V/V, signed input-referred dVOS/dVDD (T)       core + bias, 1.62/1.98 V
