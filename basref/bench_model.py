@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import kit, model
-from .bench_trim import VDDS_V, grid
+from .bench_trim import LOADS_A, TEMPS_C, VDDS_V, grid
 from .ngspice import NgSpice, SpiceError
 from .simtester import CTAP_F, SimulatedTester, pin_sources
 from .trim import (CODES, MID_CODE, TAP_TARGET_V, TrimError, exact_code, tap_step, trim,
@@ -80,8 +80,10 @@ class Blocks:
             spice.command("alter vbg dc=0")
 
             # The divider converges by plain iterations from zero, in a third of the
-            # iterations that gmin stepping takes, so they get their try here.
+            # iterations that gmin stepping takes, so they get their try here. Its
+            # operating points solve with KLU in four fifths of Sparse's time.
             spice.command("option noopiter=0")
+            spice.command("option klu")
         else:
             spice.command(f"alter vbg dc={vbg}")
         self.vdd = 1.8
@@ -128,6 +130,7 @@ class Blocks:
 
     def noise(self, output, source):
         """Frequency, output and input-referred density of one .noise run."""
+        self.spice.command("option sparse")     # KLU breaks .noise
         self.spice.command(f"alter {source} ac=1")
         spectra = noise_run(self.spice, output, source)
         self.spice.command(f"alter {source} ac=0")
@@ -368,18 +371,19 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
         summary.append((f"untrimmed, {temp:g} C (mV)", f"{predicted:+.3f}", f"{measured:+.3f}"))
     tester.set_code(result.code)
     tester.set_tap_code(tap.code)
+    swept = tester.sweep(VDDS_V, TEMPS_C, LOADS_A)
     worst, worst_tap = 0.0, 0.0
     measured_errors, measured_tap_errors = [], []
     for vdd, temp, iload in grid():
-        tester.conditions(vdd, temp, iload)
-        measured = (tester.read_vout() - model.TARGET_V) * 1e3
+        vout, vtap = swept[vdd, temp, iload]
+        measured = (vout - model.TARGET_V) * 1e3
         predicted = model.error_mv(p, result.code, vdd, temp, iload)
         measured_errors.append(measured)
         worst = max(worst, predicted - measured, key=abs)
         say(f"* vdd={vdd} temp={temp} iload={iload}: model {predicted:+.4f} mV, "
             f"transistors {measured:+.4f} mV")
         say(f"trim_delta_mv = {predicted - measured:.4f}")
-        measured = (tester.read_vtap() - TAP_TARGET_V) * 1e3
+        measured = (vtap - TAP_TARGET_V) * 1e3
         predicted = model.tap_error_mv(p, result.code, tap.code, vdd, temp, iload)
         measured_tap_errors.append(measured)
         worst_tap = max(worst_tap, predicted - measured, key=abs)

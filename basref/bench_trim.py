@@ -34,11 +34,12 @@ def run(tester, sweep=True, out=sys.stdout):
     print(f"trim_vtap_v = {tap.vtap:.7f}", file=out)
     print(f"tap_mid_error_mv = {tap.mid_error_mv:.4f}", file=out)
     if sweep:
+        readings = tester.sweep(VDDS_V, TEMPS_C, LOADS_A)
         errors, tap_errors = [], []
         for vdd, temp, iload in grid():
-            tester.conditions(vdd, temp, iload)
-            errors.append((tester.read_vout() - TARGET_V) * 1e3)
-            tap_errors.append((tester.read_vtap() - TAP_TARGET_V) * 1e3)
+            vout, vtap = readings[vdd, temp, iload]
+            errors.append((vout - TARGET_V) * 1e3)
+            tap_errors.append((vtap - TAP_TARGET_V) * 1e3)
             print(f"* vdd={vdd} temp={temp} iload={iload}", file=out)
             print(f"error_mv = {errors[-1]:.4f}", file=out)
             print(f"tap_error_mv = {tap_errors[-1]:.4f}", file=out)

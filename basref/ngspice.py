@@ -128,12 +128,17 @@ class NgSpice:
 
     def op(self):
         """Run an operating point; raise unless it converged cleanly."""
+        self.analysis("op")
+
+    def analysis(self, text):
+        """Run one analysis (an op or a DC sweep); raise unless it converged cleanly."""
         start = len(self.lines)
-        self.command("op")
+        self.command(text)
         out = [line.lower() for line in self.lines[start:]]
         for line in out:
             if any(word in line for word in _BAD_OUTPUT):
-                raise SpiceError("operating point failed: " + line.strip())
+                what = "operating point" if text == "op" else f"{text.split()[0]} sweep"
+                raise SpiceError(f"{what} failed: " + line.strip())
 
     def solution(self):
         """Every node voltage of the last operating point, by node name."""

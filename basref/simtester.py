@@ -88,6 +88,28 @@ class SimulatedTester(Tester):
             self.spice.op()
             self.solved = True
 
+    # A DC sweep point costs about 60% of a separate operating point (78 conditions
+    # at ss, die 5: 10-13 s against 16-21 s) and lands within 0.2 uV of it.
+    def sweep(self, vdds, temps, loads):
+        """VOUT and vtap at every supply, temperature and DC load, as {(vdd, temp,
+        iload): (vout, vtap)}: one DC sweep of supply within load a temperature.
+        The supplies and the loads must each be evenly spaced."""
+        vdd_sweep, load_sweep = _sweep_range("supply", vdds), _sweep_range("load", loads)
+        readings = {}
+        for temp in temps:
+            self.spice.command(f"option temp={temp}")
+            self.spice.command("destroy all")
+            self.spice.analysis(f"dc vdd {vdd_sweep} iload {load_sweep}")
+            vout, vtap = self.spice.vector("v(vout)"), self.spice.vector("v(vtap)")
+            if not len(vout) == len(vtap) == len(vdds) * len(loads):
+                raise SpiceError(f"the sweep at {temp} C gave {len(vout)} points, not "
+                                 f"{len(vdds) * len(loads)}")
+            points = [(vdd, iload) for iload in loads for vdd in vdds]
+            for k, (vdd, iload) in enumerate(points):
+                readings[vdd, temp, iload] = (vout[k], vtap[k])
+        self.solved = False
+        return readings
+
     def read_vout(self):
         self._solve()
         return self.spice.value("v(vout)")
@@ -95,6 +117,17 @@ class SimulatedTester(Tester):
     def read_vtap(self):
         self._solve()
         return self.spice.value("v(vtap)")
+
+
+def _sweep_range(name, values):
+    """'start stop step' of a DC sweep through `values`, evenly spaced."""
+    values = [float(v) for v in values]
+    if not values:
+        raise ValueError(f"no {name} values to sweep")
+    step = values[1] - values[0] if len(values) > 1 else 1.0
+    if step == 0 or any(abs((b - a) - step) > 1e-9 * abs(step) for a, b in zip(values, values[1:])):
+        raise ValueError(f"the {name} values {values} are not evenly spaced")
+    return f"{values[0]:.12g} {values[-1]:.12g} {step:.12g}"
 
 
 def anchor_deck(header_lines, macro_lines, vbg):

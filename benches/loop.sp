@@ -8,7 +8,9 @@ basref loop: loop gain by Tian's probe between fb and inn (the specification, ro
 .include stimulus.inc
 * From zero the closed loop converges only by gmin stepping, so the plain first
 * attempt is skipped. KLU solves in two thirds of Sparse's time.
-.options noopiter gminfactor=3 klu
+* An ac analysis solves its own operating point, which keepopinfo keeps (plot
+* op1), so no op of its own is run.
+.options noopiter gminfactor=3 klu keepopinfo
 
 * macro, loop broken between fb and inn
 xbias vdd 0 nbias pbias ncas pcas basref_bias
@@ -26,14 +28,15 @@ Ctap vtap 0 2p
 Il vout 0 dc {iload}
 
 .control
-* operating point
-op
-let beta_op = v(fb) / v(vout)
-let vout_op = v(vout)
-
 * run 1, voltage injection
 ac dec 40 0.01 100meg
 let v1 = v(fb)
+
+* operating point
+setplot op1
+let beta_op = v(fb) / v(vout)
+let vout_op = v(vout)
+setplot ac1
 
 * run 2, current injection
 * The probe's sources are altered in place: a reset would expand the netlist again.

@@ -22,8 +22,9 @@ op
 let vsup = v(vdd)
 
 * 10 us ramp, supply current averaged from 300 to 400 us
+* The 1 us step cap gives the print step's figures (50 ns, tt) in a tenth of the time.
 alter @vdd[pwl] = [ 0 0 10u $&vsup ]
-tran 50n 400u uic
+tran 50n 400u 0 1u uic
 meas tran iavg avg i(vdd) from=300u to=400u
 meas tran vend find v(vout) at=400u
 let pq = -iavg * op1.vsup * 1e6

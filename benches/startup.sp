@@ -1,6 +1,6 @@
 basref startup: the macro starts itself (own row startup; design review, R7)
 * =============================================================================
-* startup.sp: start-up from the dead state, ramps and brown-out
+* startup.sp: start-up from the dead state and from supply ramps
 * =============================================================================
 * Each transient case prints settle_us, the time after its event until VOUT
 * stays within 5 mV of its value at the end of the window, 150 us after the
@@ -11,6 +11,8 @@ basref startup: the macro starts itself (own row startup; design review, R7)
 * follow the supply (stimulus).
 .include ../cells/basref.spice
 .include stimulus.inc
+* KLU solves in two thirds of Sparse's time.
+.options klu
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
 + vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
@@ -95,33 +97,6 @@ end
 echo "* case 3: 1 ms ramp settled to $&vf V, vtap to $&tf V"
 echo "settle_us = $&s3"
 echo "tap_settle_us = $&t3"
-echo "vout_v = $&vf"
-
-* case 4, brown-out from the running state
-* The supply falls to 0.8 V in 1 us, stays 20 us, and returns in 1 us.
-alter @vdd[pwl] = [ 0 $&op1.vsup 20u $&op1.vsup 21u 0.8 41u 0.8 42u $&op1.vsup ]
-tran 50n 192u 0 200n
-let vf = v(vout)[length(v(vout)) - 1]
-let tl = vecmax(time * (abs(v(vout) - vf) gt tol))
-let s4 = (tl - 42u) * 1e6
-if s4 lt 0
-  let s4 = 0
-end
-if abs(vf - 1.2) gt 50m
-  let s4 = win * 1e6
-end
-let tf = v(vtap)[length(v(vtap)) - 1]
-let tl = vecmax(time * (abs(v(vtap) - tf) gt taptol))
-let t4 = (tl - 42u) * 1e6
-if t4 lt 0
-  let t4 = 0
-end
-if abs(tf - 0.9) gt 40m
-  let t4 = win * 1e6
-end
-echo "* case 4: brown-out settled to $&vf V, vtap to $&tf V"
-echo "settle_us = $&s4"
-echo "tap_settle_us = $&t4"
 echo "vout_v = $&vf"
 .endc
 .end

@@ -82,12 +82,11 @@ def test_startup_cases_keep_their_order(tmp_path):
     cases = datasheet.startup_cases(report)
     assert cases["startup (10 us ramp)"] == [("ss_1v62_m40", 21.1, "us"), ("tt_1v80_27", 7.075, "us")]
     assert cases["startup (1 ms ramp)"] == [("ss_1v62_m40", 0.0, "us"), ("tt_1v80_27", 0.0, "us")]
-    assert cases["startup (brown-out)"][1] == ("tt_1v80_27", 5.175, "us")
-    assert cases["tap_settling (brown-out)"][1] == ("tt_1v80_27", 9.225, "us")
-    assert "startup (dead state)" not in cases
+    assert cases["tap_settling (1 ms ramp)"][1] == ("tt_1v80_27", 2.5, "us")
+    assert "startup (dead state)" not in cases and "startup (brown-out)" not in cases
 
 
-@pytest.mark.parametrize("edit", [lambda t: t.replace("settle_us = 5.175\n", ""),
+@pytest.mark.parametrize("edit", [lambda t: t.replace("settle_us = 7.075\n", ""),
                                   lambda t: t.replace("settle_us = 0\n", "settle_us = 0x\n"),
                                   lambda t: t + "settle_us = 3.0\n",
                                   lambda t: t.replace("tap_settle_us = 2.5", "tap_settle_us = nan")])
@@ -108,8 +107,8 @@ def test_missing_startup_runs_fail(tmp_path):
 def test_startup_logs_must_be_the_values_own(tmp_path):
     report = report_with(tmp_path, "startup", {"tt_1v80_27": (CASES / "startup_run.log").read_text()})
     cases = datasheet.startup_cases(report)
-    rows = {"startup": [("tt_1v80_27", v, "us") for v in (7.075, 0.0, 5.175)],
-            "tap_settling": [("tt_1v80_27", v, "us") for v in (8.125, 2.5, 9.225)]}
+    rows = {"startup": [("tt_1v80_27", v, "us") for v in (7.075, 0.0)],
+            "tap_settling": [("tt_1v80_27", v, "us") for v in (8.125, 2.5)]}
     datasheet.check_cases(rows, cases)
     rows["startup"][0] = ("tt_1v80_27", 7.08, "us")
     with pytest.raises(datasheet.DatasheetError):
@@ -150,7 +149,7 @@ def test_every_row_of_the_tables_is_needed():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.electrical_table({}, datasheet.TAP_ELECTRICAL)
     names = {row for _, row, *_ in datasheet.ELECTRICAL + datasheet.TAP_ELECTRICAL}
-    assert {"tap_trimmed_error", "tap_untrimmed_in_range", "tap_settling (brown-out)",
+    assert {"tap_trimmed_error", "tap_untrimmed_in_range", "tap_brownout", "brownout",
             "tap_noise", "tap_model_agreement", "startup_dead"} <= names
     assert "startup" not in names
 

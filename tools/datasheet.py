@@ -40,7 +40,7 @@ CONDITION = re.compile(r"^\* vdd=(\S+) temp=(\S+) iload=(\S+)")
 RUN_CONDITION = re.compile(r"_(cload|iload|temp|vdd|sample)_([^_]+)")
 
 # Start-up cases in the order the startup bench prints them
-STARTUP_CASES = ("10 us ramp", "1 ms ramp", "brown-out")
+STARTUP_CASES = ("10 us ramp", "1 ms ramp")
 
 
 class DatasheetError(RuntimeError):
@@ -256,7 +256,7 @@ ELECTRICAL = [
     ("Output noise, 10 Hz-100 kHz (stretch)", "output_noise", "50/500 pF, 0/100 uA", "<= 100 uVrms", 1),
     ("Start-up time to 5 mV, 10 us supply ramp", "startup (10 us ramp)", "500 pF, from the ramp's end", "<= 100 us", 1),
     ("Start-up time to 5 mV, 1 ms supply ramp", "startup (1 ms ramp)", "500 pF, from the ramp's end", "<= 100 us", 1),
-    ("Recovery to 5 mV after a brown-out", "startup (brown-out)", "500 pF, 0.8 V for 20 us, from the supply's return", "<= 100 us", 1),
+    ("Recovery to 5 mV after a brown-out", "brownout", "500 pF, 0.8 V for 20 us, from the supply's return", "<= 100 us", 1),
     ("Start from the dead state", "startup_dead", "operating point from the dead state", "starts", None),
     ("Trim step error", "trim_steps_mismatch", "63 steps of 1.5 mV, tt, 30 dies", "+-15 %", 2),
     ("End-code drift", "end_code_drift", "codes 0 and 63 against 32, 27 to -40/125 C", "+-0.5 mV", 3),
@@ -273,7 +273,7 @@ TAP_ELECTRICAL = [
     ("Tap end-code drift", "tap_end_code_drift", "tap codes 0 and 63 against 32, 27 to -40/125 C", "+-0.3 mV", 3),
     ("Tap settling to 1 mV, 10 us supply ramp", "tap_settling (10 us ramp)", "2 pF, from the ramp's end", "<= 100 us", 1),
     ("Tap settling to 1 mV, 1 ms supply ramp", "tap_settling (1 ms ramp)", "2 pF, from the ramp's end", "<= 100 us", 1),
-    ("Tap settling to 1 mV after a brown-out", "tap_settling (brown-out)", "2 pF, from the supply's return", "<= 100 us", 1),
+    ("Tap settling to 1 mV after a brown-out", "tap_brownout", "2 pF, from the supply's return", "<= 100 us", 1),
     ("Tap noise, 10 Hz-100 kHz", "tap_noise", "2 pF, 50/500 pF and 0/100 uA at vout, estimate from .noise", "<= 100 uVrms", 1),
     ("Tap model against transistors", "tap_model_agreement", "tap trimmed error, as tap trimmed error", "-0.75 to +0.75 mV", 3),
 ]
