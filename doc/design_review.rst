@@ -83,11 +83,14 @@ The findings are listed in the following table.
        tested on an easy ramp
      - high
      - Every bench prints vout_v. The startup bench runs the dead-state
-       operating point, 10 us and 1 ms ramps and a brown-out at every corner.
+       operating point and 10 us and 1 ms ramps, and the brownout bench a
+       brown-out from the running state, at every corner.
      - own rows loop_vout, step_vout, psrr_vout, power_vout, noise_vout,
-       startup_vout and startup. Fault startup_removed.
-     - every vout_v 1.1997-1.2000 V, startup worst 20.3 us, dead_start 1 at
-       every corner (own row startup_dead), fault caught
+       startup_vout, brownout_vout, startup and brownout. Fault
+       startup_removed.
+     - every vout_v 1.1997-1.2000 V, startup worst 20.3 us, brownout worst
+       6.7 us, dead_start 1 at every corner (own row startup_dead), fault
+       caught
    * - R8: the trim procedure could ship a mis-trimmed die and report a stale
        reading
      - high
@@ -193,15 +196,18 @@ The findings are listed in the following table.
        65.8 deg
    * - R19: the CI time claim did not hold with the tap
      - medium
-     - The tap's figures come from the trim bench's operating points, its
-       steps and drift from basref_fb alone. ``dc temp`` sweeps gave no gain
-       in this ngspice, so the simulated tester starts each die from nodesets
-       at its own anchor state, and the decks run with the kit's start-up
-       settings (design notes, benches and trim).
+     - The tap's figures come from the trim bench's readings, its steps and
+       drift from basref_fb alone. The simulated tester starts each die from
+       nodesets at its own anchor state and reads each temperature's
+       conditions in one DC sweep, the loop and PSRR decks take the ac
+       analysis's operating point, and the brown-out has its own bench, so
+       that the fault startup_removed reruns only the ramps (design notes,
+       benches and trim).
      - the CI time of a fresh clone
-     - the sign-off rows took 23.5 min and the faults 2.3 min (run of
-       2026-12-26 on commit 27ab5e0, 8 cores), against 24.4 and 1.5 min
-       before the tap (run of 2026-12-25 on commit d12fb2d)
+     - a fresh clone's CI took 32.4 min on commit 74d0b29 (rows 1611 s,
+       faults 256 s, 2026-12-26), over the aim. The sign-off run of the same
+       day on the sources of commit 92741fd took 1411 s for the rows and 197
+       s for the faults, 11 134 s of simulation against 12 734 s
 
 S1 was found on the trim's arithmetic. A code scales the die's own output by
 (1.200 V + (k - 32) x 1.5 mV) / 1.200 V, so the fixed-step formula set a die

@@ -38,11 +38,18 @@ Every row runs on the extracted core (basref_core drawn in layout/basref_core.py
 DRC clean and LVS matched, capacitance extracted by Magic), with the bias block and
 the divider at schematic level (they are not drawn yet, so signoff reports each row as
 met "on the schematic"). The column "with the tap" comes from `signoff run
-signoff/basref.toml` of 2026-12-26 on commit 27ab5e0 (the cells, layout and benches of
-this README): 23.5 min for its rows and 2.3 min for its faults on 8 cores, verdict
-SIGNOFF PASS, with the missed stretch row psrr_100khz printed and listed on
-signoff/pending. The column "before the tap" is the sign-off run of 2026-12-25 on
-commit d12fb2d (24.4 min for the rows, 1.5 min for the faults). "Worst" is over every
+signoff/basref.toml` of 2026-12-26 on the sources of commit 92741fd (the cells, layout
+and benches of this README, with its start-up deck still solving with Sparse): 1411 s
+for its rows and 197 s for its faults on 8 cores, verdict SIGNOFF PASS, with the
+missed stretch row psrr_100khz printed and listed on signoff/pending. Its figures
+equal those of a fresh clone's CI of the same day on commit 74d0b29 (the benches
+before these, whose figures equal the run on commit 27ab5e0) to the printed digits, but
+trim_typical (-0.3766 against -0.3764 mV) and the brown-out at ss_1v62_m40 (4.664
+against 4.677 us), which the faster benches of the design notes (benches and trim)
+moved. The startup and tap_settling rows come from `signoff sim signoff/basref.toml
+startup --corner C` at each corner on commit 92741fd. The column "before the tap" is
+the sign-off run of 2026-12-25 on commit d12fb2d (24.4 min for the rows, 1.5 min for
+the faults). "Worst" is over every
 condition the row names and the four corners (the three of the specification and the
 project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
 samples are the fixed-seed mismatch dies 1-30. The tap's devices come after the main
@@ -69,7 +76,8 @@ The project's own rows (signoff/basref.toml) come from the same two runs.
 |---|---|---|---|---|
 | trim_typical (nominal die, tt) | -5..+5 mV | -0.38 mV | -0.38 mV | met |
 | gain_margin (where the loop's phase is past -180 deg; as phase_margin) | >= 10 dB | 22.1 dB | 17.6 dB (ff, 125 C, 500 pF, 0 uA) | met |
-| startup (10 us and 1 ms ramps, brown-out; every corner) | <= 100 us | 21.1 us (and the dead-state operating point) | 20.3 us (ss) | met |
+| startup (10 us and 1 ms ramps; every corner) | <= 100 us | 21.1 us (with the brown-out and the dead-state operating point) | 20.3 us (ss) | met |
+| brownout (recovery after 20 us at 0.8 V, from the running state; every corner) | <= 100 us | in startup | 6.7 us (ss_1v62_m40_rclow) | met |
 | startup_dead (operating point from the dead state is the running macro; every corner) | 1 | in startup | 1 at every corner | met |
 | trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | -0.09% | met |
 | trim_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | +0.02% | met |
@@ -79,7 +87,7 @@ The project's own rows (signoff/basref.toml) come from the same two runs.
 | headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 83.4 mV | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
 | model_code (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | 0 on every die | -1 on one die (ss, die 29, whose transistor trim moved a step at its verify), 0 on the other 89 | met |
 | divider_ratio (mid-code ratio from the model's fit, nominal die, every corner) | +-500 ppm | +3.9..+29.7 ppm | +14.2..+42.5 ppm (ss) | met |
-| loop/step/psrr/power/noise/startup vout_v | 1.10-1.30 V | 1.1996-1.2000 V | 1.1997-1.2000 V | met |
+| loop/step/psrr/power/noise/startup/brownout vout_v | 1.10-1.30 V | 1.1996-1.2000 V | 1.1997-1.2000 V | met |
 
 The 0.9 V tap's rows (signoff/basref.toml) come from the run with the tap.
 
@@ -93,7 +101,8 @@ The 0.9 V tap's rows (signoff/basref.toml) come from the run with the tap.
 | tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.23% | die 23 | met |
 | tap_spans_mismatch (30 dies, tt) | +-3% | -0.41% | die 23 | met |
 | tap_end_code_drift (tap codes 0, 63 vs 32; every corner) | +-0.3 mV | -0.002 mV | ss_1v62_m40 | met |
-| tap_settling (vtap within 1 mV at 2 pF after the ramps and the brown-out) | <= 100 us | 23.7 us | ss_1v62_m40 | met |
+| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 23.7 us | ss_1v62_m40 | met |
+| tap_brownout (the same after the brown-out) | <= 100 us | 11.3 us | ss_1v62_m40 | met |
 | tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 68.4 uVrms | ss, 500 pF, 0 uA | met |
 | tap_model_agreement (30 dies, three corners) | -0.75..+0.75 mV | +0.031 mV (range -0.023..+0.031) | ss_1v62_m40, die 6 | met |
 | model_tap_code (the model's own tap code at the transistors' main code) | -1..+1 codes | -1 on one die (ff, die 30, a tap code boundary straddle), 0 on the other 89 | ff_1v98_125 | met |
@@ -189,7 +198,8 @@ switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
 - `layout/basref_core.py`: the core's layout, drawn with klayout.db.
 - `benches/`: plain ngspice decks with the shared stimulus; `basref/`: the trim
   procedure of both outputs (product code), the simulated tester (one die in one
-  libngspice instance, started from nodesets at its own cold, low-supply state),
+  libngspice instance, started from nodesets at its own cold, low-supply state,
+  reading each temperature's supply and load conditions in one DC sweep),
   the model (basref/model.py) and the command benches trim, steps, drift, headroom
   (which finds the core's devices by their nets, so it reads the schematic and the
   extraction alike), with the tap's steps and drift from basref_fb alone, and model (basref/bench_model.py: the blocks of one die apart, the

@@ -283,6 +283,48 @@ holds, as the following table shows.
   layout` rendered the picture on every run. Fix: the picture comes only from `make
   picture` (which `make datasheet` calls), and it is rewritten only when its pixels
   change.
+- **CI took 32.4 min on a fresh clone with the tap** (`env HOME= bash .ci/run` on
+  commit 74d0b29, 2026-12-26: rows 1611 s, faults 256 s), against 27.2 min when the
+  same commit landed. Cause: the rows had no margin against the machine's speed,
+  which moved the same runs by 15% between runs of the day. The run folders' log
+  times gave 12 734 s of simulation: loop 3778 s (348 runs), model 3300 s, trim
+  2364 s, steps 1477 s, the rest 1815 s. The faults waited on startup_removed, whose
+  four runs of the start-up bench on a dead circuit took 80-130 s each on its one
+  or two cores. The 78 trim conditions were each an operating point from nodesets,
+  and a loop run solved three operating points by gmin stepping (about 550
+  iterations each) where two would do. Fix (commit 92741fd):
+  - The simulated tester reads the 78 conditions as one DC sweep of supply within
+    load at each temperature. A swept point still takes 16-24 iterations, because
+    the trees' off-state nodes move with every condition, but it costs about 60%
+    of a separate operating point (78 conditions at ss, die 5: 10-13 s against
+    16-21 s). The trim and model benches' printed errors differ from the
+    separate points' by at most 0.3 uV (ss, dies 5 and 6; ff, die 7).
+  - The loop and PSRR decks read their operating point from the ac analysis's own
+    (option keepopinfo) and run no op of their own. Figures are equal to the
+    printed digits (ss_1v62_m40_rclow, all 39 runs of both benches).
+  - The divider deck's operating points solve with KLU (tap step errors within
+    0.0013%), and the start-up deck too: 53 against 59 s on the dead circuit of
+    the fault (ss_1v62_m40_rclow, alone), which is still caught at tt, ss and
+    ss_1v62_m40_rclow, and every time within 0.6 us of Sparse's, the largest
+    change 14.12 to 14.71 us at ss_1v62_m40_rclow's 10 us ramp.
+  - The power bench caps its step at 1 us: 12 s against 104 s, iq and pq equal to
+    six digits.
+  - The brown-out moved to its own bench (benches/brownout.sp, rows brownout,
+    brownout_vout and tap_brownout), so the fault startup_removed reruns only the
+    ramps. From the running state with KLU, its recovery is equal to the printed
+    digits at three corners and 4.664 against 4.677 us at ss_1v62_m40.
+  Tried and dropped: nodesets at the loop's own state (VOUT 1.2 V, fb 0.6 V, vtap
+  0.9 V) so that plain iterations converge. They failed at -40 C and fell back to
+  gmin stepping, and where they converged the end point moved within the solver's
+  tolerance, by up to 0.04 deg of phase margin and 0.2% of crossover (tt, -40 C,
+  500 pF). A `dc temp` sweep inside the supply sweep: 1-28% faster on three dies
+  and 15% slower on the fourth, and 2.9 uV off the separate points on one. DC
+  sweeps of the trim codes (steps bench): 10% at most. Nodesets at 0 V on the
+  divider deck's unpowered bias and core: a third fewer iterations in half as
+  much time again.
+  The sign-off run of 2026-12-26 on these sources (before the start-up deck took
+  KLU) took 1411 s for its rows and 197 s for its faults, 11 134 s of simulation:
+  loop 3322 s, model 2765 s, trim 1972 s, steps 1509 s, the rest 1566 s.
 
 ## Model (basref/model.py, basref/bench_model.py)
 
