@@ -19,12 +19,12 @@ STIMULUS = kit.ROOT / "benches" / "stimulus.inc"
 # Core devices by role: label, kit model, gate, drain and source (either way round)
 ROLES = (
     ("tail",                      "pfet_01v8",     "pbias",   ("xota_ts", "vdd")),
-    ("pair, inp side",            "pfet_01v8_lvt", "inp",     ("xota_fo", "xota_ts")),
+    ("pair, inp side",            "pfet_01v8_lvt", "inp",     ("fo", "xota_ts")),
     ("pair, inn side",            "pfet_01v8_lvt", "inn",     ("xota_fd", "xota_ts")),
     ("sink, diode side",          "nfet_01v8",     "nbias",   ("xota_fd", "vss")),
-    ("sink, output side",         "nfet_01v8",     "nbias",   ("xota_fo", "vss")),
-    ("NMOS cascode, diode side",  "nfet_01v8",     "ncas",    ("xota_md", "xota_fd")),
-    ("NMOS cascode, output side", "nfet_01v8",     "ncas",    ("vg", "xota_fo")),
+    ("sink, output side",         "nfet_01v8",     "nbias",   ("fo", "vss")),
+    ("NMOS cascode, diode side",  "nfet_01v8",     "xota_ncf", ("xota_md", "xota_fd")),
+    ("NMOS cascode, output side", "nfet_01v8",     "xota_ncf", ("vg", "fo")),
     ("PMOS cascode, diode side",  "pfet_01v8_lvt", "pcas",    ("xota_md", "xota_pd")),
     ("PMOS cascode, output side", "pfet_01v8_lvt", "pcas",    ("vg", "xota_po")),
     ("mirror, diode side",        "pfet_01v8_lvt", "xota_md", ("xota_pd", "vdd")),

@@ -84,6 +84,10 @@ class Blocks:
             # operating points solve with KLU in four fifths of Sparse's time.
             spice.command("option noopiter=0")
             spice.command("option klu")
+            # From zero, plain iterations can stop inside the default reltol (1e-3)
+            # but short of the string's solution: 0.65% on every tap of one die at
+            # -40 C (design notes, model). Its operating points converge to 1e-5.
+            spice.command("option reltol=1e-5")
         else:
             spice.command(f"alter vbg dc={vbg}")
         self.vdd = 1.8

@@ -5,6 +5,6 @@
 .include basref_out.spice
 
 .subckt basref_core vdd vss inp inn vout nbias pbias ncas pcas
-XOTA vdd vss inp inn vg nbias pbias ncas pcas basref_ota
-XOUT vdd vss vg vout nbias basref_out
+XOTA vdd vss inp inn vg fo nbias pbias ncas pcas basref_ota
+XOUT vdd vss vg fo vout nbias basref_out
 .ends basref_core

@@ -1,7 +1,7 @@
 * =============================================================================
-* basref_out.spice: class-A output stage with Miller compensation
+* basref_out.spice: class-A output stage, Miller compensation through the cascode
 * =============================================================================
-.subckt basref_out vdd vss vg vout nbias
+.subckt basref_out vdd vss vg fo vout nbias
 
 * output device
 XM6  vout vg    vdd  vdd sky130_fd_pr__pfet_01v8     W=150 L=0.5 ad=21.75 as=26.1 pd=152.9 ps=183.48  $ W/L=300: both edges of vg's range (design review, R6)
@@ -10,7 +10,15 @@ XM6  vout vg    vdd  vdd sky130_fd_pr__pfet_01v8     W=150 L=0.5 ad=21.75 as=26.
 XM7  vout nbias vss  vss sky130_fd_pr__nfet_01v8     W=118 L=10 ad=20.53 as=20.53 pd=143.34 ps=143.34  $ 59 x the nbias diode: 56 uA at tt
 
 * compensation
-XRZ  vg   cz    vss      sky130_fd_pr__res_high_po   w=1.41 l=12.3      $ 3.1 kOhm > 1/gm6: zero in the left half plane
-XCC  cz   vout                   sky130_fd_pr__cap_mim_m3_1  w=98 l=98  $ 19.3 pF, bottom plate (c1) on the stiff vout
+* Cc and Rz return vout's current at the OTA's folding node fo, whose cascode
+* passes it to vg (a current buffer). vg is then free to follow vdd through M6's
+* Cgs and XCX above the crossover, which sets the supply rejection at 100 kHz.
+XCC  cz   vout                   sky130_fd_pr__cap_mim_m3_1  w=98 l=98  $ 19.3 pF, bottom plate (c1) on the stiff vout: fc = beta gm1 / (2 pi Cc)
+XRZ  cz   fo    vss      sky130_fd_pr__res_high_po   w=1.41 l=12.3      $ 3.1 kOhm, under 1/gm_cas (11 kOhm): left-half-plane zero near 0.6 MHz; longer rings more (R20)
+
+* inner-loop damping
+* vg -> M6 -> vout -> Cc -> Rz -> fo -> cascode -> vg is a pole pair with
+* Q = Cc sqrt(gm6 (Rz + 1/gm_cas) / (CL C1)), highest at 50 pF.
+XCX  vg   vdd                    sky130_fd_pr__cap_mim_m3_1  w=15 l=98  $ 3 pF: C1 0.6 -> 3.6 pF, Q / 2.4; to vdd, so vg keeps the supply
 
 .ends basref_out

@@ -11,13 +11,15 @@ guards it.
 -----------
 
 R1 to R11 are the findings on the plan, S1 is a second review's case on the
-trim, R12 to R14 are the findings on the first cut, and R15 to R19 are the
-findings on the plan for the 0.9 V tap and the drawn macro. A finding is high
+trim, R12 to R14 are the findings on the first cut, R15 to R19 are the
+findings on the plan for the 0.9 V tap and the drawn macro, and R20 to R22 are
+the findings on the plan for supply rejection at 100 kHz. A finding is high
 when a binding row is void or broken or a wrong part can ship, medium when a
 budget or a check would misjudge the design, and low when only the project's
 files are affected. "Latest" is the sign-off run on the extracted core with
-the 0.9 V tap (``signoff run signoff/basref.toml`` of 2026-12-26 on commit
-27ab5e0, four corners, 30 fixed-seed dies) unless a cell names another run.
+the output stage compensated through the cascode (``signoff run
+signoff/basref.toml`` of 2026-12-26 on the sources of the commit that brought
+R20 to R22, four corners, 30 fixed-seed dies) unless a cell names another run.
 The findings are listed in the following table.
 
 .. list-table::
@@ -42,8 +44,8 @@ The findings are listed in the following table.
      - fp2 = gm6/(2 pi CL) >= 2.5 fc at the lowest gm6. Tail 1.94 uA, Cc 19.3 pF.
      - phase_margin and pm_mismatch at 500 pF, no load, every corner. Own row
        gain_margin (signoff/basref.toml). benches/loop.sp prints fc_hz.
-     - PM >= 61.3 deg (phase_margin), >= 65.8 deg (pm_mismatch), gain margin
-       >= 17.6 dB
+     - PM >= 79.0 deg (phase_margin), >= 81.1 deg (pm_mismatch), gain margin
+       >= 14.5 dB
    * - R3: the loop bench read loop gain as open-loop gain, and its closed
        copy was another die
      - medium
@@ -57,7 +59,7 @@ The findings are listed in the following table.
      - weak-inversion beta multiplier (cells/basref_bias.spice), so gm1
        follows 1/R
      - psrr_100hz at ss, -40 C. Loop's fc_hz at every corner.
-     - psrr_100hz >= 54.0 dB (ss, -40 C), 4.0 dB margin
+     - psrr_100hz >= 61.5 dB (ss_1v62_m40_rclow, -40 C), 11.5 dB margin
    * - R5: the model's supply term and its own code choice broke agreement
        (1.5 mV against 1 mV)
      - high
@@ -67,9 +69,9 @@ The findings are listed in the following table.
        1.98 V. The model's own code is reported beside the transistors'.
      - model_agreement (30 dies, three corners, 78 conditions each), own row
        model_code (-1..+1 codes, a difference stated as a straddle or not)
-     - model_agreement -0.053..+0.041 mV (ss, die 16). model_code 0 on 89
-       dies and -1 on one (ss, die 29, where the transistors' trim moved a step
-       at its verify).
+     - model_agreement -0.044..+0.038 mV (ss, die 28). model_code 0 on 89
+       dies and -1 on one (tt, die 19, where the two mid-code readings straddle
+       a code boundary: 27.497 against 27.506).
    * - R6: the output device was sized at the wrong current and temperature,
        and squeezed the OTA
      - high
@@ -88,8 +90,8 @@ The findings are listed in the following table.
      - own rows loop_vout, step_vout, psrr_vout, power_vout, noise_vout,
        startup_vout, brownout_vout, startup and brownout. Fault
        startup_removed.
-     - every vout_v 1.1997-1.2000 V, startup worst 20.3 us, brownout worst
-       6.7 us, dead_start 1 at every corner (own row startup_dead), fault
+     - every vout_v 1.1997-1.2000 V, startup worst 28.5 us, brownout worst
+       24.1 us, dead_start 1 at every corner (own row startup_dead), fault
        caught
    * - R8: the trim procedure could ship a mis-trimmed die and report a stale
        reading
@@ -112,16 +114,17 @@ The findings are listed in the following table.
      - every step 1.5 mV +-15% and monotonic, spans of 8 or more within 3%
      - own rows trim_steps and trim_spans (nominal), trim_steps_mismatch and
        trim_spans_mismatch (30 dies, tt)
-     - nominal step -0.09%, span +0.02%. 30 dies step +1.81%, span +0.90%.
+     - nominal step -0.05%, span +0.02%. 30 dies step -1.93%, span +0.97%.
    * - R11: the folding sinks and the mirror dominated offset and its drift
        (3.1 mV against +-2.0 mV)
      - medium
      - sinks 90 um2, mirror 192 um2, pair 120 um2 (design notes, sizing notes)
      - trimmed_error and untrimmed_in_range over 30 dies. Untrimmed sigma
        from ``make mc SAMPLES=100`` for the datasheet.
-     - trimmed_error -2.25..+2.64 mV, untrimmed sigma 4.91 mV (ss, -40 C,
-       30 dies). 100 dies (make mc, extracted): sigma 4.57 mV, worst
-       -9.89 mV (ss, -40 C), doc/mismatch-set.md.
+     - trimmed_error -1.97..+1.54 mV, untrimmed_in_range -6.74..+8.20 mV
+       (30 dies). 100 dies (``make mc SAMPLES=100``, extracted, same day):
+       sigma 4.56 mV, worst -12.85 mV (ss, -40 C, die 33),
+       doc/mismatch-set.md.
    * - S1: the trim treated a gain change as a fixed step
      - high
      - basref/trim.py code_for: code = 32 + round(800 x (1.200 V / V32 - 1)),
@@ -136,7 +139,7 @@ The findings are listed in the following table.
        cells/basref_bias.spice carries ad/as/pd/ps of the fingers it is drawn
        with.
      - the loop, psrr and headroom rows
-     - extracted core, every corner: PM >= 61.3 deg, PSRR(100 Hz) >= 54.0 dB,
+     - extracted core, every corner: PM >= 79.0 deg, PSRR(100 Hz) >= 61.5 dB,
        headroom >= 83.4 mV
    * - R13: benches that probe device names break on the extracted core
      - medium
@@ -146,7 +149,7 @@ The findings are listed in the following table.
      - the headroom and startup rows at extracted level. tests/test_headroom.py
        (schematic and extracted netlists, a missing device, a garbled netlist).
      - headroom finds all 13 devices in the extraction (fingers as several
-       devices) at every corner, startup met (20.3 us)
+       devices) at every corner, startup met (28.5 us)
    * - R14: project files spoke of the work's process, in two review folders
      - low
      - one doc/ folder with one review table. README, signoff/pending and this
@@ -162,9 +165,10 @@ The findings are listed in the following table.
        cell from it (``build = "python3 tools/gen_fb.py"``), as the drawn
        divider's faults will.
      - the faults check once basref_bias and basref_fb are drawn
-     - not yet: both blocks run from their schematics (signoff/pending rows
-       bias_drawn and divider_drawn). The five faults of this run are each
-       caught.
+     - not yet for the bias and the divider: both run from their schematics
+       (signoff/pending rows bias_drawn and divider_drawn). The core's fault
+       rz_drawn_long patches schematic and layout together and is caught
+       (R22); the six faults of this run are each caught.
    * - R16: the macro's own wiring is in no binding row (9 Ohm of shared vout
        route drops 1.0 mV at 100 uA)
      - medium
@@ -179,10 +183,10 @@ The findings are listed in the following table.
        The tap's verify window is half a step (0.25 mV).
      - own row tap_trimmed_error (30 dies, three corners), and the 4.5 sigma
        figures of ``make mc SAMPLES=100`` (doc/mismatch-set.md)
-     - tap_trimmed_error -1.54..+1.61 mV (ss, die 16). 100 dies (make mc,
-       extracted, doc/mismatch-set.md): VOUT's drift at ss, 1.62 V, -40 C,
-       100 uA -3.31 mV at 4.5 sigma, -2.48 mV at vtap against the budget's
-       2.56 mV, and the tap's trimmed error -2.61 mV at 4.5 sigma against
+     - tap_trimmed_error -1.04..+0.99 mV (ss, die 11). 100 dies (``make mc
+       SAMPLES=100``, extracted, same day, doc/mismatch-set.md): VOUT's
+       drift at ss, 1.62 V, -40 C, 100 uA -3.27 mV at 4.5 sigma, -2.45 mV at vtap against the budget's
+       2.56 mV, and the tap's trimmed error -2.55 mV at 4.5 sigma against
        3.75 mV
    * - R18: the divider pole left out the tap's 2 pF
      - medium
@@ -190,10 +194,10 @@ The findings are listed in the following table.
        margin at the corners of highest crossover is stated before and after
        the tap (design notes, 0.9 V tap).
      - phase_margin and pm_mismatch with vtap loaded
-     - at 500 pF and no load, 61.32 deg at ff, 125 C and 61.36 deg at
-       ss_1v62_m40_rclow, 125 C (66.96 and 67.08 deg before the tap, scratch
-       runs of the loop bench); phase_margin >= 61.3 deg, pm_mismatch >=
-       65.8 deg
+     - at 500 pF and no load, 125 C: 79.58 deg at ff and 79.03 deg at
+       ss_1v62_m40_rclow (61.32 and 61.36 deg with the core compensated vg to
+       vout, 66.96 and 67.08 deg before the tap); phase_margin >= 79.0 deg,
+       pm_mismatch >= 81.1 deg
    * - R19: the CI time claim did not hold with the tap
      - medium
      - The tap's figures come from the trim bench's readings, its steps and
@@ -208,6 +212,38 @@ The findings are listed in the following table.
        faults 256 s, 2026-12-26), over the aim. The sign-off run of the same
        day on the sources of commit 92741fd took 1411 s for the rows and 197
        s for the faults, 11 134 s of simulation against 12 734 s
+   * - R20: a series Rz into fo lowers the inner loop's damping (Rz = 30 kOhm:
+       gain margin about 0 dB near 1.5 MHz)
+     - high
+     - Rz = 3.1 kOhm, a quarter of 1/gm_cas, as the nulling resistor that sets
+       the left-half-plane zero (cells/basref_out.spice). At 50 pF the pair
+       still rang (each swing 0.74-0.83 of the one before, schematic): a 3 pF
+       MIM from vg to vdd (XCX) raises vg's capacitance about six times and
+       halves Q (design notes, core).
+     - gain_margin (500 pF, no load and 100 uA) and gain_margin_all_loads,
+       every corner
+     - gain margin >= 14.5 dB (ff, 125 C, 500 pF, no load) over every load;
+       step_ringing <= 0.46 at 50 pF (ss, -40 C). Scratch loop runs at ff,
+       125 C, 500 pF (schematic): Rz 3.1 / 15 / 31 kOhm give 15.6 / 9.9 /
+       3.8 dB
+   * - R21: a loop probe in the compensation branch can't show stability
+     - high
+     - no inner-loop probe. The macro-level probe (fb to inn) sees the inner
+       resonance, and the step bench reads the ring after the load step at 50
+       and 500 pF with steps of at most 5 ns (benches/step.sp).
+     - gain_margin, own rows step_settling_50p (<= 20 us) and step_ringing
+       (each swing <= 0.6 of the one before), every corner
+     - step_settling_50p <= 1.91 us, step_ringing <= 0.46 (ss, -40 C, 50 pF)
+       and 0.13-0.20 at 500 pF, every corner; gain margin >= 14.5 dB
+   * - R22: the planted compensation fault could not fail ("Rz drawn short"
+       improves every stability figure)
+     - medium
+     - fault rz_drawn_long: Rz drawn at 123 um for 12.3 um, patched in
+       cells/basref_out.spice and layout/basref_core.py together, with
+       ``build = "make layout"`` (R15)
+     - the faults check, fails = spec:gain_margin
+     - caught by gain_margin: 1.85 dB (ss, 125 C, 500 pF, 100 uA), 24 of 24
+       values under 10 dB
 
 S1 was found on the trim's arithmetic. A code scales the die's own output by
 (1.200 V + (k - 32) x 1.5 mV) / 1.200 V, so the fixed-step formula set a die

@@ -265,8 +265,10 @@ WIDE = {"vdd", "vss", "vout"}
 # -----------------------------------------------------------------------------
 # Passives
 # -----------------------------------------------------------------------------
-def res_high_po(canvas, x0, yc, length, width=1.41):
-    """Horizontal res_high_po body of `length` from x0; returns the end pads' x."""
+def res_high_po(canvas, x0, yc, length, width=1.41, pads=(True, True)):
+    """Horizontal res_high_po body of `length` from x0; returns the end pads' x.
+    Each head has one 2.0 um licon slot per 0.71 um of width; `pads` says which
+    heads get met1."""
     head = 2.08
     xa, xb = x0 - head, x0 + length + head
     y1, y2 = yc - width / 2, yc + width / 2
@@ -275,34 +277,89 @@ def res_high_po(canvas, x0, yc, length, width=1.41):
     canvas.box("psdm", xa - 0.11, y1 - 0.11, xb + 0.11, y2 + 0.11)
     canvas.box("npc", xa - 0.095, y1 - 0.095, xb + 0.095, y2 + 0.095)
     canvas.box("rpm", xa - 0.2, y1 - 0.2, xb + 0.2, y2 + 0.2)
-    pads = []
-    for start, stop in ((xa + 0.08, x0), (x0 + length, xb - 0.08)):
-        for offset in (-0.355, 0.355):
+    slots = (-0.355, 0.355) if width > 1.0 else (0.0,)
+    xs = []
+    for (start, stop), metal in zip(((xa + 0.08, x0), (x0 + length, xb - 0.08)), pads):
+        for offset in slots:
             canvas.box("licon", start, yc + offset - 0.095, stop, yc + offset + 0.095)
         canvas.box("li", start - 0.08, y1, stop + 0.08, y2)
-        for xc in spread(start, stop, CUT, MCON_P):
-            for ycut in spread(y1 + 0.06, y2 - 0.06, CUT, MCON_P):
-                canvas.square("mcon", xc, ycut, CUT)
-        canvas.box("met1", start - 0.05, y1 + 0.025, stop + 0.05, y2 - 0.025)
-        pads.append((start + stop) / 2)
-    return pads
+        if metal:
+            for xc in spread(start, stop, CUT, MCON_P):
+                for ycut in spread(y1 + 0.06, y2 - 0.06, CUT, MCON_P):
+                    canvas.square("mcon", xc, ycut, CUT)
+            canvas.box("met1", start - 0.05, y1 + 0.025, stop + 0.05, y2 - 0.025)
+        xs.append((start + stop) / 2)
+    return xs
 
 
-def mim(canvas, x0, y0, side):
-    """cap_mim_m3_1 of side x side: met3 bottom plate, met4 top plate."""
-    canvas.box("capm", x0, y0, x0 + side, y0 + side)
-    canvas.box("met3", x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
-    for xc in spread(x0 + 0.5, x0 + side - 0.5, 0.2, 4.0):
-        for yc in spread(y0 + 0.5, y0 + side - 0.5, 0.2, 4.0):
+def res_chain(canvas, x0, y0, length, count, pitch, width=0.35):
+    """`count` straight res_high_po pieces stacked upwards from y0, joined head
+    to head in li, alternately at the right and the left end. Returns the two
+    free pads as (x, y): the first piece's left head and the last piece's free
+    head."""
+    ends = []
+    for k in range(count):
+        yc = y0 + k * pitch
+        first, last = k == 0, k == count - 1
+        left_free, right_free = first, last and k % 2 == 0
+        left_free = left_free or (last and k % 2 == 1)
+        xl, xr = res_high_po(canvas, x0, yc, length, width, pads=(left_free, right_free))
+        if k + 1 < count:
+            # the joint to the next piece: right end after an even piece
+            xj = xr if k % 2 == 0 else xl
+            half = 1.0 + 0.08
+            canvas.box("li", xj - half, yc, xj + half, yc + pitch)
+        if first:
+            ends.append((xl, yc))
+        if last:
+            ends.append((xr if k % 2 == 0 else xl, yc))
+    # one npc over the whole chain: the pieces' own would stand 0.02 um apart
+    head = 2.08
+    canvas.box("npc", x0 - head - 0.095, y0 - width / 2 - 0.095,
+               x0 + length + head + 0.095, y0 + (count - 1) * pitch + width / 2 + 0.095)
+    return ends
+
+
+def mim(canvas, x0, y0, width, height):
+    """cap_mim_m3_1 of width x height: met3 bottom plate, met4 top plate."""
+    canvas.box("capm", x0, y0, x0 + width, y0 + height)
+    canvas.box("met3", x0 - 0.2, y0 - 0.2, x0 + width + 0.2, y0 + height + 0.2)
+    for xc in spread(x0 + 0.5, x0 + width - 0.5, 0.2, 4.0):
+        for yc in spread(y0 + 0.5, y0 + height - 0.5, 0.2, 4.0):
             canvas.square("via3", xc, yc, 0.2)
-    canvas.box("met4", x0 + 0.3, y0 + 0.3, x0 + side - 0.3, y0 + side - 0.3)
+    canvas.box("met4", x0 + 0.3, y0 + 0.3, x0 + width - 0.3, y0 + height - 0.3)
+
+
+def top_plate_feed(canvas, x, y, plate_x):
+    """met2 at (x, y) up to met4 on a met3 island, and in met4 onto the top plate
+    whose left edge is plate_x."""
+    via2(canvas, x, y)
+    canvas.box("met3", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    canvas.square("via3", x, y, 0.2)
+    canvas.box("met4", x - 0.4, y - 0.4, plate_x + 1.0, y + 0.4)
+
+
+def plates_fed(canvas, bus_x, plate_x, island, top, bottom):
+    """A MIM's plates fed in met2 from the buses: top = (net, y) through a met3
+    island at x = island, bottom = (net, y) through a met3 tab on the bottom
+    plate, left of plate_x."""
+    (top_net, top_y), (bottom_net, bottom_y) = top, bottom
+    canvas.box("met2", bus_x[top_net] - 0.3, top_y - TRACK / 2, island + 0.3, top_y + TRACK / 2)
+    via2(canvas, bus_x[top_net], top_y)
+    top_plate_feed(canvas, island, top_y, plate_x)
+    tab = plate_x - 1.0
+    canvas.box("met3", tab - 0.4, bottom_y - 0.4, plate_x, bottom_y + 0.4)
+    canvas.box("met2", bus_x[bottom_net] - 0.6, bottom_y - TRACK, tab + 0.3, bottom_y + TRACK)
+    for dx in (-0.35, 0.35):
+        via2(canvas, bus_x[bottom_net] + dx, bottom_y)
+    via2(canvas, tab, bottom_y)
 
 
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
 TRACK_STEP = 0.8
-BUSES = ["inp", "inn", "nbias", "ncas", "pcas", "pbias", "xota_ts", "xota_fo", "xota_fd",
+BUSES = ["inp", "inn", "nbias", "ncas", "xota_ncf", "pcas", "pbias", "xota_ts", "xota_fo", "xota_fd",
          "xota_md", "vg", "vss", "vdd", "vout"]
 PORTS = ["vdd", "vss", "inp", "inn", "vout", "nbias", "pbias", "ncas", "pcas"]
 
@@ -327,10 +384,10 @@ def build():
     sink_out = Row(c, 0.0, y, 10, 23.6, ["vss", "vout"] * 3, ["nbias"] * 5)
     sinks = Row(c, sink_out.x1 + 1.5, y, 10, 4.5,
                 ["xota_fd", "vss", "xota_fo", "vss", "xota_fd"], ["nbias"] * 4)
-    casc_d = Row(c, sinks.x1 + 1.5, y, 1, 3, ["xota_fd", "xota_md", "xota_fd"], ["ncas"] * 2)
-    casc_o = Row(c, casc_d.x1 + 1.5, y, 1, 3, ["xota_fo", "vg", "xota_fo"], ["ncas"] * 2)
+    casc_d = Row(c, sinks.x1 + 1.5, y, 1, 3, ["xota_fd", "xota_md", "xota_fd"], ["xota_ncf"] * 2)
+    casc_o = Row(c, casc_d.x1 + 1.5, y, 1, 3, ["xota_fo", "vg", "xota_fo"], ["xota_ncf"] * 2)
     band_c = Band(c, [sink_out, sinks, casc_d, casc_o], "psdm", "vss").draw()
-    c_gate_tracks = tracks_from(["nbias", "ncas"], band_c.outer[3] + clear, TRACK_STEP)
+    c_gate_tracks = tracks_from(["nbias", "xota_ncf"], band_c.outer[3] + clear, TRACK_STEP)
 
     # band B: input pair as ABBA over BAAB in two-finger units, dummies at both ends
     b_low_gates = tracks_from(["inp", "inn"], max(c_gate_tracks.values()) + 1.2, TRACK_STEP)
@@ -411,22 +468,41 @@ def build():
     cap_x = bus_right["vout"] + 3.0
     side = 98.0
     cap_y = y_low
-    mim(c, cap_x, cap_y, side)
+    mim(c, cap_x, cap_y, side, side)
     c.box("met3", bus_x["vout"], max(y_low, cap_y), cap_x, min(y_high, cap_y + side))
 
-    # nulling resistor beside the pair: vg end to its bus, cz end up to met4
+    # nulling resistor beside the pair: fo end to its bus, cz end up to met4
     rz_y = pair_high.y0 + 3.75
     rz_x = band_b.outer[2] + 6.0
-    cz_pad, vg_pad = res_high_po(c, rz_x, rz_y, 12.3)
-    via1(c, vg_pad, rz_y)
-    c.box("met2", vg_pad - 0.3, rz_y - TRACK / 2, bus_right["vg"], rz_y + TRACK / 2)
-    via2(c, bus_x["vg"], rz_y)
+    cz_pad, fo_pad = res_high_po(c, rz_x, rz_y, 12.3)
+    via1(c, fo_pad, rz_y)
+    c.box("met2", min(fo_pad, bus_x["xota_fo"]) - 0.3, rz_y - TRACK / 2,
+          max(fo_pad, bus_x["xota_fo"]) + 0.3, rz_y + TRACK / 2)
+    via2(c, bus_x["xota_fo"], rz_y)
     via1(c, cz_pad, rz_y)
     c.box("met2", cz_pad - 0.3, rz_y - 0.3, cz_pad + 0.3, rz_y + 0.3)
-    via2(c, cz_pad, rz_y)
-    c.box("met3", cz_pad - 0.4, rz_y - 0.4, cz_pad + 0.4, rz_y + 0.4)
-    c.square("via3", cz_pad, rz_y, 0.2)
-    c.box("met4", cz_pad - 0.4, rz_y - 0.4, cap_x + 1.0, rz_y + 0.4)
+    top_plate_feed(c, cz_pad, rz_y, cap_x)
+
+    # filter capacitor (ncf over vss) and damping capacitor (vg over vdd) beyond
+    # Cc, each fed from the buses in met2 under the plates before it
+    gap = 4.0      # capm.11 and capm.2b: 1.34 um from a MIM, 1.2 um from its plate
+    cf_x, cf_w = cap_x + side + gap, 25.0
+    cx_x, cx_w = cf_x + cf_w + gap, 15.0
+    mim(c, cf_x, cap_y, cf_w, side)
+    mim(c, cx_x, cap_y, cx_w, side)
+    ncf_route = (b_high_sd["xota_fd"] + rz_y) / 2
+    vss_route = b_low_gates["inn"] + 4.3
+    plates_fed(c, bus_x, cf_x, cf_x - gap / 2, ("xota_ncf", ncf_route), ("vss", vss_route))
+    plates_fed(c, bus_x, cx_x, cx_x - gap / 2, ("vg", vss_route + 2.6), ("vdd", vss_route + 5.1))
+
+    # cascode-gate filter: 7 pieces of 135 um under the capacitor row, ncas at the
+    # first piece's left head, ncf at the last piece's right head, each fed in met2
+    rf_x, rf_y, rf_pitch = cap_x + 2.5, 20.0, 0.56
+    (ncas_x, ncas_y), (ncf_x, ncf_y) = res_chain(c, rf_x, rf_y, 135.0, 7, rf_pitch)
+    for (x, y), net in (((ncas_x, ncas_y), "ncas"), ((ncf_x, ncf_y), "xota_ncf")):
+        via1(c, x, y)
+        c.box("met2", bus_x[net] - 0.3, y - TRACK / 2, x + 0.3, y + TRACK / 2)
+        via2(c, bus_x[net], y)
 
     return layout, top
 

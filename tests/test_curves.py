@@ -44,7 +44,7 @@ def test_three_pole_loop_gain_margin():
 
 def test_step_settling_and_dip():
     t = np.linspace(0, 100e-6, 100001)
-    vout = 1.2 - 10e-3 * np.exp(-(t - 50e-6) / 1e-6) * (t >= 50e-6)
+    vout = 1.2 - 10e-3 * np.exp(-(t - 20e-6) / 1e-6) * (t >= 20e-6)
     figures = curves.step_figures(t, vout)
     assert figures["settle_us"] == pytest.approx(math.log(5), abs=2e-3)
     assert figures["dip_mv"] == pytest.approx(10.0, abs=1e-3)

@@ -120,7 +120,7 @@ def test_missing_schematic_device():
      "x6: a sky130_fd_pr__nfet_01v8 has 4 nodes"),
     (SCHEMATIC.replace(".ends basref_out", ""), ".subckt inside .subckt basref_out"),
     (SCHEMATIC.replace(".ends basref_core", ""), ".subckt basref_core has no .ends"),
-    (SCHEMATIC.replace("XOUT vdd vss vg", "XOUT vdd vg"), "xout: 4 nodes for the 5 ports"),
+    (SCHEMATIC.replace("XOUT vdd vss vg", "XOUT vdd vg"), "xout: 5 nodes for the 6 ports"),
     (SCHEMATIC.replace("pcas basref_ota", "pcas basref_opamp"),
      "subcircuit basref_opamp is not in the netlist"),
     ("+ w=1 l=1\n" + EXTRACTED, "continuation line"),

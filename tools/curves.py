@@ -66,7 +66,7 @@ class Run:
 
 def plan():
     # The transients take longest, so they start first.
-    runs = [Run("load-step", corner, 500e-12) for corner in CORNERS]
+    runs = [Run("load-step", corner, cload) for cload in (500e-12, 50e-12) for corner in CORNERS]
     for corner in CORNERS:
         runs += [Run("loop-gain", corner, 50e-12, 0.0), Run("loop-gain", corner, 500e-12, 100e-6)]
     for deck in ("psrr", "noise-density"):
@@ -211,11 +211,11 @@ def loop_figures(frequency, magnitude, phase, beta):
 
 
 def step_figures(t, vout):
-    """Settling to 2 mV of the final value after the 50 us step, as the step bench."""
-    before = float(np.interp(49e-6, t, vout))
+    """Settling to 2 mV of the final value after the 20 us step, as the step bench."""
+    before = float(np.interp(19e-6, t, vout))
     final = vout[-1]
     outside = np.abs(vout - final) > 2e-3
-    settle = max(0.0, float(np.max(t * outside)) - 50e-6)
+    settle = max(0.0, float(np.max(t * outside)) - 20e-6)
     return {"vout_v": before, "settle_us": settle * 1e6, "dip_mv": (before - float(np.min(vout))) * 1e3}
 
 
@@ -309,23 +309,23 @@ def plot_psrr(runs, folders):
 
 
 def plot_step(runs, folders):
-    figure, (axis,) = new_figure()
+    figure, axes = new_figure(2)
     results = []
-    for run in runs:
-        t, vout = read_vectors(folders[run] / "step.dat", ["time", "vout_v"])
-        figures = step_figures(t, vout)
-        results.append(conditions(run) | figures)
-        label = (f"{run.corner}: dip {figures['dip_mv']:.1f} mV, "
-                 f"settles to 2 mV in {figures['settle_us']:.1f} us")
-        axis.plot((t - 50e-6) * 1e6, (vout - figures["vout_v"]) * 1e3,
-                  color=COLOURS[run.corner], label=label)
-
-    axis.axvline(0, color="black", linewidth=0.7)
-    axis.set_xlabel("time from the step (us)")
-    axis.set_ylabel("VOUT - VOUT before the step (mV)")
-    axis.set_xlim(-5, 30)
-    axis.legend(loc="lower right")
-    title = "basref load step 0 to 10 uA in 10 ns, 500 pF"
+    for axis, cload in zip(axes, (500e-12, 50e-12)):
+        for run in [r for r in runs if r.cload == cload]:
+            t, vout = read_vectors(folders[run] / "step.dat", ["time", "vout_v"])
+            figures = step_figures(t, vout)
+            results.append(conditions(run) | figures)
+            label = (f"{run.corner}: dip {figures['dip_mv']:.1f} mV, "
+                     f"settles to 2 mV in {figures['settle_us']:.1f} us")
+            axis.plot((t - 20e-6) * 1e6, (vout - figures["vout_v"]) * 1e3,
+                      color=COLOURS[run.corner], label=label)
+        axis.axvline(0, color="black", linewidth=0.7)
+        axis.set_ylabel(f"VOUT step (mV), {cload * 1e12:g} pF")
+        axis.set_xlim(-0.5, 4)
+        axis.legend(loc="lower right", fontsize=7)
+    axes[-1].set_xlabel("time from the step (us)")
+    title = "basref load step 0 to 10 uA in 10 ns, 500 pF and 50 pF"
     return results, (figure, title, ".tran", DOC / "load-step.png")
 
 

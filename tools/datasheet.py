@@ -248,8 +248,10 @@ ELECTRICAL = [
     ("Open-loop gain", "open_loop_gain", "-40/27/125 C, 50-500 pF, 0-100 uA", ">= 70 dB", 1),
     ("Phase margin", "phase_margin", "as open-loop gain", ">= 50 deg", 1),
     ("Phase margin, mismatch dies", "pm_mismatch", "ss, 1.62 V, -40/125 C, 50/500 pF, 0/100 uA, 30 dies", ">= 45 deg", 1),
-    ("Gain margin", "gain_margin", "as open-loop gain", ">= 10 dB", 1),
+    ("Gain margin", "gain_margin_all_loads", "as open-loop gain", ">= 10 dB", 1),
     ("Load-step settling to 2 mV", "load_step_settling", "0 to 10 uA, 500 pF, -40/27/125 C", "<= 20 us", 2),
+    ("Load-step settling to 2 mV, 50 pF", "step_settling_50p", "0 to 10 uA, 50 pF, -40/27/125 C", "<= 20 us", 2),
+    ("Ring decay, swing to the one before", "step_ringing", "after the load step, 50/500 pF, -40/27/125 C", "<= 0.6", 2),
     ("PSRR at 100 Hz", "psrr_100hz", "50/500 pF, 0/100 uA, -40/27/125 C", ">= 50 dB", 1),
     ("PSRR at 100 kHz (stretch)", "psrr_100khz", "as PSRR at 100 Hz", ">= 30 dB", 1),
     ("Quiescent power", "quiescent_power", "tt, 1.8 V, 27 C", "<= 270 uW", 1),
@@ -500,9 +502,13 @@ def curves_tables(data):
     loop = [(r["corner"], f"{r['cload_f'] * 1e12:.0f} pF, {r['iload_a'] * 1e6:.0f} uA",
              f"{r['a0_db']:.1f}", f"{r['pm_deg']:.1f}", f"{r['gm_db']:.1f}", f"{r['fc_hz'] / 1e3:.1f}")
             for r in data["loop_gain"]]
-    by_corner = {}
+    by_corner, light = {}, []
     for key in ("psrr", "load_step", "noise"):
         for r in data[key]:
+            if key == "load_step" and r["cload_f"] != 500e-12:
+                light.append((r["corner"], f"{r['cload_f'] * 1e12:.0f} pF", f"{r['dip_mv']:.2f}",
+                              f"{r['settle_us']:.2f}"))
+                continue
             by_corner.setdefault(r["corner"], {}).update(r)
     other = [(c, f"{r['psrr_100hz_db']:.1f}", f"{r['psrr_100khz_db']:.1f}", f"{r['dip_mv']:.2f}",
               f"{r['settle_us']:.2f}", f"{r['density_1khz_nv']:.0f}", f"{r['vn_uvrms']:.1f}")
@@ -510,7 +516,9 @@ def curves_tables(data):
     return (rst_table(("Corner", "Load", "A0 (dB)", "PM (deg)", "GM (dB)", "fc (kHz)"), loop)
             + "\n\nAt 500 pF and no load:\n\n"
             + rst_table(("Corner", "PSRR 100 Hz (dB)", "PSRR 100 kHz (dB)", "Step dip (mV)",
-                         "Settling (us)", "Noise at 1 kHz (nV/rtHz)", "Noise (uVrms)"), other))
+                         "Settling (us)", "Noise at 1 kHz (nV/rtHz)", "Noise (uVrms)"), other)
+            + "\n\nThe load step at the lightest load:\n\n"
+            + rst_table(("Corner", "Load", "Step dip (mV)", "Settling (us)"), light))
 
 
 def layout_text(core_report, gds):

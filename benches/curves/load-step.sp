@@ -14,14 +14,16 @@ Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
 + vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
 Cl   vout 0 {cload}
 Ctap vtap 0 2p
-Il   vout 0 dc 0 pwl(0 0 50u 0 50.01u 10u)
+Il   vout 0 dc 0 pwl(0 0 20u 0 20.01u 10u)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 20n 250u
+save vout
+* steps of at most 5 ns resolve the inner loop's ring
+tran 5n 60u 0 5n
 let vout_v = v(vout)
 wrdata $curvedir/step.dat vout_v
 .endc

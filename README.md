@@ -18,10 +18,10 @@ design review are the plan it was built from.
  basref_bias |  basref_core                  |
  beta mult.  |  +------------+  vg  +-------+------+
  (weak inv.) |  | folded-    |----->| PMOS CS M6   |---+--- vout (1.200 V,
- + start-up  |  | cascode    |Cc+Rz | NMOS sink    |   |     50-500 pF, 0-100 uA)
-   nbias ----+->| OTA (lvt   |<-----|              |   |
-   pbias,ncas|  | pair)      |      +--------------+   |
-   pcas      |  +------------+                         |
+ + start-up  |  | cascode    |  fo  | NMOS sink    |   |     50-500 pF, 0-100 uA)
+   nbias ----+->| OTA (lvt   |<-----| Cc+Rz from   |   |
+   pbias,ncas|  | pair)      |      | vout         |   |
+   pcas      |  +------------+      +--------------+   |
  vbg --(50k)--- inp     inn <----- fb ----+            |
                                   basref_fb: res_high_po string
                                   top --------------------+
@@ -37,118 +37,140 @@ design review are the plan it was built from.
 Every row runs on the extracted core (basref_core drawn in layout/basref_core.py,
 DRC clean and LVS matched, capacitance extracted by Magic), with the bias block and
 the divider at schematic level (they are not drawn yet, so signoff reports each row as
-met "on the schematic"). The column "with the tap" comes from `signoff run
-signoff/basref.toml` of 2026-12-26 on the sources of commit 92741fd (the cells, layout
-and benches of this README, with its start-up deck still solving with Sparse): 1411 s
-for its rows and 197 s for its faults on 8 cores, verdict SIGNOFF PASS, with the
-missed stretch row psrr_100khz printed and listed on signoff/pending. Its figures
-equal those of a fresh clone's CI of the same day on commit 74d0b29 (the benches
-before these, whose figures equal the run on commit 27ab5e0) to the printed digits, but
-trim_typical (-0.3766 against -0.3764 mV) and the brown-out at ss_1v62_m40 (4.664
-against 4.677 us), which the faster benches of the design notes (benches and trim)
-moved. The startup and tap_settling rows come from `signoff sim signoff/basref.toml
-startup --corner C` at each corner on commit 92741fd. The column "before the tap" is
-the sign-off run of 2026-12-25 on commit d12fb2d (24.4 min for the rows, 1.5 min for
-the faults). "Worst" is over every
-condition the row names and the four corners (the three of the specification and the
-project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
-samples are the fixed-seed mismatch dies 1-30. The tap's devices come after the main
-divider's in basref_fb, but its R_top and R_bot changed, so a die number draws other
-divider mismatch than before the tap.
+met "on the schematic"). The column "now" comes from `signoff run
+signoff/basref.toml` of 2026-12-26 on the sources of this README (the output stage
+compensated through the cascode, with Rz, the cascode gate's filter and the damping
+capacitor), verdict SIGNOFF PASS; a run of the same day before the model bench's
+divider fix of the design notes (model) gave every worst figure to the printed
+digits, in 1239 s for its rows and 200 s for its faults on 8 cores. The column
+"before" is the sign-off run of the same day on the sources of commit 92741fd, with
+Cc and Rz from vg to vout (1411 s for the rows, 197 s for the faults). "Worst" is over every condition the row names and the four corners (the
+three of the specification and the project corner ss_1v62_m40_rclow, slow at 1.62 V
+with resistors and capacitors low); samples are the fixed-seed mismatch dies 1-30.
+The redrawn core's extraction lists its devices in another order, so a die number
+draws other mismatch in the core than before: the rows over dies (trimmed and
+untrimmed error, pm_mismatch, the model's and the tap's) moved within their spread,
+not by the change of circuit.
 
-| row (the specification, section 2) | limit | before the tap | with the tap, worst | where (with the tap) | result |
+| row (the specification, section 2) | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| trimmed_error, trim.error_mv | -5..+5 mV | +2.44 mV | +2.64 mV (range -2.25..+2.64) | ss_1v62_m40, die 16 | met |
-| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | -10.43 mV | -9.86 mV (range -9.86..+8.24) | ss_1v62_m40, -40 C, die 17 | met |
-| pm_mismatch, loop.pm_deg | >= 45 deg | 71.5 deg | 65.8 deg | ss, 125 C, 500 pF, 0 uA, die 5 | met |
+| trimmed_error, trim.error_mv | -5..+5 mV | +2.64 mV (range -2.25..+2.64) | -1.97 mV (range -1.97..+1.54) | ss_1v62_m40, die 11 | met |
+| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | -9.86 mV | +8.20 mV (range -6.74..+8.20) | ss_1v62_m40, -40 C, die 19 | met |
+| pm_mismatch, loop.pm_deg | >= 45 deg | 65.8 deg | 81.1 deg | ss, 125 C, 500 pF, 0 uA, die 5 | met |
 | open_loop_gain, loop.a0_db | >= 70 dB | 98.6 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 50 pF, 100 uA | met |
-| phase_margin, loop.pm_deg | >= 50 deg | 67.0 deg | 61.3 deg | ff, 125 C, 500 pF, 0 uA | met |
-| load_step_settling, step.settle_us | <= 20 us | 5.18 us | 5.01 us | ss, -40 C | met |
-| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 54.0 dB | 54.0 dB | ss, -40 C, 50 pF, 100 uA | met |
+| phase_margin, loop.pm_deg | >= 50 deg | 61.3 deg (ff, 125 C, 500 pF, 0 uA) | 79.0 deg | ss_1v62_m40_rclow, 125 C, 500 pF, 0 uA | met |
+| load_step_settling, step.settle_us | <= 20 us | 5.01 us (ss, -40 C) | 0.71 us | ss, 27 C | met |
+| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 54.0 dB (ss, -40 C, 50 pF, 100 uA) | 61.5 dB | ss_1v62_m40_rclow, -40 C, 50 pF, 100 uA | met |
 | quiescent_power, power.pq_uw | <= 270 uW | 129.4 uW | 129.4 uW | tt | met |
-| model_agreement, model.trim_delta_mv | -1..+1 mV | +0.038 mV | -0.053 mV (range -0.053..+0.041) | ss_1v62_m40, die 16 | met |
-| psrr_100khz (stretch) | >= 30 dB | -0.13 dB | -0.97 dB | ss, 125 C, 500 pF, 0 uA | missed (pending) |
-| output_noise (stretch) | <= 100 uVrms | 88.8 uVrms | 90.7 uVrms | ss, 500 pF, 0 uA | met |
+| model_agreement, model.trim_delta_mv | -1..+1 mV | -0.053 mV (range -0.053..+0.041) | -0.044 mV (range -0.044..+0.038) | ss_1v62_m40, die 28 | met |
+| psrr_100khz (stretch) | >= 30 dB | -0.97 dB (ss, 125 C, 500 pF, 0 uA) | 35.3 dB | tt, 125 C, 500 pF, 0 uA | met |
+| output_noise (stretch) | <= 100 uVrms | 90.7 uVrms | 88.9 uVrms | ss, 500 pF, 0 uA | met |
 
 The project's own rows (signoff/basref.toml) come from the same two runs.
 
-| row | limit | before the tap | with the tap, worst | result |
+| row | limit | before | now, worst | result |
 |---|---|---|---|---|
 | trim_typical (nominal die, tt) | -5..+5 mV | -0.38 mV | -0.38 mV | met |
-| gain_margin (where the loop's phase is past -180 deg; as phase_margin) | >= 10 dB | 22.1 dB | 17.6 dB (ff, 125 C, 500 pF, 0 uA) | met |
-| startup (10 us and 1 ms ramps; every corner) | <= 100 us | 21.1 us (with the brown-out and the dead-state operating point) | 20.3 us (ss) | met |
-| brownout (recovery after 20 us at 0.8 V, from the running state; every corner) | <= 100 us | in startup | 6.7 us (ss_1v62_m40_rclow) | met |
-| startup_dead (operating point from the dead state is the running macro; every corner) | 1 | in startup | 1 at every corner | met |
-| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | -0.09% | met |
-| trim_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | +0.02% | met |
-| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +1.88% | +1.81% | met |
-| trim_spans_mismatch (30 dies, tt) | +-3% | +1.08% | +0.90% | met |
+| gain_margin (where the loop's phase is past -180 deg; 500 pF, 0 and 100 uA) | >= 10 dB | 17.6 dB (all loads) | 14.5 dB (ff, 125 C, 500 pF, 0 uA) | met |
+| gain_margin_all_loads (as phase_margin) | >= 10 dB | 17.6 dB (ff, 125 C, 500 pF, 0 uA) | 14.5 dB (ff, 125 C, 500 pF, 0 uA) | met |
+| step_settling_50p (the load step at 50 pF; every corner) | <= 20 us | not run | 1.91 us (ss, -40 C) | met |
+| step_ringing (each swing of the ring after the step, to the one before; 50 and 500 pF) | <= 0.6 | not run | 0.46 (ss, -40 C, 50 pF); 0.13-0.20 at 500 pF | met |
+| startup (10 us and 1 ms ramps; every corner) | <= 100 us | 20.3 us (ss) | 28.5 us (ss) | met |
+| brownout (recovery after 20 us at 0.8 V, from the running state; every corner) | <= 100 us | 6.7 us (ss_1v62_m40_rclow) | 24.1 us (ss) | met |
+| startup_dead (operating point from the dead state is the running macro; every corner) | 1 | 1 at every corner | 1 at every corner | met |
+| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.09% | -0.05% | met |
+| trim_spans (spans of 8+, nominal, tt) | +-3% | +0.02% | +0.02% | met |
+| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +1.81% | -1.93% | met |
+| trim_spans_mismatch (30 dies, tt) | +-3% | +0.90% | +0.97% | met |
 | end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | -0.019 mV | met |
 | headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 83.4 mV | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
-| model_code (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | 0 on every die | -1 on one die (ss, die 29, whose transistor trim moved a step at its verify), 0 on the other 89 | met |
-| divider_ratio (mid-code ratio from the model's fit, nominal die, every corner) | +-500 ppm | +3.9..+29.7 ppm | +14.2..+42.5 ppm (ss) | met |
-| loop/step/psrr/power/noise/startup/brownout vout_v | 1.10-1.30 V | 1.1996-1.2000 V | 1.1997-1.2000 V | met |
+| model_code (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | -1 on one die (ss, die 29) | -1 on one die (tt, die 19), 0 on the other 89 | met |
+| divider_ratio (mid-code ratio from the model's fit, nominal die, every corner) | +-500 ppm | +14.2..+42.5 ppm (ss) | +14.2..+42.5 ppm (ss) | met |
+| loop/step/psrr/power/noise/startup/brownout vout_v | 1.10-1.30 V | 1.1997-1.2000 V | 1.1997-1.2000 V | met |
 
-The 0.9 V tap's rows (signoff/basref.toml) come from the run with the tap.
+The 0.9 V tap's rows (signoff/basref.toml) come from the same two runs.
 
-| row | limit | worst | where | result |
-|---|---|---|---|---|
-| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | +1.61 mV (range -1.54..+1.61) | ss_1v62_m40, die 16 | met |
-| tap_trim_typical (nominal die, tt) | -3.75..+3.75 mV | -0.27 mV (range -0.27..-0.05) | tt | met |
-| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | -1.79 mV (range -1.79..+0.81) | ff_1v98_125, die 17 | met |
-| tap_steps (63 tap steps, basref_fb alone, nominal, tt) | 0.5 mV +-15% | -0.02% | tt | met |
-| tap_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | tt | met |
-| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.23% | die 23 | met |
-| tap_spans_mismatch (30 dies, tt) | +-3% | -0.41% | die 23 | met |
-| tap_end_code_drift (tap codes 0, 63 vs 32; every corner) | +-0.3 mV | -0.002 mV | ss_1v62_m40 | met |
-| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 23.7 us | ss_1v62_m40 | met |
-| tap_brownout (the same after the brown-out) | <= 100 us | 11.3 us | ss_1v62_m40 | met |
-| tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 68.4 uVrms | ss, 500 pF, 0 uA | met |
-| tap_model_agreement (30 dies, three corners) | -0.75..+0.75 mV | +0.031 mV (range -0.023..+0.031) | ss_1v62_m40, die 6 | met |
-| model_tap_code (the model's own tap code at the transistors' main code) | -1..+1 codes | -1 on one die (ff, die 30, a tap code boundary straddle), 0 on the other 89 | ff_1v98_125 | met |
+| row | limit | before | now, worst | where (now) | result |
+|---|---|---|---|---|---|
+| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | +1.61 mV | -1.04 mV (range -1.04..+0.99) | ss_1v62_m40, die 11 | met |
+| tap_trim_typical (nominal die, tt) | -3.75..+3.75 mV | -0.27 mV | -0.27 mV (range -0.27..-0.05) | tt | met |
+| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | -1.79 mV | -1.19 mV (range -1.19..+1.14) | ff_1v98_125, die 17 | met |
+| tap_steps (63 tap steps, basref_fb alone, nominal, tt) | 0.5 mV +-15% | -0.02% | -0.02% | tt | met |
+| tap_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | -0.02% | tt | met |
+| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.23% | -1.18% | die 16 | met |
+| tap_spans_mismatch (30 dies, tt) | +-3% | -0.41% | -0.47% | die 23 | met |
+| tap_end_code_drift (tap codes 0, 63 vs 32; every corner) | +-0.3 mV | -0.002 mV | -0.002 mV | ss_1v62_m40 | met |
+| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 23.7 us | 41.9 us | ss_1v62_m40 | met |
+| tap_brownout (the same after the brown-out) | <= 100 us | 11.3 us | 35.7 us | ss_1v62_m40 | met |
+| tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 68.4 uVrms | 67.1 uVrms | ss, 500 pF, 0 uA | met |
+| tap_model_agreement (30 dies, three corners) | -0.75..+0.75 mV | +0.031 mV | +0.028 mV (range -0.016..+0.028) | ss_1v62_m40, die 11 | met |
+| model_tap_code (the model's own tap code at the transistors' main code) | -1..+1 codes | -1 on one die (ff, die 30) | 0 on all 90 dies | all | met |
 
 vtap's source resistance, read in the noise bench as 1 A of AC into vtap at 10 Hz, is
-at most 125.8 kOhm (ss_1v62_m40, -40 C) and 75.4 kOhm at tt. The phase margin at the
-corners of highest crossover (500 pF, no load) went from 66.96 to 61.32 deg at ff,
-125 C and from 67.08 to 61.36 deg at ss_1v62_m40_rclow, 125 C with the tap and its
-2 pF (`signoff sim signoff/basref.toml loop --at temp=125 --at cload=500p --at
-iload=0`, on commits d12fb2d and 27ab5e0), above the 60 deg the plan keeps there.
+at most 125.8 kOhm (ss_1v62_m40, -40 C), as before. At the corners of highest
+crossover (500 pF, no load, 125 C) the phase margin went from 61.32 to 79.58 deg at
+ff (crossover 107.6 kHz) and from 61.36 to 79.03 deg at ss_1v62_m40_rclow (110.9
+kHz), and the gain margin from 17.6 to 14.5 dB at ff (the loop runs of the same two
+sign-off runs).
 
-Typical corner (tt_1v80_27, nominal die, 27 C, extracted core), same run: A0 104.6 dB,
-phase margin 67.6 deg, gain margin 20.5 dB and crossover 70.4 kHz at 500 pF and no load
-(72.4 deg, 25.5 dB and 71.0 kHz before the tap); load-step settling 3.71 us; PSRR at
-100 Hz 57.6 dB; quiescent power 129.4 uW; output noise 87.8 uVrms and vtap noise 66.0
-uVrms (500 pF). Faults: start-up removed, two tree levels swapped, a sign slip in the
-trim, one unit of the divider's bottom string drawn at twice its length (caught by
-divider_ratio at +3798..+3847 ppm, where the trim would hide it) and the fine
-section's nodes wired to the tap's tree in reverse in the divider's generator (caught
-by tap_steps at -200%) are each caught (signoff's faults check, same run).
+Shift of the main figures from the core compensated vg to vout to the present one
+(before / now, the same two runs; tt_1v80_27 is the nominal die at 27 C, 500 pF, no
+load):
+
+| figure | before | now |
+|---|---|---|
+| PSRR at 100 kHz, worst | -0.97 dB (ss, 125 C) | 35.3 dB (tt, 125 C) |
+| PSRR at 100 kHz, tt | 0.1 dB (curves, 500 pF) | 37.7 dB |
+| PSRR at 100 Hz, worst / tt | 54.0 / 57.6 dB | 61.5 / 91.9 dB |
+| phase margin, worst / tt | 61.3 / 67.6 deg | 79.0 / 82.5 deg |
+| gain margin, worst / tt | 17.6 / 20.5 dB | 14.5 / 15.9 dB |
+| crossover, tt | 70.4 kHz | 75.0 kHz |
+| A0, tt | 104.6 dB | 104.6 dB |
+| load-step settling, worst / tt (500 pF) | 5.01 / 3.71 us | 0.71 / 0.61 us |
+| load-step dip, tt (500 pF / 50 pF) | 1.2 mV / not run | 4.0 / 10.8 mV |
+| ring, each swing to the one before, worst | not run | 0.46 (ss, -40 C, 50 pF) |
+| output noise, ss / tt (500 pF) | 90.7 / 87.8 uVrms | 88.9 / 84.8 uVrms |
+| start-up, worst | 20.3 us | 28.5 us (ss) |
+| brown-out recovery, worst | 6.7 us | 24.1 us (ss) |
+| quiescent power, tt | 129.4 uW | 129.4 uW |
+| core area | 22 458 um2 | 27 299 um2 |
+
+Faults: start-up removed, two tree levels swapped, a sign slip in the trim, one unit
+of the divider's bottom string drawn at twice its length (caught by divider_ratio at
++3798..+3847 ppm, where the trim would hide it), the fine section's nodes wired to
+the tap's tree in reverse in the divider's generator (caught by tap_steps at -200%)
+and Rz drawn ten times long in the schematic and the core's layout together (caught
+by gain_margin at 1.85 dB, ss, 125 C, 500 pF, 100 uA; 24 of 24 values under 10 dB)
+are each caught (signoff's faults check, the run "now").
 
 The drawn core alone (`signoff run signoff/basref_core.toml`, SIGNOFF PASS, same day):
-22 458 um2 (228.2 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in
-Magic's full rules, LVS matched (15 devices, 9 ports), DC gain 101.3 dB or more at
-the three corners (row core_gain: 500 pF, no load), and the layout fault (one pair
-finger wired to the other side) caught by LVS. The input pair is a common-centroid quad, ABBA over BAAB in
-two-finger units (8 fingers of 7.5 um a device) with a dummy at each row end, in an
-n-well of its own tied to the pair's common source.
+27 299 um2 (277.4 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in
+Magic's full rules, LVS matched (24 devices, 9 ports; the filter's 7 resistor pieces
+merged in series), DC gain 101.2 dB or more at the three corners (row core_gain: 500
+pF, no load), and the layout fault (one pair finger wired to the other side) caught
+by LVS. The input pair is a common-centroid quad, ABBA over BAAB in two-finger units
+(8 fingers of 7.5 um a device) with a dummy at each row end, in an n-well of its own
+tied to the pair's common source. The three MIM capacitors (Cc 98 x 98 um, the
+filter's 25 x 98 um, the damping 15 x 98 um) stand in a row beside the buses, the
+filter's resistor lies under them, and Rz beside the input pair.
 
 ![basref_core layout](doc/basref_core.png)
 
 The model (basref/model.py) is fitted on each die from its blocks apart, at the same
-corner, and agrees with the transistors within -0.053 mV on the trimmed error and
-+0.031 mV on the tap's trimmed error (model_agreement and tap_model_agreement above).
+corner, and agrees with the transistors within -0.044 mV on the trimmed error and
++0.028 mV on the tap's trimmed error (model_agreement and tap_model_agreement above).
 It predicts vtap as VOUT x r_j(T), with the fine section's ratios read from basref_fb
 alone. Over the 100-die set of `make datasheet` (2026-12-26, extracted core) its
-untrimmed sigma at -40 / 125 C is 4.31 / 3.59 mV at tt, 4.56 / 3.70 mV at ss and
-4.08 / 3.48 mV at ff, equal to the transistors' on the same dies within 0.01 mV. Its
-output noise on the nominal die at 500 pF is 88.2 uVrms at ss against the noise
-bench's 90.7 uVrms (84.9 against 87.8 at tt, 83.4 against 86.2 at ff; the same
-sign-off run). The gap grew from 0.6 to 2.5-2.9 uVrms with the tap, because the
-model's closed-loop gain comes from the core behind an ideal feedback of 0.5, without
-the divider's pole and vtap's 2 pF that take 5 deg of phase margin and raise the
-noise near the crossover; no row compares the two noise figures. The datasheet
-(doc/datasheet.rst) holds the electrical characteristics of both outputs, the curves,
-both trims, the model and its agreement, the layout and the known limits.
+untrimmed sigma at -40 / 125 C is 4.26 / 3.56 mV at tt, 4.56 / 3.69 mV at ss and
+4.00 / 3.43 mV at ff, equal to the transistors' on the same dies within 0.01 mV. Its
+output noise on the nominal die at 500 pF is 86.7 uVrms at ss against the noise
+bench's 88.9 uVrms (82.6 against 84.8 at tt, 81.1 against 83.2 at ff; the sign-off
+run "now"). The gap is 2.1-2.2 uVrms, because the model's closed-loop gain comes
+from the core behind an ideal feedback of 0.5, without the divider's pole and vtap's
+2 pF that raise the noise near the crossover; no row compares the two noise figures.
+The datasheet (doc/datasheet.rst) holds the electrical characteristics of both
+outputs, the curves, both trims, the model and its agreement, the layout and the
+known limits.
 
 ## Set up and run
 

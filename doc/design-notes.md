@@ -58,11 +58,12 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
 - **The output sink at W = 140 carried 83 uA, not 70 uA.** Cause: the wide device
   carries more current per um than the W = 2 nbias diode. Fix: W = 118.
 
-- **PSRR at 100 kHz (stretch row) reads 0.06-3.1 dB** (`signoff run`, every corner).
-  Cause: Cc (with Rz) from vg to vout holds vg to vout above the 70 kHz crossover, so
-  M6's Vsg carries the whole supply ripple (the plan predicted about 0 dB). Three
+- **PSRR at 100 kHz (stretch row) read 0.06-3.1 dB** (`signoff run`, every corner).
+  Cause: Cc (with Rz) from vg to vout held vg to vout above the 70 kHz crossover, so
+  M6's Vsg carried the whole supply ripple (the plan predicted about 0 dB). Three
   attempts, each run with the project's benches (`signoff sim ... --schematic`, one
-  bench at one corner, on a scratch copy of the cells):
+  bench at one corner, on a scratch copy of the cells), before the output stage took
+  its present form:
   1. Cc from vout to the OTA's output-side folding node fo (cascode compensation), Rz
      removed, fo a new pin of basref_ota and basref_out: vg then follows vdd through
      M6's Cgs; PSRR(100 kHz) >= 34.3 dB, PSRR(100 Hz) >= 63.4 dB, PM >= 87.9 deg, but
@@ -74,14 +75,66 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
      doubled to 50 us (tau 9 us on the cascode gates).
   3. As 2 with 0.94 MOhm: PSRR(100 kHz) >= 37.5 dB at every corner, noise 87.9 uVrms,
      start-up 31.8 us at ss, every binding row met at the three corners (no mismatch
-     run). Not adopted: it drops the res_high_po nulling resistor that the
-     specification (section 1) names for the output stage and changes the ports of
-     architecture section 1, and it opens an inner loop (vg -> M6 -> vout -> Cc -> fo
-     -> cascode -> vg) that peaks near 3 MHz at 500 pF with about 20.7 dB of gain
-     margin, which no row checks. The row stays on signoff/pending for the
-     specification's owner to decide on the output stage; about 8 dB of the
-     remaining rejection is lost in basref_fb's own supply coupling into fb (44.9
-     dB with the divider on a quiet supply, ff, 125 C, 500 pF).
+     run). It dropped the res_high_po nulling resistor that the specification
+     (section 1) names, and it opens an inner loop (vg -> M6 -> vout -> Cc -> fo ->
+     cascode -> vg) that peaks near 3 MHz at 500 pF, which no row checked.
+  Fix (architecture, section 9): Cc and Rz in series from vout to fo, Rz below
+  1/gm_cas, with the filter of attempt 3 and the damping capacitor below. The
+  steps of that fix follow.
+- **Cc and Rz into fo alone: 36.1 dB at ss, but output noise 106.3 uVrms** (schematic,
+  ss, 500 pF, no load; `signoff sim signoff/basref.toml noise --corner ss_1v62_m40
+  --schematic`). Cause: as attempt 1, fo carries the bias block's ncas noise to
+  vout above fc. Fix: the cascode gates' filter, straight res_high_po pieces of
+  w = 0.35 in series (0.95-0.96 MOhm) and a 25 x 98 um MIM (4.9 pF) to vss: 99.3
+  uVrms on the schematic and 88.8 uVrms on the extracted core (ss), start-up 28.7 us
+  at ss on the extracted core (first cut, 21 pieces of 45 um beside the pair). The schematic reads about 11 uVrms above the
+  extraction for the same core (101.8 against 90.7 uVrms for the core before this
+  change, ss, 500 pF, no load); the cause was not run down, and every row reads the
+  extraction.
+- **The filter lowered PSRR at 100 kHz from 36.1 to 34.1 dB** (schematic, ss, 125 C,
+  500 pF, no load), and the extracted core read 35.3 dB at ss and 34.7 dB at ff,
+  under the aim of 35 dB. Cause, from one run per block with that block alone on the
+  rippled supply (scratch decks of the psrr bench, superposed): basref_fb's own
+  coupling reaches VOUT at -30.8 dB, about half through the switch pfets' n-wells on
+  vdd and half through the trim inverters' high outputs on the nfet gates; the core
+  and bias together give -40.9 dB of opposite sign, and the sum is what the row
+  reads. The result does not depend on the trim codes (34.08-34.30 dB at main codes
+  0, 31, 32, 63 and tap codes 0, 31, 32, 63). Two fixes tried:
+  1. The main tree's pfet n-wells on top (VOUT) instead of vdd: 41.2 dB at ff and
+     45.3 dB at ss (extracted, with the damping capacitor below), and PSRR at 100 Hz
+     up about 10 dB. Dropped: the simulated tester's DC sweep then disagreed with
+     separate operating points by 161 uV at 1.62 V, -40 C, 100 uA on the tt die
+     (tests/test_simtester.py, against 1 uV before), landing there from any
+     neighbouring condition; reltol = 1e-5 brought it to 0.16 uV but made each sweep
+     5.6 x slower, about 200 s more CI. The n-wells stay on vdd.
+  2. A larger capacitance from vg to vdd, which the ring needed anyway (next note):
+     with 3 pF, 35.6 dB at ff and 36.5 dB at ss on the extracted core.
+- **The output rang at 50 pF: each swing 0.74-0.83 of the one before, at 9-12.5 MHz**
+  (schematic, ff and ss, a 10 uA step from 0 and from 100 uA, scratch transients
+  with 4 ns steps). Cause: the inner loop vg -> M6 -> vout -> Cc -> Rz -> fo -> vg is
+  a pole pair with Q = Cc sqrt(gm6 (Rz + 1/gm_cas) / (CL C1)), highest at the
+  lightest load, where the plan had looked only at 500 pF. Rz near 0 gave 0.70.
+  Fix: XCX, a 15 x 98 um MIM (3 pF) from vg to vdd, which raises C1 from about 0.6
+  to 3.6 pF: the worst swing ratio is 0.46 for the 0 to 10 uA step (ss, -40 C,
+  50 pF, extracted, row step_ringing of the sign-off run), and a 10 uA step from
+  100 uA at 50 pF (ss, -40 C, schematic scratch run) rings with each peak 0.53 of
+  the one before. To vdd,
+  so vg keeps following the supply. The gain margin at ff, 125 C, 500 pF, no load
+  fell from 24.0 to 15.6 dB (schematic; 14.5 dB on the extracted core), and the
+  load-step dip at 500 pF rose from 1.2 to 4.3 mV while it settles to 2 mV within
+  0.7 us.
+- **21 filter pieces made the trim and model benches a third slower** (sign-off
+  run: trim 2535 against 1851 s, model 3614 against 2648 s of simulation). Cause:
+  every joint of the chain is a node that each operating point and DC sweep solves
+  (the simulated tester's sweeps on the tt die took about 40% more CPU time with 21
+  pieces than with one or with the core before, scratch runs). Fix: 7 pieces of
+  135 um (0.95 MOhm), drawn under the capacitor row where they fit straight: the
+  next sign-off run's rows took 1239 s against 1599 s.
+- **Rz sized on the gain margin** (schematic, ff, 125 C, 500 pF, no load, the final
+  cells; scratch loop runs): l = 12.3 um (3.1 kOhm) 15.6 dB, l = 60 um (15 kOhm)
+  9.9 dB, l = 123 um (31 kOhm) 3.8 dB; the phase margin rises with Rz (79.6, 85.9,
+  94.0 deg). Rz stays 3.1 kOhm, a quarter of 1/gm_cas, and the fault rz_drawn_long
+  draws it at 123 um.
 
 ## Feedback divider (cells/basref_fb.spice, tools/gen_fb.py)
 
@@ -218,6 +271,18 @@ holds, as the following table shows.
   is measured by a bench"). Fix: row core_gain, the extracted core's DC gain in the
   loop bench at the three corners (500 pF, no load).
 
+- **npc.2 between the filter resistor's pieces** (20 errors, first DRC of the
+  redrawn core). Cause: each piece's npc enclosed its own poly, and pieces 0.56 um
+  apart left 0.02 um between them. Fix: one npc over the whole chain.
+- **capm.11 and capm.2b at the met3 island between two MIMs** (2 and 12 errors).
+  Cause: the island that feeds the filter capacitor's top plate stood 1.0 um from
+  the plates. Fix: 4 um between the capacitors, so the island keeps 1.34 um from
+  each MIM and 1.2 um from each bottom plate.
+- **The fault rz_drawn_long opened fo** (LVS and via2 enclosure). Cause: the route
+  from Rz's fo end to its bus ran from the pad to the bus's right edge, which holds
+  only while the pad is left of the bus. Fix: the route spans both, whichever side
+  the pad is on.
+
 ## Benches and trim
 
 - **The trim's fixed-step code formula rejected good dies with large errors**
@@ -328,6 +393,26 @@ holds, as the following table shows.
 
 ## Model (basref/model.py, basref/bench_model.py)
 
+- **The model put one die of the 100-die set at +7.6 mV trimmed** (tt, die 76:
+  untrimmed 15.25 mV at -40 C against the transistors' 9.09 mV; `make datasheet`
+  after the core was redrawn, whose longer extraction draws other mismatch for the
+  divider). Cause: the divider deck's operating point at -40 C, code 42, solved by
+  plain iterations from zero, stopped inside the default reltol (1e-3) with every
+  tap 0.65% low, so the tree "read node 43 at code 42" and beta's drift fit -5077
+  ppm. Fix: the divider deck converges to reltol = 1e-5 (basref/bench_model.py):
+  the same die then reads 9.088 mV against 9.087 mV, for 8% more of the model half's
+  time on that die.
+- **The ring's figure cost 35 s a run** (step bench, ss, 50 pF: 76 s against 41 s).
+  Cause: the swing search walks the transient point by point in ngspice's control
+  language, and every `let` looked up names among all of the plot's node vectors.
+  Fix: the deck saves vout alone; the search then takes about 1 s.
+- **A fault aimed at the gain margin would have run alone for about 15 min.** Cause:
+  signoff gives each of the six faults one of the eight cores, and the row held all
+  108 loop runs (about 9 s each). Fix: the row gain_margin_all_loads holds every
+  corner and load, as before, and gain_margin the heaviest load's two ends (500 pF at
+  no load and 100 uA, 24 runs), where the inner loop's resonance sits nearest the
+  crossover and where Rz drawn long shows; phase_margin runs the same loads, so the
+  split adds no run.
 - **A model bench of separate blocks could fit another die than the transistors'.**
   Cause: the kit draws each device's mismatch in instance order, so a block deck
   whose devices come in another order is another die. Fix: the block decks

@@ -37,21 +37,21 @@ The untrimmed error at mid-code is given below. The row untrimmed_in_range (-46.
 
 | corner | temperature | mean | sigma | worst | die of the worst |
 |---|---|---|---|---|---|
-| tt_1v80_27 | -40 C | -0.11 mV | 4.31 mV | -9.44 mV | 17 |
-| tt_1v80_27 | 125 C | +0.02 mV | 3.59 mV | +8.05 mV | 23 |
-| ss_1v62_m40 | -40 C | -0.06 mV | 4.57 mV | -9.89 mV | 31 |
-| ss_1v62_m40 | 125 C | +0.06 mV | 3.70 mV | +8.06 mV | 23 |
-| ff_1v98_125 | -40 C | -0.13 mV | 4.08 mV | -8.98 mV | 17 |
-| ff_1v98_125 | 125 C | -0.01 mV | 3.48 mV | +7.99 mV | 23 |
+| tt_1v80_27 | -40 C | +0.08 mV | 4.26 mV | -12.57 mV | 33 |
+| tt_1v80_27 | 125 C | +0.06 mV | 3.56 mV | -11.37 mV | 33 |
+| ss_1v62_m40 | -40 C | +0.15 mV | 4.56 mV | -12.85 mV | 33 |
+| ss_1v62_m40 | 125 C | +0.10 mV | 3.69 mV | -11.52 mV | 33 |
+| ff_1v98_125 | -40 C | +0.04 mV | 4.00 mV | -12.27 mV | 33 |
+| ff_1v98_125 | 125 C | +0.01 mV | 3.43 mV | -11.21 mV | 33 |
 
 The trimmed error over the 78 conditions of every die is given below. Its sigma is
 taken over all readings of a corner. The limit is the row trimmed_error, -5 to +5 mV.
 
 | corner | mean | sigma | worst | range | die of the worst | codes chosen | dies not trimmed |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | -0.03 mV | 0.55 mV | -1.98 mV | -1.98 to +1.86 mV | 31 | 27 to 38 | 0 of 100 |
-| ss_1v62_m40 | -0.00 mV | 0.59 mV | +2.64 mV | -1.94 to +2.64 mV | 16 | 27 to 38 | 0 of 100 |
-| ff_1v98_125 | -0.09 mV | 0.51 mV | -2.25 mV | -2.25 to +1.68 mV | 16 | 27 to 37 | 0 of 100 |
+| tt_1v80_27 | -0.05 mV | 0.53 mV | +2.31 mV | -2.29 to +2.31 mV | 63 | 26 to 40 | 0 of 100 |
+| ss_1v62_m40 | -0.09 mV | 0.54 mV | -2.22 mV | -2.22 to +1.97 mV | 63 | 25 to 40 | 0 of 100 |
+| ff_1v98_125 | -0.06 mV | 0.49 mV | -1.81 mV | -1.81 to +1.62 mV | 63 | 26 to 40 | 0 of 100 |
 
 The tap is trimmed after VOUT, with VOUT's code applied. Its untrimmed error is vtap -
 0.900 V at tap code 32, read at 27 C and 1.8 V with no load, and is given below. The
@@ -59,18 +59,18 @@ limit is the row tap_untrimmed_in_range, -15.5 to +15.5 mV.
 
 | corner | mean | sigma | worst | die of the worst |
 |---|---|---|---|---|
-| tt_1v80_27 | -0.01 mV | 0.51 mV | +1.23 mV | 100 |
-| ss_1v62_m40 | +0.02 mV | 0.50 mV | +1.24 mV | 97 |
-| ff_1v98_125 | -0.05 mV | 0.54 mV | -1.79 mV | 17 |
+| tt_1v80_27 | -0.01 mV | 0.52 mV | -1.33 mV | 71 |
+| ss_1v62_m40 | -0.04 mV | 0.54 mV | -1.30 mV | 71 |
+| ff_1v98_125 | -0.03 mV | 0.50 mV | -1.34 mV | 71 |
 
 The tap's trimmed error over the same 78 conditions is given below. The limit is the
 row tap_trimmed_error, -3.75 to +3.75 mV.
 
 | corner | mean | sigma | worst | range | die of the worst | tap codes chosen | dies not trimmed |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | -0.01 mV | 0.28 mV | +1.38 mV | -1.32 to +1.38 mV | 16 | 30 to 34 | 0 of 100 |
-| ss_1v62_m40 | -0.02 mV | 0.31 mV | +1.61 mV | -1.54 to +1.61 mV | 16 | 30 to 34 | 0 of 100 |
-| ff_1v98_125 | +0.00 mV | 0.26 mV | -1.17 mV | -1.17 to +1.16 mV | 31 | 30 to 36 | 0 of 100 |
+| tt_1v80_27 | -0.00 mV | 0.27 mV | +1.32 mV | -1.28 to +1.32 mV | 63 | 30 to 35 | 0 of 100 |
+| ss_1v62_m40 | -0.03 mV | 0.30 mV | -1.51 mV | -1.51 to +1.48 mV | 63 | 29 to 35 | 0 of 100 |
+| ff_1v98_125 | -0.04 mV | 0.25 mV | -1.22 mV | -1.22 to +1.03 mV | 63 | 30 to 35 | 0 of 100 |
 
 The 4.5 sigma figures are given below. A figure is the mean plus or minus 4.5 sigma
 over the trimmed dies, whichever is farther from zero. VOUT's drift is VOUT at the
@@ -79,17 +79,17 @@ the ratio 0.75. The tap's own figure is given at its worst condition.
 
 | figure | corner | condition | mean | sigma | 4.5 sigma | at vtap, or limit |
 |---|---|---|---|---|---|---|
-| VOUT drift from its 27 C trim point | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.24 mV | 0.60 mV | -2.92 mV | -2.19 mV (budget +-2.56 mV) |
-| tap trimmed error, worst condition | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.18 mV | 0.46 mV | -2.24 mV | limit -3.75 to +3.75 mV |
-| VOUT drift from its 27 C trim point | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.21 mV | 0.69 mV | -3.31 mV | -2.48 mV (budget +-2.56 mV) |
-| tap trimmed error, worst condition | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.17 mV | 0.54 mV | -2.61 mV | limit -3.75 to +3.75 mV |
-| VOUT drift from its 27 C trim point | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.25 mV | 0.51 mV | -2.53 mV | -1.89 mV (budget +-2.56 mV) |
-| tap trimmed error, worst condition | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.17 mV | 0.40 mV | -1.95 mV | limit -3.75 to +3.75 mV |
+| VOUT drift from its 27 C trim point | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.15 mV | 0.59 mV | -2.81 mV | -2.10 mV (budget +-2.56 mV) |
+| tap trimmed error, worst condition | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.10 mV | 0.46 mV | -2.15 mV | limit -3.75 to +3.75 mV |
+| VOUT drift from its 27 C trim point | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.12 mV | 0.70 mV | -3.27 mV | -2.45 mV (budget +-2.56 mV) |
+| tap trimmed error, worst condition | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.10 mV | 0.54 mV | -2.55 mV | limit -3.75 to +3.75 mV |
+| VOUT drift from its 27 C trim point | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.17 mV | 0.49 mV | -2.37 mV | -1.77 mV (budget +-2.56 mV) |
+| tap trimmed error, worst condition | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.15 mV | 0.39 mV | -1.89 mV | limit -3.75 to +3.75 mV |
 
 Every die was trimmed, and every figure is inside its limit. The largest errors use
-21% of untrimmed_in_range, 53% of trimmed_error, 12% of tap_untrimmed_in_range and 43%
+28% of untrimmed_in_range, 46% of trimmed_error, 9% of tap_untrimmed_in_range and 40%
 of tap_trimmed_error, each at the corners where its row binds. At ss_1v62_m40 VOUT's
-drift is -3.31 mV at 4.5 sigma, -2.48 mV at vtap, against the 2.56 mV that the tap's
+drift is -3.27 mV at 4.5 sigma, -2.45 mV at vtap, against the 2.56 mV that the tap's
 error budget carries for it.
 
 ## 3. Run
