@@ -265,12 +265,14 @@ WIDE = {"vdd", "vss", "vout"}
 # -----------------------------------------------------------------------------
 # Passives
 # -----------------------------------------------------------------------------
+RES_HEAD = 2.08   # res_high_po head: a 2.0 um licon slot and 0.08 um of poly past it
+
+
 def res_high_po(canvas, x0, yc, length, width=1.41, pads=(True, True)):
     """Horizontal res_high_po body of `length` from x0; returns the end pads' x.
     Each head has one 2.0 um licon slot per 0.71 um of width; `pads` says which
     heads get met1."""
-    head = 2.08
-    xa, xb = x0 - head, x0 + length + head
+    xa, xb = x0 - RES_HEAD, x0 + length + RES_HEAD
     y1, y2 = yc - width / 2, yc + width / 2
     canvas.box("poly", xa, y1, xb, y2)
     canvas.box("polyres", x0, y1, x0 + length, y2)
@@ -294,30 +296,23 @@ def res_high_po(canvas, x0, yc, length, width=1.41, pads=(True, True)):
 
 def res_chain(canvas, x0, y0, length, count, pitch, width=0.35):
     """`count` straight res_high_po pieces stacked upwards from y0, joined head
-    to head in li, alternately at the right and the left end. Returns the two
-    free pads as (x, y): the first piece's left head and the last piece's free
-    head."""
-    ends = []
+    to head in li; an even piece runs left to right, an odd one back. Returns the
+    two free pads as (x, y): the first piece's left head and the last one's exit."""
+    half = RES_HEAD / 2 + 0.04          # li over a head's slot, 0.08 um past it
     for k in range(count):
         yc = y0 + k * pitch
-        first, last = k == 0, k == count - 1
-        left_free, right_free = first, last and k % 2 == 0
-        left_free = left_free or (last and k % 2 == 1)
-        xl, xr = res_high_po(canvas, x0, yc, length, width, pads=(left_free, right_free))
-        if k + 1 < count:
-            # the joint to the next piece: right end after an even piece
-            xj = xr if k % 2 == 0 else xl
-            half = 1.0 + 0.08
-            canvas.box("li", xj - half, yc, xj + half, yc + pitch)
-        if first:
-            ends.append((xl, yc))
-        if last:
-            ends.append((xr if k % 2 == 0 else xl, yc))
+        last, rightwards = k == count - 1, k % 2 == 0
+        xl, xr = res_high_po(canvas, x0, yc, length, width,
+                             pads=(k == 0 or (last and not rightwards), last and rightwards))
+        exit_x = xr if rightwards else xl
+        if k == 0:
+            entry = (xl, yc)
+        if not last:
+            canvas.box("li", exit_x - half, yc, exit_x + half, yc + pitch)
     # one npc over the whole chain: the pieces' own would stand 0.02 um apart
-    head = 2.08
-    canvas.box("npc", x0 - head - 0.095, y0 - width / 2 - 0.095,
-               x0 + length + head + 0.095, y0 + (count - 1) * pitch + width / 2 + 0.095)
-    return ends
+    canvas.box("npc", x0 - RES_HEAD - 0.095, y0 - width / 2 - 0.095,
+               x0 + length + RES_HEAD + 0.095, y0 + (count - 1) * pitch + width / 2 + 0.095)
+    return entry, (exit_x, yc)
 
 
 def mim(canvas, x0, y0, width, height):
@@ -339,13 +334,18 @@ def top_plate_feed(canvas, x, y, plate_x):
     canvas.box("met4", x - 0.4, y - 0.4, plate_x + 1.0, y + 0.4)
 
 
+def bus_feed(canvas, bus_x, net, x, y):
+    """A met2 track at y from x to the net's bus, on either side of it, and its via2."""
+    canvas.box("met2", min(x, bus_x[net]) - 0.3, y - TRACK / 2, max(x, bus_x[net]) + 0.3, y + TRACK / 2)
+    via2(canvas, bus_x[net], y)
+
+
 def plates_fed(canvas, bus_x, plate_x, island, top, bottom):
     """A MIM's plates fed in met2 from the buses: top = (net, y) through a met3
     island at x = island, bottom = (net, y) through a met3 tab on the bottom
     plate, left of plate_x."""
     (top_net, top_y), (bottom_net, bottom_y) = top, bottom
-    canvas.box("met2", bus_x[top_net] - 0.3, top_y - TRACK / 2, island + 0.3, top_y + TRACK / 2)
-    via2(canvas, bus_x[top_net], top_y)
+    bus_feed(canvas, bus_x, top_net, island, top_y)
     top_plate_feed(canvas, island, top_y, plate_x)
     tab = plate_x - 1.0
     canvas.box("met3", tab - 0.4, bottom_y - 0.4, plate_x, bottom_y + 0.4)
@@ -476,9 +476,7 @@ def build():
     rz_x = band_b.outer[2] + 6.0
     cz_pad, fo_pad = res_high_po(c, rz_x, rz_y, 12.3)
     via1(c, fo_pad, rz_y)
-    c.box("met2", min(fo_pad, bus_x["xota_fo"]) - 0.3, rz_y - TRACK / 2,
-          max(fo_pad, bus_x["xota_fo"]) + 0.3, rz_y + TRACK / 2)
-    via2(c, bus_x["xota_fo"], rz_y)
+    bus_feed(c, bus_x, "xota_fo", fo_pad, rz_y)
     via1(c, cz_pad, rz_y)
     c.box("met2", cz_pad - 0.3, rz_y - 0.3, cz_pad + 0.3, rz_y + 0.3)
     top_plate_feed(c, cz_pad, rz_y, cap_x)
@@ -501,8 +499,7 @@ def build():
     (ncas_x, ncas_y), (ncf_x, ncf_y) = res_chain(c, rf_x, rf_y, 135.0, 7, rf_pitch)
     for (x, y), net in (((ncas_x, ncas_y), "ncas"), ((ncf_x, ncf_y), "xota_ncf")):
         via1(c, x, y)
-        c.box("met2", bus_x[net] - 0.3, y - TRACK / 2, x + 0.3, y + TRACK / 2)
-        via2(c, bus_x[net], y)
+        bus_feed(c, bus_x, net, x, y)
 
     return layout, top
 
