@@ -219,7 +219,7 @@ The findings are listed in the following table.
        the left-half-plane zero (cells/basref_out.spice). At 50 pF the pair
        still rang (each swing 0.74-0.83 of the one before, schematic): a 3 pF
        MIM from vg to vdd (XCX) raises vg's capacitance about six times and
-       halves Q (design notes, core).
+       divides Q by about 2.4 (design notes, core).
      - gain_margin (500 pF, no load and 100 uA) and gain_margin_all_loads,
        every corner
      - gain margin >= 14.5 dB (ff, 125 C, 500 pF, no load) over every load;

@@ -120,14 +120,14 @@ load):
 | figure | before | now |
 |---|---|---|
 | PSRR at 100 kHz, worst | -0.97 dB (ss, 125 C) | 35.3 dB (tt, 125 C) |
-| PSRR at 100 kHz, tt | 0.1 dB (curves, 500 pF) | 37.7 dB |
+| PSRR at 100 kHz, tt | -0.5 dB (`make curves`, 500 pF) | 37.7 dB |
 | PSRR at 100 Hz, worst / tt | 54.0 / 57.6 dB | 61.5 / 91.9 dB |
 | phase margin, worst / tt | 61.3 / 67.6 deg | 79.0 / 82.5 deg |
 | gain margin, worst / tt | 17.6 / 20.5 dB | 14.5 / 15.9 dB |
 | crossover, tt | 70.4 kHz | 75.0 kHz |
 | A0, tt | 104.6 dB | 104.6 dB |
 | load-step settling, worst / tt (500 pF) | 5.01 / 3.71 us | 0.71 / 0.61 us |
-| load-step dip, tt (500 pF / 50 pF) | 1.2 mV / not run | 4.0 / 10.8 mV |
+| load-step dip, tt (500 pF / 50 pF) | 8.2 mV (`make curves`) / not run | 4.0 / 10.8 mV |
 | ring, each swing to the one before, worst | not run | 0.46 (ss, -40 C, 50 pF) |
 | output noise, ss / tt (500 pF) | 90.7 / 87.8 uVrms | 88.9 / 84.8 uVrms |
 | start-up, worst | 20.3 us | 28.5 us (ss) |

@@ -121,7 +121,8 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   the one before. To vdd,
   so vg keeps following the supply. The gain margin at ff, 125 C, 500 pF, no load
   fell from 24.0 to 15.6 dB (schematic; 14.5 dB on the extracted core), and the
-  load-step dip at 500 pF rose from 1.2 to 4.3 mV while it settles to 2 mV within
+  load-step dip at 500 pF rose from 1.2 to 3.6 mV at ff (extracted, step bench
+  before and after XCX; 8.2 mV at tt with Cc to vg) while it settles to 2 mV within
   0.7 us.
 - **21 filter pieces made the trim and model benches a third slower** (sign-off
   run: trim 2535 against 1851 s, model 3614 against 2648 s of simulation). Cause:
