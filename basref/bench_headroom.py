@@ -165,7 +165,7 @@ def deck(header, macro, vdd, temp, iload):
         f".param vdd={vdd} iload={iload}",
         f".options temp={temp}",
         "Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5",
-        "+ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref",
+        "+ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 en basref",
         "Il vout 0 dc {iload}",
         "Ctap vtap 0 2p",
         ".end",

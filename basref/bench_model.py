@@ -43,18 +43,21 @@ class BenchError(RuntimeError):
 def blocks_deck(header, macro, divider):
     """The leaves apart, instantiated in the macro's order (bias, core, divider)
     so that each device draws the same mismatch as in the die. The core deck stops
-    before the divider; the divider deck keeps the bias and core unpowered."""
+    before the divider; the divider deck keeps the bias and core unpowered, with
+    enb held at 0 V: left to an unpowered inverter, it floated, and each of the
+    divider's operating points took five times the iterations."""
     lines = ["* basref model bench: " + ("the divider" if divider else "the core and bias")]
     lines += header + macro + [
         "Vddc vddc 0 dc 1.8",
         "Vbg vbg 0 dc 0.6 ac 0",
-        "xbias vddc 0 nbias pbias ncas pcas basref_bias",
-        "xcore vddc 0 vbg inn vout nbias pbias ncas pcas basref_core" if not divider else
-        "xcore vddc 0 0 0 0 nbias pbias ncas pcas basref_core",
+        "xbias vddc 0 vddc enb nbias pbias ncas pcas basref_bias" if not divider else
+        "xbias vddc 0 vddc 0 nbias pbias ncas pcas basref_bias",
+        "xcore vddc 0 vbg inn vout nbias pbias ncas pcas vddc enb basref_core" if not divider else
+        "xcore vddc 0 0 0 0 nbias pbias ncas pcas vddc 0 basref_core",
     ]
     if divider:
         lines += ["Vddf vddf 0 dc 1.8",
-                  f"xfb vddf 0 top fb {PINS} vtap {TAP_PINS} basref_fb",
+                  f"xfb vddf 0 top fb {PINS} vtap {TAP_PINS} 0 basref_fb",
                   f"Vtop top 0 dc {TOP_V} ac 0",
                   f"Ctap vtap 0 {CTAP_F}",
                   "Vcode code 0 dc 32",
@@ -79,10 +82,12 @@ class Blocks:
             spice.command("alter vddc dc=0")
             spice.command("alter vbg dc=0")
 
-            # The divider converges by plain iterations from zero, in a third of the
-            # iterations that gmin stepping takes, so they get their try here. Its
+            # From zero, plain iterations on the divider (unpowered bias and core
+            # beside it) failed at every tap code below 32 and fell back to gmin
+            # stepping: 191 iterations against 44 above. gmin stepping at once, by
+            # decades, takes 55 at every code (design notes, power-down). Its
             # operating points solve with KLU in four fifths of Sparse's time.
-            spice.command("option noopiter=0")
+            spice.command("option noopiter gminfactor=10")
             spice.command("option klu")
             # From zero, plain iterations can stop inside the default reltol (1e-3)
             # but short of the string's solution: 0.65% on every tap of one die at
@@ -420,7 +425,7 @@ def transistor_noise(spice, header, macro, vbg, vdd, temp):
         f"Vdd vdd 0 dc {vdd}",
         f"Vbg vbg_src 0 dc {vbg} ac 1",
         f"Rbg vbg_src vbg {model.RBG_OHM}",
-        f"Xdut vdd 0 vbg vout {PINS} vtap {TAP_PINS} basref",
+        f"Xdut vdd 0 vbg vout {PINS} vtap {TAP_PINS} vdd basref",
         f"Ctap vtap 0 {CTAP_F}",
         f"Cl vout 0 {NOISE_CLOAD}",
     ] + pins + [".end"])

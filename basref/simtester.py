@@ -42,7 +42,7 @@ class SimulatedTester(Tester):
             "Vtapcode tapcode 0 dc 32",
         ] + pin_sources("t", "trim", "code", "vdd") + pin_sources("tt", "taptrim", "tapcode", "vdd") + [
             "Xdut vdd 0 vbg vout " + " ".join(f"trim{i}" for i in range(6)) + " vtap "
-            + " ".join(f"taptrim{i}" for i in range(6)) + " basref",
+            + " ".join(f"taptrim{i}" for i in range(6)) + " vdd basref",
         ]
 
         # The bias and core's running state at 1.62 V and -40 C, by gmin stepping from
@@ -134,8 +134,8 @@ def anchor_deck(header_lines, macro_lines, vbg):
     """The die's bias and core with a fixed feedback fixture, at the anchor state."""
     return ["* basref anchor: bias and core with a feedback fixture"] + header_lines + macro_lines + [
         ".subckt basref_anchor vdd vss vbg vout",
-        "xbias vdd vss nbias pbias ncas pcas basref_bias",
-        "xcore vdd vss vbg fb vout nbias pbias ncas pcas basref_core",
+        "xbias vdd vss vdd enb nbias pbias ncas pcas basref_bias",
+        "xcore vdd vss vbg fb vout nbias pbias ncas pcas vdd enb basref_core",
         f"Efix fb vss vout vss {ANCHOR_BETA}",
         f"Rstring vout vss {ANCHOR_LOAD_OHM}",
         ".ends basref_anchor",

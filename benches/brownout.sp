@@ -16,7 +16,7 @@ basref brownout: recovery from a supply dip (own rows brownout, tap_brownout; de
 .options noopiter gminfactor=3 klu
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
-+ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 en basref
 Cl vout 0 500p
 Ctap vtap 0 2p
 

@@ -13,7 +13,7 @@ basref noise: output and tap noise from 10 Hz to 100 kHz, from .noise (the speci
 .options noopiter gminfactor=3
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
-+ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 en basref
 
 * loads
 Cl vout 0 {cload}

@@ -14,7 +14,7 @@ basref psrr: supply rejection, closed loop (the specification, rows psrr_100hz, 
 .options noopiter gminfactor=3 klu keepopinfo
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
-+ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 en basref
 
 * loads
 Cl vout 0 {cload}

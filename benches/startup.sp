@@ -15,7 +15,7 @@ basref startup: the macro starts itself (own row startup; design review, R7)
 .options klu
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
-+ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 en basref
 Cl vout 0 500p
 Ctap vtap 0 2p
 

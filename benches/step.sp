@@ -10,7 +10,7 @@ basref step: settling and ringing after a 0 to 10 uA load step (the specificatio
 .options noopiter gminfactor=3 klu
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
-+ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 en basref
 
 * loads, 10 uA on in 10 ns at 20 us
 Cl vout 0 {cload}

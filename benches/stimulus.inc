@@ -1,5 +1,5 @@
 * =============================================================================
-* stimulus.inc: supply, bandgap source and trim pins
+* stimulus.inc: supply, bandgap source, enable and trim pins
 * =============================================================================
 * Each deck writes its own load (design review, R1). signoff sets vdd for every
 * corner and row.
@@ -9,6 +9,10 @@
 Vdd vdd 0 dc {vdd} ac 0 pwl(0 {vdd} 1 {vdd})  $ pwl: benches that ramp the supply alter it
 Vbg vbg_src 0 dc 0.6 ac 0                     $ the noise bench sets ac 1 (its input reference)
 Rbg vbg_src vbg 50k                           $ the bandgap's source impedance, noisy in .noise
+
+* enable, high while running
+* The power-down bench drives the macro's en pin from its own source.
+Een en 0 vdd 0 1
 
 * trim pins, code and tap code 0 to 63
 * CMOS levels that follow the supply, as the chip's logic on vdd would.

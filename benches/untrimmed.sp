@@ -10,7 +10,7 @@ basref untrimmed: VOUT error at mid-code, unloaded (the specification, row untri
 .options noopiter gminfactor=3 klu
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
-+ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 en basref
 Ctap vtap 0 2p
 
 .control

@@ -1,7 +1,7 @@
 * =============================================================================
 * basref_bias.spice: beta-multiplier current reference, start-up and OTA bias
 * =============================================================================
-.subckt basref_bias vdd vss nbias pbias ncas pcas
+.subckt basref_bias vdd vss en enb nbias pbias ncas pcas
 
 * beta multiplier, K = 8
 XM1  ng  ng  vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.6 ps=80.6     $ unit device: weak inversion, 80 um2 for Iref spread
@@ -35,8 +35,26 @@ XMPC pcas pcas pxc vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16
 XMPT pxc pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt like the mirror: sets the mirror's Vsd
 
 * start-up
-XMS1 su  ncas vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, below threshold once running
+XMS1 su  ncas sx  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, below threshold once running
+XMS4 sx  enb  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cuts the pull-up in power-down; on, ~40x below XMS1
 XMS2 su  ng  vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ XM1 at 1/5 size: ~200 nA once running
 XMS3 pg  su  vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ injector: pulls pg low while dead
+
+* enable inverter
+* enb also drives the core's and the divider's pull-downs.
+XMEP enb en   vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x the nfet: threshold near mid-rail
+XMEN enb en   vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ~0.2 pF of gates across the macro in a few ns
+
+* power-down
+* en low: every rail and the beta multiplier's own nodes go to the rail that turns
+* their devices off, and the start-up's node to vss, so no path is left. Off while
+* running, each switch leaks pA against the 0.79 uA it sits beside.
+XSPG pg    en  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror off; XMS3 is off too, so nothing fights it
+XSNG ng    enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ beta multiplier off
+XSNB nbias enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ OTA sinks, output sink and XM6/XM8 off
+XSNC ncas  enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ OTA NMOS cascodes off, through their filter
+XSPB pbias en  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ OTA tail off
+XSPC pcas  en  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ OTA PMOS cascodes off
+XSSU su    enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ injector off; on wake XMS1 lifts su as at power-on
 
 .ends basref_bias

@@ -12,14 +12,16 @@ guards it.
 
 R1 to R11 are the findings on the plan, S1 is a second review's case on the
 trim, R12 to R14 are the findings on the first cut, R15 to R19 are the
-findings on the plan for the 0.9 V tap and the drawn macro, and R20 to R22 are
-the findings on the plan for supply rejection at 100 kHz. A finding is high
+findings on the plan for the 0.9 V tap and the drawn macro, R20 to R22 are
+the findings on the plan for supply rejection at 100 kHz, and R23 is the finding
+on the plan for power-down. A finding is high
 when a binding row is void or broken or a wrong part can ship, medium when a
 budget or a check would misjudge the design, and low when only the project's
 files are affected. "Latest" is the sign-off run on the extracted core with
-the output stage compensated through the cascode (``signoff run
-signoff/basref.toml`` of 2026-12-26 on the sources of the commit that brought
-R20 to R22, four corners, 30 fixed-seed dies) unless a cell names another run.
+the output stage compensated through the cascode and the power-down switches
+(``signoff run signoff/basref.toml`` of 2026-12-26 on the sources of the commit
+that brought R23, four corners, 30 fixed-seed dies) unless a cell names another
+run.
 The findings are listed in the following table.
 
 .. list-table::
@@ -45,7 +47,7 @@ The findings are listed in the following table.
      - phase_margin and pm_mismatch at 500 pF, no load, every corner. Own row
        gain_margin (signoff/basref.toml). benches/loop.sp prints fc_hz.
      - PM >= 79.0 deg (phase_margin), >= 81.1 deg (pm_mismatch), gain margin
-       >= 14.5 dB
+       >= 14.55 dB
    * - R3: the loop bench read loop gain as open-loop gain, and its closed
        copy was another die
      - medium
@@ -69,9 +71,9 @@ The findings are listed in the following table.
        1.98 V. The model's own code is reported beside the transistors'.
      - model_agreement (30 dies, three corners, 78 conditions each), own row
        model_code (-1..+1 codes, a difference stated as a straddle or not)
-     - model_agreement -0.044..+0.038 mV (ss, die 28). model_code 0 on 89
-       dies and -1 on one (tt, die 19, where the two mid-code readings straddle
-       a code boundary: 27.497 against 27.506).
+     - model_agreement -0.041..+0.039 mV (ss, dies 5 and 30). model_code 0 on
+       89 dies and -1 on one (tt, die 10, where the two mid-code readings straddle
+       a code boundary, as the model bench states).
    * - R6: the output device was sized at the wrong current and temperature,
        and squeezed the OTA
      - high
@@ -90,7 +92,7 @@ The findings are listed in the following table.
      - own rows loop_vout, step_vout, psrr_vout, power_vout, noise_vout,
        startup_vout, brownout_vout, startup and brownout. Fault
        startup_removed.
-     - every vout_v 1.1997-1.2000 V, startup worst 28.5 us, brownout worst
+     - every vout_v 1.1997-1.2000 V, startup worst 28.6 us, brownout worst
        24.1 us, dead_start 1 at every corner (own row startup_dead), fault
        caught
    * - R8: the trim procedure could ship a mis-trimmed die and report a stale
@@ -114,16 +116,16 @@ The findings are listed in the following table.
      - every step 1.5 mV +-15% and monotonic, spans of 8 or more within 3%
      - own rows trim_steps and trim_spans (nominal), trim_steps_mismatch and
        trim_spans_mismatch (30 dies, tt)
-     - nominal step -0.05%, span +0.02%. 30 dies step -1.93%, span +0.97%.
+     - nominal step -0.06%, span +0.02%. 30 dies step +2.16%, span -1.38%.
    * - R11: the folding sinks and the mirror dominated offset and its drift
        (3.1 mV against +-2.0 mV)
      - medium
      - sinks 90 um2, mirror 192 um2, pair 120 um2 (design notes, sizing notes)
      - trimmed_error and untrimmed_in_range over 30 dies. Untrimmed sigma
        from ``make mc SAMPLES=100`` for the datasheet.
-     - trimmed_error -1.97..+1.54 mV, untrimmed_in_range -6.74..+8.20 mV
+     - trimmed_error -1.80..+1.59 mV, untrimmed_in_range -11.15..+10.41 mV
        (30 dies). 100 dies (``make mc SAMPLES=100``, extracted, same day):
-       sigma 4.56 mV, worst -12.85 mV (ss, -40 C, die 33),
+       sigma 4.39 mV, worst -11.15 mV (ss, -40 C, die 23),
        doc/mismatch-set.md.
    * - S1: the trim treated a gain change as a fixed step
      - high
@@ -149,7 +151,7 @@ The findings are listed in the following table.
      - the headroom and startup rows at extracted level. tests/test_headroom.py
        (schematic and extracted netlists, a missing device, a garbled netlist).
      - headroom finds all 13 devices in the extraction (fingers as several
-       devices) at every corner, startup met (28.5 us)
+       devices) at every corner, startup met (28.6 us)
    * - R14: project files spoke of the work's process, in two review folders
      - low
      - one doc/ folder with one review table. README, signoff/pending and this
@@ -183,11 +185,11 @@ The findings are listed in the following table.
        The tap's verify window is half a step (0.25 mV).
      - own row tap_trimmed_error (30 dies, three corners), and the 4.5 sigma
        figures of ``make mc SAMPLES=100`` (doc/mismatch-set.md)
-     - tap_trimmed_error -1.04..+0.99 mV (ss, die 11). 100 dies (``make mc
+     - tap_trimmed_error -1.24..+0.84 mV (ss, die 30). 100 dies (``make mc
        SAMPLES=100``, extracted, same day, doc/mismatch-set.md): VOUT's
-       drift at ss, 1.62 V, -40 C, 100 uA -3.27 mV at 4.5 sigma, -2.45 mV at vtap against the budget's
-       2.56 mV, and the tap's trimmed error -2.55 mV at 4.5 sigma against
-       3.75 mV
+       drift at ss, 1.62 V, -40 C, 100 uA -2.99 mV at 4.5 sigma, -2.24 mV at
+       vtap against the budget's 2.56 mV, and the tap's trimmed error
+       -2.35 mV at 4.5 sigma against 3.75 mV
    * - R18: the divider pole left out the tap's 2 pF
      - medium
      - Every bench that drives the macro loads vtap with 2 pF. The phase
@@ -220,9 +222,9 @@ The findings are listed in the following table.
        still rang (each swing 0.74-0.83 of the one before, schematic): a 3 pF
        MIM from vg to vdd (XCX) raises vg's capacitance about six times and
        divides Q by about 2.4 (design notes, core).
-     - gain_margin (500 pF, no load and 100 uA) and gain_margin_all_loads,
+     - gain_margin (500 pF, no load and 100 uA, 125 C) and gain_margin_all_loads,
        every corner
-     - gain margin >= 14.5 dB (ff, 125 C, 500 pF, no load) over every load;
+     - gain margin >= 14.55 dB (ff, 125 C, 500 pF, no load) over every load;
        step_ringing <= 0.46 at 50 pF (ss, -40 C). Scratch loop runs at ff,
        125 C, 500 pF (schematic): Rz 3.1 / 15 / 31 kOhm give 15.6 / 9.9 /
        3.8 dB
@@ -234,7 +236,7 @@ The findings are listed in the following table.
      - gain_margin, own rows step_settling_50p (<= 20 us) and step_ringing
        (each swing <= 0.6 of the one before), every corner
      - step_settling_50p <= 1.91 us, step_ringing <= 0.46 (ss, -40 C, 50 pF)
-       and 0.13-0.20 at 500 pF, every corner; gain margin >= 14.5 dB
+       and 0.06-0.18 at 500 pF, every corner; gain margin >= 14.55 dB
    * - R22: the planted compensation fault could not fail ("Rz drawn short"
        improves every stability figure)
      - medium
@@ -242,8 +244,23 @@ The findings are listed in the following table.
        cells/basref_out.spice and layout/basref_core.py together, with
        ``build = "make layout"`` (R15)
      - the faults check, fails = spec:gain_margin
-     - caught by gain_margin: 1.85 dB (ss, 125 C, 500 pF, 100 uA), 24 of 24
-       values under 10 dB
+     - caught by gain_margin: 1.86 dB (ss, 125 C, 500 pF, 100 uA), 8 of 8
+       values under 10 dB (gain_margin now runs at 125 C alone)
+   * - R23: vtap's power-down pull-down had no cell (vtap would float near
+       0.4-0.5 V with VOUT at 0 V)
+     - low
+     - basref_fb gains enb and holds XSVT, a minimum nfet from vtap to vss
+       (tools/gen_fb.py). Every other node that would float is pinned by one
+       switch whose opposite path is off, and the start-up's pull-up is cut
+       from vdd (design notes, power-down).
+     - own rows pd_outputs, pd_current, pd_current_corners, en_settle,
+       en_glitch and their tap rows (benches/powerdown.sp, every corner); the
+       fault startup_pullup_uncut, caught by pd_current
+     - pd_outputs <= 0.052 mV (VOUT, ff, 125 C) and 0.0005 mV (vtap);
+       pd_current 1.00 nA (tt, 27 C), pd_current_corners <= 12.8 nA (ff,
+       125 C); en_settle <= 30.9 us and tap_en_settle <= 45.5 us (ss, -40 C),
+       en_glitch <= 26.3 us and tap_en_glitch <= 38.1 us (ss, -40 C); the
+       fault caught by pd_current at 545.8 nA
 
 S1 was found on the trim's arithmetic. A code scales the die's own output by
 (1.200 V + (k - 32) x 1.5 mV) / 1.200 V, so the fixed-step formula set a die

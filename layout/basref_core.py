@@ -359,9 +359,9 @@ def plates_fed(canvas, bus_x, plate_x, island, top, bottom):
 # Floorplan
 # -----------------------------------------------------------------------------
 TRACK_STEP = 0.8
-BUSES = ["inp", "inn", "nbias", "ncas", "xota_ncf", "pcas", "pbias", "xota_ts", "xota_fo", "xota_fd",
-         "xota_md", "vg", "vss", "vdd", "vout"]
-PORTS = ["vdd", "vss", "inp", "inn", "vout", "nbias", "pbias", "ncas", "pcas"]
+BUSES = ["en", "enb", "inp", "inn", "nbias", "ncas", "xota_ncf", "pcas", "pbias", "xota_ts", "xota_fo",
+         "xota_fd", "xota_md", "vg", "vss", "vdd", "vout"]
+PORTS = ["vdd", "vss", "inp", "inn", "vout", "nbias", "pbias", "ncas", "pcas", "en", "enb"]
 
 
 def tracks_from(nets, y_first, step):
@@ -377,7 +377,7 @@ def build():
     edge = RING + RING_GAP          # ring outside edge to the nearest device
     clear = 1.0                     # last track to a ring
 
-    # band C: NMOS output sink, folding sinks (ABBA), NMOS cascodes
+    # band C: NMOS output sink, folding sinks (ABBA), NMOS cascodes, vout switch
     c_sd = ["vss", "vout", "xota_fd", "xota_fo", "xota_md", "vg"]
     c_sd_tracks = tracks_from(list(reversed(c_sd)), 0.5, TRACK_STEP)
     y = max(c_sd_tracks.values()) + clear + edge + ENDCAP
@@ -386,8 +386,9 @@ def build():
                 ["xota_fd", "vss", "xota_fo", "vss", "xota_fd"], ["nbias"] * 4)
     casc_d = Row(c, sinks.x1 + 1.5, y, 1, 3, ["xota_fd", "xota_md", "xota_fd"], ["xota_ncf"] * 2)
     casc_o = Row(c, casc_d.x1 + 1.5, y, 1, 3, ["xota_fo", "vg", "xota_fo"], ["xota_ncf"] * 2)
-    band_c = Band(c, [sink_out, sinks, casc_d, casc_o], "psdm", "vss").draw()
-    c_gate_tracks = tracks_from(["nbias", "xota_ncf"], band_c.outer[3] + clear, TRACK_STEP)
+    switch_o = Row(c, casc_o.x1 + 1.5, y, 1, 1, ["vout", "vss"], ["enb"])
+    band_c = Band(c, [sink_out, sinks, casc_d, casc_o, switch_o], "psdm", "vss").draw()
+    c_gate_tracks = tracks_from(["nbias", "xota_ncf", "enb"], band_c.outer[3] + clear, TRACK_STEP)
 
     # band B: input pair as ABBA over BAAB in two-finger units, dummies at both ends
     b_low_gates = tracks_from(["inp", "inn"], max(c_gate_tracks.values()) + 1.2, TRACK_STEP)
@@ -407,7 +408,7 @@ def build():
         lvt=[[pair_low, pair_high]])
     b_high_gates = tracks_from(["inp", "inn"], band_b.outer[3] + clear + 0.18, TRACK_STEP)
 
-    # band A: output device, tail, PMOS cascodes, mirror (ABBA)
+    # band A: output device, tail, PMOS cascodes, mirror (ABBA), vg switch
     a_sd = ["vdd", "vout", "xota_ts", "xota_po", "vg", "xota_pd", "xota_md"]
     a_sd_tracks = tracks_from(a_sd, max(b_high_gates.values()) + 1.2, TRACK_STEP)
     y = max(a_sd_tracks.values()) + clear + 0.18 + edge + ENDCAP
@@ -418,9 +419,10 @@ def build():
                    ["pcas"] * 4)
     mirror = Row(c, casc_d_p.x1 + 1.0, y, 16, 6,
                  ["xota_pd", "vdd", "xota_po", "vdd", "xota_pd"], ["xota_md"] * 4)
-    band_a = Band(c, [out, tail, casc_o_p, casc_d_p, mirror], "nsdm", "vdd", well=True).draw(
-        lvt=[[casc_o_p, casc_d_p, mirror]])
-    a_gate_tracks = tracks_from(["vg", "pbias", "pcas", "xota_md"],
+    switch_g = Row(c, mirror.x1 + 1.5, y, 0.5, 0.42, ["vg", "vdd"], ["en"])
+    band_a = Band(c, [out, tail, casc_o_p, casc_d_p, mirror, switch_g], "nsdm", "vdd",
+                  well=True).draw(lvt=[[casc_o_p, casc_d_p, mirror]])
+    a_gate_tracks = tracks_from(["vg", "pbias", "pcas", "xota_md", "en"],
                                 band_a.outer[3] + clear + 0.18, TRACK_STEP)
 
     # buses

@@ -179,7 +179,7 @@ def test_tap_trim_text_carries_the_trim_numbers():
 def test_template_keys_are_the_filled_ones():
     keys = set(datasheet.re.findall(r"@[A-Z_]+@", datasheet.TEMPLATE.read_text()))
     assert keys == {"@GENERATED@", "@RUN@", "@SAMPLES@", "@TODAY@", "@ELECTRICAL@",
-                    "@TAP_ELECTRICAL@", "@TAP_LOAD@", "@WHERE@", "@TAP_TRIM@", "@MODEL@",
+                    "@TAP_ELECTRICAL@", "@PD_ELECTRICAL@", "@TAP_LOAD@", "@WHERE@", "@TAP_TRIM@", "@MODEL@",
                     "@CURVES@", "@LAYOUT@", "@PENDING@"}
 
 

@@ -280,6 +280,16 @@ TAP_ELECTRICAL = [
     ("Tap model against transistors", "tap_model_agreement", "tap trimmed error, as tap trimmed error", "-0.75 to +0.75 mV", 3),
 ]
 
+PD_ELECTRICAL = [
+    ("Supply current, en low", "pd_current", "tt, 27 C, averaged from 100 to 150 us with en low", "<= 100 nA", 2),
+    ("Supply current, en low, corners", "pd_current_corners", "-40/27/125 C, every corner", "<= 1000 nA", 2),
+    ("VOUT and vtap, en low", "pd_outputs", "100 us after en falls, 500 pF, no load", "<= 10 mV", 3),
+    ("Wake to VOUT within 5 mV", "en_settle", "from en rising after a long power-down, 50/500 pF", "<= 100 us", 1),
+    ("Wake to vtap within 1 mV", "tap_en_settle", "as wake to VOUT, vtap at 2 pF", "<= 100 us", 1),
+    ("Wake after a 1 us low pulse, VOUT", "en_glitch", "from en rising, 500 pF", "<= 100 us", 1),
+    ("Wake after a 1 us low pulse, vtap", "tap_en_glitch", "from en rising, 2 pF", "<= 100 us", 1),
+]
+
 
 def need(rows, row):
     if row not in rows:
@@ -313,7 +323,7 @@ def electrical_table(rows, entries=ELECTRICAL):
     return rst_table(("Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit"), out)
 
 
-def where_table(rows, entries=ELECTRICAL + TAP_ELECTRICAL):
+def where_table(rows, entries=ELECTRICAL + TAP_ELECTRICAL + PD_ELECTRICAL):
     out = []
     for name, row, *_ in entries:
         (low_where, low, unit), (high_where, high, _) = extremes(need(rows, row))
@@ -626,6 +636,7 @@ def main():
             "@TODAY@": today,
             "@ELECTRICAL@": electrical_table(rows),
             "@TAP_ELECTRICAL@": electrical_table(rows, TAP_ELECTRICAL),
+            "@PD_ELECTRICAL@": electrical_table(rows, PD_ELECTRICAL),
             "@TAP_LOAD@": tap_load_text(tap_rout, f"run of ``signoff run {CONFIG}`` ({run_date})"),
             "@WHERE@": where_table(rows),
             "@TAP_TRIM@": tap_trim_text(),

@@ -237,7 +237,7 @@ def write_cell(d, path):
     p("* editing this file.")
     p("")
     p(".subckt basref_fb vdd vss top fb " + " ".join(f"trim{i}" for i in range(6))
-      + " vtap " + " ".join(f"taptrim{i}" for i in range(6)))
+      + " vtap " + " ".join(f"taptrim{i}" for i in range(6)) + " enb")
     p("")
     p(rule)
     p("* Trim inverters")
@@ -307,6 +307,14 @@ def write_cell(d, path):
     p("* Node f63 is nearest top, so a higher tap code raises vtap.")
     tree(p, "T", lambda j: f"f{j}", "m", "taptrim", "vtap", None, ("pfet_01v8_lvt", W_TAPP),
          (None, "lvt: Vsg = 0.9 V conducts at ss, -40 C, 1.62 V"))
+    p("")
+    p(rule)
+    p("* Power-down")
+    p(rule)
+    p("* With top at 0 V the tap tree's pfets turn off near |Vth| and would leave vtap")
+    p("* floating at 0.4-0.5 V, so enb pulls it to vss.")
+    p("XSVT vtap enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+      "  $ off, pA through the tap tree: under 1 uV at vtap")
     p("")
     p(".ends basref_fb")
     with open(path, "w") as f:

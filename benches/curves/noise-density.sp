@@ -11,7 +11,7 @@ basref curve: output noise density from .noise
 
 * macro and loads
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
-+ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 basref
++ vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 en basref
 Cl   vout 0 {cload}
 Ctap vtap 0 2p
 Il   vout 0 dc {iload}

@@ -38,131 +38,140 @@ Every row runs on the extracted core (basref_core drawn in layout/basref_core.py
 DRC clean and LVS matched, capacitance extracted by Magic), with the bias block and
 the divider at schematic level (they are not drawn yet, so signoff reports each row as
 met "on the schematic"). The column "now" comes from `signoff run
-signoff/basref.toml` of 2026-12-26 on the sources of this README (the output stage
-compensated through the cascode, with Rz, the cascode gate's filter and the damping
-capacitor), verdict SIGNOFF PASS; a run of the same day before the model bench's
-divider fix of the design notes (model) gave every worst figure to the printed
-digits, in 1239 s for its rows and 200 s for its faults on 8 cores. The column
-"before" is the sign-off run of the same day on the sources of commit 92741fd, with
-Cc and Rz from vg to vout (1411 s for the rows, 197 s for the faults). "Worst" is over every condition the row names and the four corners (the
-three of the specification and the project corner ss_1v62_m40_rclow, slow at 1.62 V
-with resistors and capacitors low); samples are the fixed-seed mismatch dies 1-30.
-The redrawn core's extraction lists its devices in another order, so a die number
-draws other mismatch in the core than before: the rows over dies (trimmed and
-untrimmed error, pm_mismatch, the model's and the tap's) moved within their spread,
-not by the change of circuit.
+signoff/basref.toml` of 2026-12-26 on the sources of this README (the macro with its
+power-down switches and the en pin), verdict SIGNOFF PASS, in 1240 s for its rows
+and 105 s for its faults on 8 cores. The column "before" is the CI run of the same day on a fresh clone of commit d7d0672, before
+power-down (1348 s for the rows, 178 s for the faults). "Worst" is over every
+condition the row names and the four corners (the three of the specification and the
+project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
+samples are the fixed-seed mismatch dies 1-30. The kit draws each device's mismatch
+in instance order, and the switches are new instances in the bias block and the
+core, so a die number now draws other mismatch than before: the rows over dies
+(trimmed and untrimmed error, pm_mismatch, the steps, the model's and the tap's)
+moved within their spread, not by the change of circuit. The rows without mismatch
+show what the switches do (the last table of this section).
 
 | row (the specification, section 2) | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| trimmed_error, trim.error_mv | -5..+5 mV | +2.64 mV (range -2.25..+2.64) | -1.97 mV (range -1.97..+1.54) | ss_1v62_m40, die 11 | met |
-| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | -9.86 mV | +8.20 mV (range -6.74..+8.20) | ss_1v62_m40, -40 C, die 19 | met |
-| pm_mismatch, loop.pm_deg | >= 45 deg | 65.8 deg | 81.1 deg | ss, 125 C, 500 pF, 0 uA, die 5 | met |
-| open_loop_gain, loop.a0_db | >= 70 dB | 98.6 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 50 pF, 100 uA | met |
-| phase_margin, loop.pm_deg | >= 50 deg | 61.3 deg (ff, 125 C, 500 pF, 0 uA) | 79.0 deg | ss_1v62_m40_rclow, 125 C, 500 pF, 0 uA | met |
-| load_step_settling, step.settle_us | <= 20 us | 5.01 us (ss, -40 C) | 0.71 us | ss, 27 C | met |
-| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 54.0 dB (ss, -40 C, 50 pF, 100 uA) | 61.5 dB | ss_1v62_m40_rclow, -40 C, 50 pF, 100 uA | met |
+| trimmed_error, trim.error_mv | -5..+5 mV | -1.97 mV (range -1.97..+1.54) | -1.80 mV (range -1.80..+1.59) | ss_1v62_m40, die 4 | met |
+| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | +8.20 mV (range -6.74..+8.20) | -11.15 mV (range -11.15..+10.41) | ss_1v62_m40, -40 C, die 23 | met |
+| pm_mismatch, loop.pm_deg | >= 45 deg | 81.1 deg | 81.1 deg | ss, 125 C, 500 pF, 0 uA, die 5 | met |
+| open_loop_gain, loop.a0_db | >= 70 dB | 98.6 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 150 pF, 100 uA | met |
+| phase_margin, loop.pm_deg | >= 50 deg | 79.0 deg | 79.0 deg | ss_1v62_m40_rclow, 125 C, 500 pF, 0 uA | met |
+| load_step_settling, step.settle_us | <= 20 us | 0.71 us | 0.71 us | ss, 27 C | met |
+| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 61.5 dB | 61.5 dB | ss_1v62_m40_rclow, -40 C, 500 pF, 100 uA | met |
 | quiescent_power, power.pq_uw | <= 270 uW | 129.4 uW | 129.4 uW | tt | met |
-| model_agreement, model.trim_delta_mv | -1..+1 mV | -0.053 mV (range -0.053..+0.041) | -0.044 mV (range -0.044..+0.038) | ss_1v62_m40, die 28 | met |
-| psrr_100khz (stretch) | >= 30 dB | -0.97 dB (ss, 125 C, 500 pF, 0 uA) | 35.3 dB | tt, 125 C, 500 pF, 0 uA | met |
-| output_noise (stretch) | <= 100 uVrms | 90.7 uVrms | 88.9 uVrms | ss, 500 pF, 0 uA | met |
+| model_agreement, model.trim_delta_mv | -1..+1 mV | -0.044 mV (range -0.044..+0.038) | -0.041 mV (range -0.041..+0.039) | ss_1v62_m40, die 5 | met |
+| psrr_100khz (stretch) | >= 30 dB | 35.3 dB | 35.3 dB | tt, 125 C, 500 pF, 0 uA | met |
+| output_noise (stretch) | <= 100 uVrms | 88.9 uVrms | 88.9 uVrms | ss, 500 pF, 0 uA | met |
 
 The project's own rows (signoff/basref.toml) come from the same two runs.
 
 | row | limit | before | now, worst | result |
 |---|---|---|---|---|
 | trim_typical (nominal die, tt) | -5..+5 mV | -0.38 mV | -0.38 mV | met |
-| gain_margin (where the loop's phase is past -180 deg; 500 pF, 0 and 100 uA) | >= 10 dB | 17.6 dB (all loads) | 14.5 dB (ff, 125 C, 500 pF, 0 uA) | met |
-| gain_margin_all_loads (as phase_margin) | >= 10 dB | 17.6 dB (ff, 125 C, 500 pF, 0 uA) | 14.5 dB (ff, 125 C, 500 pF, 0 uA) | met |
-| step_settling_50p (the load step at 50 pF; every corner) | <= 20 us | not run | 1.91 us (ss, -40 C) | met |
-| step_ringing (each swing of the ring after the step, to the one before; 50 and 500 pF) | <= 0.6 | not run | 0.46 (ss, -40 C, 50 pF); 0.13-0.20 at 500 pF | met |
-| startup (10 us and 1 ms ramps; every corner) | <= 100 us | 20.3 us (ss) | 28.5 us (ss) | met |
-| brownout (recovery after 20 us at 0.8 V, from the running state; every corner) | <= 100 us | 6.7 us (ss_1v62_m40_rclow) | 24.1 us (ss) | met |
+| gain_margin (where the loop's phase is past -180 deg; 500 pF, 0 and 100 uA, now at 125 C alone) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | met |
+| gain_margin_all_loads (as phase_margin) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | met |
+| step_settling_50p (the load step at 50 pF; every corner) | <= 20 us | 1.91 us (ss, -40 C) | 1.91 us (ss, -40 C) | met |
+| step_ringing (each swing of the ring after the step, to the one before; 50 and 500 pF) | <= 0.6 | 0.46 (ss, -40 C, 50 pF) | 0.46 (ss, -40 C, 50 pF) | met |
+| startup (10 us and 1 ms ramps; every corner) | <= 100 us | 28.5 us (ss) | 28.6 us (ss) | met |
+| brownout (recovery after 20 us at 0.8 V, from the running state; every corner) | <= 100 us | 24.1 us (ss) | 24.1 us (ss) | met |
 | startup_dead (operating point from the dead state is the running macro; every corner) | 1 | 1 at every corner | 1 at every corner | met |
-| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.09% | -0.05% | met |
+| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | -0.06% | met |
 | trim_spans (spans of 8+, nominal, tt) | +-3% | +0.02% | +0.02% | met |
-| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +1.81% | -1.93% | met |
-| trim_spans_mismatch (30 dies, tt) | +-3% | +0.90% | +0.97% | met |
+| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | -1.93% | +2.16% (die 29) | met |
+| trim_spans_mismatch (30 dies, tt) | +-3% | +0.97% | -1.38% (die 23) | met |
 | end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | -0.019 mV | met |
 | headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 83.4 mV | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
-| model_code (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | -1 on one die (ss, die 29) | -1 on one die (tt, die 19), 0 on the other 89 | met |
-| divider_ratio (mid-code ratio from the model's fit, nominal die, every corner) | +-500 ppm | +14.2..+42.5 ppm (ss) | +14.2..+42.5 ppm (ss) | met |
-| loop/step/psrr/power/noise/startup/brownout vout_v | 1.10-1.30 V | 1.1997-1.2000 V | 1.1997-1.2000 V | met |
+| model_code (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | -1 on one die (tt, die 19), 0 on the other 89 | -1 on one die (tt, die 10), 0 on the other 89 | met |
+| divider_ratio (mid-code ratio from the model's fit, nominal die, every corner) | +-500 ppm | +14.2..+42.5 ppm (ss) | +14.1..+42.5 ppm (ss) | met |
+| loop/step/psrr/power/noise/startup/brownout/powerdown vout_v | 1.10-1.30 V | 1.1997-1.2000 V | 1.1997-1.2000 V | met |
+
+The power-down rows (own, signoff/basref.toml; benches/powerdown.sp) are new in the
+run "now". The supply current is averaged over 100-150 us with en low from the start
+(wake = 0, its own run at the default tolerances); the other figures come from one
+transient with en low, then high at 20 us, a 1 us low pulse at 170 us and en low
+again at 321 us.
+
+| row | limit | now, worst | where | result |
+|---|---|---|---|---|
+| pd_current (supply current, en low, tt, 27 C) | <= 100 nA | 1.00 nA | tt, 27 C | met |
+| pd_current_corners (every corner, -40/27/125 C) | <= 1 uA | 12.8 nA | ff_1v98_125, 125 C | met |
+| pd_outputs (\|VOUT\| and \|vtap\| 100 us after en falls; 500 pF, no load) | <= 10 mV | 0.052 mV | ff_1v98_125 (VOUT; vtap 0.0005 mV) | met |
+| en_settle (en rising to VOUT within 5 mV; 50 and 500 pF) | <= 100 us | 30.9 us | ss_1v62_m40, 50 pF | met |
+| tap_en_settle (the same for vtap within 1 mV) | <= 100 us | 45.5 us | ss_1v62_m40, 500 pF | met |
+| en_glitch (after a 1 us low pulse, VOUT within 5 mV; 500 pF) | <= 100 us | 26.3 us | ss_1v62_m40 | met |
+| tap_en_glitch (the same for vtap within 1 mV) | <= 100 us | 38.1 us | ss_1v62_m40 | met |
 
 The 0.9 V tap's rows (signoff/basref.toml) come from the same two runs.
 
 | row | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | +1.61 mV | -1.04 mV (range -1.04..+0.99) | ss_1v62_m40, die 11 | met |
-| tap_trim_typical (nominal die, tt) | -3.75..+3.75 mV | -0.27 mV | -0.27 mV (range -0.27..-0.05) | tt | met |
-| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | -1.79 mV | -1.19 mV (range -1.19..+1.14) | ff_1v98_125, die 17 | met |
+| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | -1.04 mV (range -1.04..+0.99) | -1.24 mV (range -1.24..+0.84) | ss_1v62_m40, die 30 | met |
+| tap_trim_typical (nominal die, tt) | -3.75..+3.75 mV | -0.27 mV (range -0.27..-0.05) | -0.27 mV (range -0.27..-0.05) | tt | met |
+| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | -1.19 mV (range -1.19..+1.14) | +0.86 mV (range -0.74..+0.86) | tt_1v80_27, die 2 | met |
 | tap_steps (63 tap steps, basref_fb alone, nominal, tt) | 0.5 mV +-15% | -0.02% | -0.02% | tt | met |
 | tap_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | -0.02% | tt | met |
-| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.23% | -1.18% | die 16 | met |
-| tap_spans_mismatch (30 dies, tt) | +-3% | -0.41% | -0.47% | die 23 | met |
+| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.18% | -1.16% | die 16 | met |
+| tap_spans_mismatch (30 dies, tt) | +-3% | -0.47% | -0.49% | die 23 | met |
 | tap_end_code_drift (tap codes 0, 63 vs 32; every corner) | +-0.3 mV | -0.002 mV | -0.002 mV | ss_1v62_m40 | met |
-| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 23.7 us | 41.9 us | ss_1v62_m40 | met |
-| tap_brownout (the same after the brown-out) | <= 100 us | 11.3 us | 35.7 us | ss_1v62_m40 | met |
-| tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 68.4 uVrms | 67.1 uVrms | ss, 500 pF, 0 uA | met |
-| tap_model_agreement (30 dies, three corners) | -0.75..+0.75 mV | +0.031 mV | +0.028 mV (range -0.016..+0.028) | ss_1v62_m40, die 11 | met |
-| model_tap_code (the model's own tap code at the transistors' main code) | -1..+1 codes | -1 on one die (ff, die 30) | 0 on all 90 dies | all | met |
+| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 41.9 us | 41.8 us | ss_1v62_m40 | met |
+| tap_brownout (the same after the brown-out) | <= 100 us | 35.7 us | 35.7 us | ss_1v62_m40 | met |
+| tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 67.1 uVrms | 67.1 uVrms | ss, 500 pF, 0 uA | met |
+| tap_model_agreement (30 dies, three corners) | -0.75..+0.75 mV | +0.028 mV (range -0.016..+0.028) | +0.030 mV (range -0.014..+0.030) | ss_1v62_m40, die 30 | met |
+| model_tap_code (the model's own tap code at the transistors' main code) | -1..+1 codes | 0 on all 90 dies | 0 on all 90 dies | all | met |
 
 vtap's source resistance, read in the noise bench as 1 A of AC into vtap at 10 Hz, is
-at most 125.8 kOhm (ss_1v62_m40, -40 C), as before. At the corners of highest
-crossover (500 pF, no load, 125 C) the phase margin went from 61.32 to 79.58 deg at
-ff (crossover 107.6 kHz) and from 61.36 to 79.03 deg at ss_1v62_m40_rclow (110.9
-kHz), and the gain margin from 17.6 to 14.5 dB at ff (the loop runs of the same two
-sign-off runs).
+at most 125.8 kOhm (ss_1v62_m40, -40 C).
 
-Shift of the main figures from the core compensated vg to vout to the present one
-(before / now, the same two runs; tt_1v80_27 is the nominal die at 27 C, 500 pF, no
-load):
+The switches that are off while running move nothing that a row can see. On the
+rows without mismatch (before / now, the same two runs; nominal die):
 
 | figure | before | now |
 |---|---|---|
-| PSRR at 100 kHz, worst | -0.97 dB (ss, 125 C) | 35.3 dB (tt, 125 C) |
-| PSRR at 100 kHz, tt | -0.5 dB (`make curves`, 500 pF) | 37.7 dB |
-| PSRR at 100 Hz, worst / tt | 54.0 / 57.6 dB | 61.5 / 91.9 dB |
-| phase margin, worst / tt | 61.3 / 67.6 deg | 79.0 / 82.5 deg |
-| gain margin, worst / tt | 17.6 / 20.5 dB | 14.5 / 15.9 dB |
-| crossover, tt | 70.4 kHz | 75.0 kHz |
-| A0, tt | 104.6 dB | 104.6 dB |
-| load-step settling, worst / tt (500 pF) | 5.01 / 3.71 us | 0.71 / 0.61 us |
-| load-step dip, tt (500 pF / 50 pF) | 8.2 mV (`make curves`) / not run | 4.0 / 10.8 mV |
-| ring, each swing to the one before, worst | not run | 0.46 (ss, -40 C, 50 pF) |
-| output noise, ss / tt (500 pF) | 90.7 / 87.8 uVrms | 88.9 / 84.8 uVrms |
-| start-up, worst | 20.3 us | 28.5 us (ss) |
-| brown-out recovery, worst | 6.7 us | 24.1 us (ss) |
-| quiescent power, tt | 129.4 uW | 129.4 uW |
-| core area | 22 458 um2 | 27 299 um2 |
+| trimmed error, nominal die, tt (trim_typical) | -0.3766..-0.1160 mV | -0.3767..-0.1158 mV |
+| tap trimmed error, nominal die, tt (tap_trim_typical) | -0.2745..-0.0512 mV | -0.2747..-0.0522 mV |
+| trim steps, nominal die (trim_steps) | -0.048..+0.028% | -0.061..+0.028% |
+| phase margin, worst (phase_margin) | 79.03 deg | 79.01 deg |
+| gain margin, worst (gain_margin_all_loads) | 14.55 dB | 14.55 dB |
+| PSRR at 100 kHz, worst | 35.32 dB | 35.31 dB |
+| output noise, ss, 500 pF | 88.93 uVrms | 88.93 uVrms |
+| quiescent power, tt | 129.43 uW | 129.43 uW |
+| start-up, worst | 28.50 us (ss) | 28.63 us (ss) |
+| divider_ratio, worst | +42.52 ppm (ss) | +42.45 ppm (ss) |
 
-Faults: start-up removed, two tree levels swapped, a sign slip in the trim, one unit
-of the divider's bottom string drawn at twice its length (caught by divider_ratio at
-+3798..+3847 ppm, where the trim would hide it), the fine section's nodes wired to
-the tap's tree in reverse in the divider's generator (caught by tap_steps at -200%)
-and Rz drawn ten times long in the schematic and the core's layout together (caught
-by gain_margin at 1.85 dB, ss, 125 C, 500 pF, 100 uA; 24 of 24 values under 10 dB)
-are each caught (signoff's faults check, the run "now").
+Faults (signoff's faults check, the run "now", each caught): the start-up removed
+(startup at 150 us), two tree levels swapped (trim_steps at -200%), a sign slip in
+the trim (its pytest cases fail), one unit of the divider's bottom string drawn at
+twice its length (divider_ratio at +3798..+3847 ppm, where the trim would hide it),
+the fine section's nodes wired to the tap's tree in reverse in the divider's
+generator (tap_steps at -200%), Rz drawn ten times long in the schematic and the
+core's layout together (gain_margin at 1.86 dB, ss, 125 C, 500 pF, 100 uA; 8 of 8
+values under 10 dB) and, new, the start-up's pull-up left on vdd with no switch to
+cut it in power-down (pd_current at 545.8 nA, tt, 27 C). The faults check took 105 s.
 
 The drawn core alone (`signoff run signoff/basref_core.toml`, SIGNOFF PASS, same day):
-27 299 um2 (277.4 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in
-Magic's full rules, LVS matched (24 devices, 9 ports; the filter's 7 resistor pieces
+27 838 um2 (282.9 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in
+Magic's full rules, LVS matched (26 devices, 11 ports; the filter's 7 resistor pieces
 merged in series), DC gain 101.2 dB or more at the three corners (row core_gain: 500
 pF, no load), and the layout fault (one pair finger wired to the other side) caught
 by LVS. The input pair is a common-centroid quad, ABBA over BAAB in two-finger units
 (8 fingers of 7.5 um a device) with a dummy at each row end, in an n-well of its own
 tied to the pair's common source. The three MIM capacitors (Cc 98 x 98 um, the
 filter's 25 x 98 um, the damping 15 x 98 um) stand in a row beside the buses, the
-filter's resistor lies under them, and Rz beside the input pair.
+filter's resistor lies under them, and Rz beside the input pair. The two power-down
+switches (M6's gate to vdd, VOUT to vss) sit at the ends of their bands, and en and
+enb have their own buses and pins.
 
 ![basref_core layout](doc/basref_core.png)
 
 The model (basref/model.py) is fitted on each die from its blocks apart, at the same
-corner, and agrees with the transistors within -0.044 mV on the trimmed error and
-+0.028 mV on the tap's trimmed error (model_agreement and tap_model_agreement above).
+corner, and agrees with the transistors within -0.041 mV on the trimmed error and
++0.030 mV on the tap's trimmed error (model_agreement and tap_model_agreement above).
 It predicts vtap as VOUT x r_j(T), with the fine section's ratios read from basref_fb
 alone. Over the 100-die set of `make datasheet` (2026-12-26, extracted core) its
-untrimmed sigma at -40 / 125 C is 4.26 / 3.56 mV at tt, 4.56 / 3.69 mV at ss and
-4.00 / 3.43 mV at ff, equal to the transistors' on the same dies within 0.01 mV. Its
+untrimmed sigma at -40 / 125 C is 4.13 / 3.46 mV at tt, 4.39 / 3.59 mV at ss and
+3.89 / 3.35 mV at ff, equal to the transistors' on the same dies within 0.01 mV. Its
 output noise on the nominal die at 500 pF is 86.7 uVrms at ss against the noise
 bench's 88.9 uVrms (82.6 against 84.8 at tt, 81.1 against 83.2 at ff; the sign-off
 run "now"). The gap is 2.1-2.2 uVrms, because the model's closed-loop gain comes
@@ -212,6 +221,7 @@ switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
 | trim0..trim5 | CMOS levels on vdd/vss; code = sum trim_i x 2^i, 32 nominal; a step is 1.5 mV at VOUT (it scales with the die's own output) |
 | vtap | 0.900 V tap of the divider, unbuffered: gate loads only, no DC load, up to 2 pF |
 | taptrim0..taptrim5 | CMOS levels on vdd/vss; tap code = sum taptrim_i x 2^i, 32 nominal; a step is 0.5 mV at vtap (it scales with the die's own VOUT); trimmed after VOUT |
+| en | CMOS level on vdd/vss, high to run; low: leakage only, VOUT and vtap pulled to vss, trim pins at any CMOS level; a rising edge starts the macro as at power-on |
 
 ## Layout of the project
 

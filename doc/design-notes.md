@@ -196,6 +196,44 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   +10.7..+26.0 ppm at the four corners (`signoff sim signoff/basref.toml
   model_fit`).
 
+## Power-down (cells/basref_bias.spice, basref_out.spice, tools/gen_fb.py)
+
+- **Every switch pins a node whose opposite path is already off.** pg goes to vdd
+  while XMS3, the injector that pulls pg low, is off because su is held at vss, and
+  the start-up's weak pull-up XMS1 is cut from vdd by XMS4, in series with it. Without
+  XMS4, ncas at vss turns XMS1 fully on against su's pull-down, about 0.5 uA for as
+  long as the macro is off (fault startup_pullup_uncut, caught by pd_current).
+  Every switch that is off while running is a minimum-width device of L = 0.5 to 1 um,
+  so it leaks picoamperes beside the 0.79 uA reference, the OTA's 2 uA or the
+  tap tree's nodes.
+- **The power-down bench's transient took minutes after each wake.** Cause: from the
+  wake on, the Newton iterations met the default current tolerance (abstol 1 pA) only
+  after many attempts, and each failed step was cut eightfold. 45 us with one wake took
+  12 197 iterations (tt, schematic, the deck by hand); itl4 = 40 and vntol = 1e-5
+  changed nothing, rshunt = 1e12 gave 847 and abstol = 1e-10 gave 1 037. Fix: the
+  sequence with the wakes runs at abstol = 100 pA, which moves the voltages it reads
+  far less than the rows' 1 and 5 mV bands, and the supply current is read in its own
+  run (wake = 0, en low throughout) at the default tolerance, where the transient
+  costs 3 iterations a step.
+- **The divider deck's operating points took five times the iterations.** The model
+  bench's divider deck keeps the bias and core unpowered in their places, so that each
+  device draws the die's mismatch, and enb was left to the bias block's inverter at
+  0 V supply. It floated, and with it the gates of the nbias and ncas pull-downs: 191
+  iterations an operating point against 40 before (tt, nominal die, schematic core,
+  tap codes 0, 1 and 31), and the steps bench took 2160 s in the sign-off run against
+  1410 s. Fix: the divider deck ties enb to 0 V (38 iterations). With the extracted
+  core its plain iterations from zero still failed at every tap code below 32 and fell
+  back to gmin stepping (191 iterations, 44 above), so the deck now starts with gmin
+  stepping by decades: 55 at every code, vtap equal to 1 nV at the five codes tried,
+  and 26 of the 1 900 tap step errors of the next sign-off run moved in their fourth
+  decimal (0.0001% of 0.5 mV). In the sign-off runs the steps bench then took 1394 s
+  and the model bench 2566 s, against 2116 s and 3440 s with enb tied and plain
+  iterations first (the machine's speed varies between runs by up to a fifth).
+- **The transient stopped at the pulse's rising edge at ff, 50 pF** ("timestep too
+  small", `signoff sim ... powerdown --corner ff_1v98_125 --schematic`). Cause: the
+  trapezoidal rule at en's 10 ns edge. Fix: Gear's integration. Edges of 100 ns
+  also passed; the wake times of the three runs by hand agree within 0.06 us.
+
 ## Crossings
 
 Each block's short benches were run once, outside CI, at four crossings of the
@@ -411,9 +449,12 @@ holds, as the following table shows.
   signoff gives each of the six faults one of the eight cores, and the row held all
   108 loop runs (about 9 s each). Fix: the row gain_margin_all_loads holds every
   corner and load, as before, and gain_margin the heaviest load's two ends (500 pF at
-  no load and 100 uA, 24 runs), where the inner loop's resonance sits nearest the
-  crossover and where Rz drawn long shows; phase_margin runs the same loads, so the
-  split adds no run.
+  no load and 100 uA), where the inner loop's resonance sits nearest the crossover
+  and where Rz drawn long shows; phase_margin runs the same loads, so the split adds
+  no run. With the seventh fault the 24 runs of gain_margin (three temperatures) set
+  the faults check's 222 s, so gain_margin keeps 125 C alone (8 runs), where every
+  corner's least margin is (14.55 dB at 125 C, 500 pF against 15.62 dB at 27 C and
+  16.19 dB at -40 C, the sign-off run before that change).
 - **A model bench of separate blocks could fit another die than the transistors'.**
   Cause: the kit draws each device's mismatch in instance order, so a block deck
   whose devices come in another order is another die. Fix: the block decks

@@ -37,21 +37,21 @@ The untrimmed error at mid-code is given below. The row untrimmed_in_range (-46.
 
 | corner | temperature | mean | sigma | worst | die of the worst |
 |---|---|---|---|---|---|
-| tt_1v80_27 | -40 C | +0.08 mV | 4.26 mV | -12.57 mV | 33 |
-| tt_1v80_27 | 125 C | +0.06 mV | 3.56 mV | -11.37 mV | 33 |
-| ss_1v62_m40 | -40 C | +0.15 mV | 4.56 mV | -12.85 mV | 33 |
-| ss_1v62_m40 | 125 C | +0.10 mV | 3.69 mV | -11.52 mV | 33 |
-| ff_1v98_125 | -40 C | +0.04 mV | 4.00 mV | -12.27 mV | 33 |
-| ff_1v98_125 | 125 C | +0.01 mV | 3.43 mV | -11.21 mV | 33 |
+| tt_1v80_27 | -40 C | -0.35 mV | 4.13 mV | -10.74 mV | 23 |
+| tt_1v80_27 | 125 C | -0.24 mV | 3.46 mV | +9.26 mV | 55 |
+| ss_1v62_m40 | -40 C | -0.31 mV | 4.39 mV | -11.15 mV | 23 |
+| ss_1v62_m40 | 125 C | -0.21 mV | 3.59 mV | +9.57 mV | 55 |
+| ff_1v98_125 | -40 C | -0.37 mV | 3.89 mV | -10.31 mV | 23 |
+| ff_1v98_125 | 125 C | -0.28 mV | 3.35 mV | +9.10 mV | 29 |
 
 The trimmed error over the 78 conditions of every die is given below. Its sigma is
 taken over all readings of a corner. The limit is the row trimmed_error, -5 to +5 mV.
 
 | corner | mean | sigma | worst | range | die of the worst | codes chosen | dies not trimmed |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | -0.05 mV | 0.53 mV | +2.31 mV | -2.29 to +2.31 mV | 63 | 26 to 40 | 0 of 100 |
-| ss_1v62_m40 | -0.09 mV | 0.54 mV | -2.22 mV | -2.22 to +1.97 mV | 63 | 25 to 40 | 0 of 100 |
-| ff_1v98_125 | -0.06 mV | 0.49 mV | -1.81 mV | -1.81 to +1.62 mV | 63 | 26 to 40 | 0 of 100 |
+| tt_1v80_27 | -0.03 mV | 0.53 mV | -1.74 mV | -1.74 to +1.59 mV | 96 | 26 to 39 | 0 of 100 |
+| ss_1v62_m40 | -0.02 mV | 0.54 mV | -1.80 mV | -1.80 to +1.44 mV | 4 | 25 to 39 | 0 of 100 |
+| ff_1v98_125 | +0.05 mV | 0.50 mV | +1.74 mV | -1.73 to +1.74 mV | 62 | 26 to 38 | 0 of 100 |
 
 The tap is trimmed after VOUT, with VOUT's code applied. Its untrimmed error is vtap -
 0.900 V at tap code 32, read at 27 C and 1.8 V with no load, and is given below. The
@@ -59,18 +59,18 @@ limit is the row tap_untrimmed_in_range, -15.5 to +15.5 mV.
 
 | corner | mean | sigma | worst | die of the worst |
 |---|---|---|---|---|
-| tt_1v80_27 | -0.01 mV | 0.52 mV | -1.33 mV | 71 |
-| ss_1v62_m40 | -0.04 mV | 0.54 mV | -1.30 mV | 71 |
-| ff_1v98_125 | -0.03 mV | 0.50 mV | -1.34 mV | 71 |
+| tt_1v80_27 | +0.01 mV | 0.51 mV | +1.29 mV | 32 |
+| ss_1v62_m40 | +0.02 mV | 0.49 mV | -1.24 mV | 55 |
+| ff_1v98_125 | +0.06 mV | 0.52 mV | +1.23 mV | 32 |
 
 The tap's trimmed error over the same 78 conditions is given below. The limit is the
 row tap_trimmed_error, -3.75 to +3.75 mV.
 
 | corner | mean | sigma | worst | range | die of the worst | tap codes chosen | dies not trimmed |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | -0.00 mV | 0.27 mV | +1.32 mV | -1.28 to +1.32 mV | 63 | 30 to 35 | 0 of 100 |
-| ss_1v62_m40 | -0.03 mV | 0.30 mV | -1.51 mV | -1.51 to +1.48 mV | 63 | 29 to 35 | 0 of 100 |
-| ff_1v98_125 | -0.04 mV | 0.25 mV | -1.22 mV | -1.22 to +1.03 mV | 63 | 30 to 35 | 0 of 100 |
+| tt_1v80_27 | -0.02 mV | 0.26 mV | -1.17 mV | -1.17 to +0.85 mV | 51 | 29 to 34 | 0 of 100 |
+| ss_1v62_m40 | -0.02 mV | 0.29 mV | +1.25 mV | -1.24 to +1.25 mV | 62 | 30 to 34 | 0 of 100 |
+| ff_1v98_125 | -0.03 mV | 0.24 mV | -1.03 mV | -1.03 to +0.97 mV | 89 | 30 to 34 | 0 of 100 |
 
 The 4.5 sigma figures are given below. A figure is the mean plus or minus 4.5 sigma
 over the trimmed dies, whichever is farther from zero. VOUT's drift is VOUT at the
@@ -79,28 +79,38 @@ the ratio 0.75. The tap's own figure is given at its worst condition.
 
 | figure | corner | condition | mean | sigma | 4.5 sigma | at vtap, or limit |
 |---|---|---|---|---|---|---|
-| VOUT drift from its 27 C trim point | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.15 mV | 0.59 mV | -2.81 mV | -2.10 mV (budget +-2.56 mV) |
-| tap trimmed error, worst condition | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.10 mV | 0.46 mV | -2.15 mV | limit -3.75 to +3.75 mV |
-| VOUT drift from its 27 C trim point | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.12 mV | 0.70 mV | -3.27 mV | -2.45 mV (budget +-2.56 mV) |
-| tap trimmed error, worst condition | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.10 mV | 0.54 mV | -2.55 mV | limit -3.75 to +3.75 mV |
-| VOUT drift from its 27 C trim point | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.17 mV | 0.49 mV | -2.37 mV | -1.77 mV (budget +-2.56 mV) |
-| tap trimmed error, worst condition | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.15 mV | 0.39 mV | -1.89 mV | limit -3.75 to +3.75 mV |
+| VOUT drift from its 27 C trim point | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.23 mV | 0.53 mV | -2.61 mV | -1.96 mV (budget +-2.56 mV) |
+| tap trimmed error, worst condition | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.18 mV | 0.43 mV | -2.12 mV | limit -3.75 to +3.75 mV |
+| VOUT drift from its 27 C trim point | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.20 mV | 0.62 mV | -2.99 mV | -2.24 mV (budget +-2.56 mV) |
+| tap trimmed error, worst condition | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.16 mV | 0.49 mV | -2.35 mV | limit -3.75 to +3.75 mV |
+| VOUT drift from its 27 C trim point | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.24 mV | 0.44 mV | -2.24 mV | -1.68 mV (budget +-2.56 mV) |
+| tap trimmed error, worst condition | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.19 mV | 0.37 mV | -1.87 mV | limit -3.75 to +3.75 mV |
 
 Every die was trimmed, and every figure is inside its limit. The largest errors use
-28% of untrimmed_in_range, 46% of trimmed_error, 9% of tap_untrimmed_in_range and 40%
+24% of untrimmed_in_range, 36% of trimmed_error, 8% of tap_untrimmed_in_range and 33%
 of tap_trimmed_error, each at the corners where its row binds. At ss_1v62_m40 VOUT's
-drift is -3.27 mV at 4.5 sigma, -2.45 mV at vtap, against the 2.56 mV that the tap's
+drift is -2.99 mV at 4.5 sigma, -2.24 mV at vtap, against the 2.56 mV that the tap's
 error budget carries for it.
 
 ## 3. Run
 
 The figures come from `make mc SAMPLES=100 JOBS=8` (LEVEL=extracted, the default), run
-on 2026-12-26 from 04:09 to 04:30 UTC (21 minutes on 8 cores) on the cells and layout
-of commit 27ab5e0, with the 0.9 V tap. Its outputs are in build/mc/CORNER (values.csv,
-table.md and the log of every die), and section 2 was written from the dies' logs by
-tools/mismatch_set.py.
+on 2026-12-26 from 17:07 to 17:27 UTC (20 minutes on 8 cores) on the cells and layout
+of the power-down change (the en pin and its switches in the bias block, the core and
+the divider). Its outputs are in build/mc/CORNER (values.csv, table.md and the log of
+every die), and section 2 was written from the dies' logs by tools/mismatch_set.py.
+The switches are new instances, and the kit draws mismatch in instance order, so a
+die number draws other mismatch than in the runs of section 4.
 
 ## 4. Earlier runs
+
+The run on the sources of commit 60e3e48 (supply rejection at 100 kHz, 2026-12-26,
+`make mc SAMPLES=100 JOBS=8`, extracted core) met every limit: untrimmed sigma 4.26,
+4.56 and 4.00 mV at -40 C (tt, ss, ff), worst -12.85 mV (ss, -40 C, die 33), and
+trimmed error -2.29 to +2.31 mV over the three corners. The run with the 0.9 V tap
+(2026-12-26, 04:09 to 04:30 UTC, commit 27ab5e0) gave untrimmed sigma 4.31, 4.57 and
+4.08 mV at -40 C, worst -9.89 mV (ss, -40 C, die 31), and trimmed error -2.25 to
++2.64 mV.
 
 The run before the tap (`make mc SAMPLES=100 JOBS=4`, 2026-12-25, commit 83f423b, 63
 minutes on 4 cores, extracted core) met every limit: untrimmed sigma 4.15, 4.39 and
