@@ -210,10 +210,11 @@ The findings are listed in the following table.
        that the fault startup_removed reruns only the ramps (design notes,
        benches and trim).
      - the CI time of a fresh clone
-     - a fresh clone's CI took 32.4 min on commit 74d0b29 (rows 1611 s,
-       faults 256 s, 2026-12-26), over the aim. The sign-off run of the same
-       day on the sources of commit 92741fd took 1411 s for the rows and 197
-       s for the faults, 11 134 s of simulation against 12 734 s
+     - a fresh clone's CI took 25.9 min on commit 7946138, with power-down
+       (1552 s: rows 1369 s, faults 105 s, 2026-12-26), under the aim. Its
+       simulation: loop 2813 s, model 2764 s, trim 2149 s, steps 1266 s, step
+       554 s, powerdown 244 s. Earlier, commit 74d0b29 took 32.4 min (rows
+       1611 s, faults 256 s), over the aim
    * - R20: a series Rz into fo lowers the inner loop's damping (Rz = 30 kOhm:
        gain margin about 0 dB near 1.5 MHz)
      - high

@@ -40,7 +40,9 @@ the divider at schematic level (they are not drawn yet, so signoff reports each 
 met "on the schematic"). The column "now" comes from `signoff run
 signoff/basref.toml` of 2026-12-26 on the sources of this README (the macro with its
 power-down switches and the en pin), verdict SIGNOFF PASS, in 1240 s for its rows
-and 105 s for its faults on 8 cores. The column "before" is the CI run of the same day on a fresh clone of commit d7d0672, before
+and 105 s for its faults on 8 cores; a fresh clone's CI (`bash .ci/run`) on commit
+7946138 gave every worst figure to the printed digits and took 1552 s in all (rows
+1369 s, faults 105 s). The column "before" is the CI run of the same day on a fresh clone of commit d7d0672, before
 power-down (1348 s for the rows, 178 s for the faults). "Worst" is over every
 condition the row names and the four corners (the three of the specification and the
 project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
