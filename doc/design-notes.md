@@ -201,11 +201,11 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
 - **Every switch pins a node whose opposite path is already off.** pg goes to vdd
   while XMS3, the injector that pulls pg low, is off because su is held at vss, and
   the start-up's weak pull-up XMS1 is cut from vdd by XMS4, in series with it. Without
-  XMS4, ncas at vss turns XMS1 fully on against su's pull-down, about 0.5 uA for as
-  long as the macro is off (fault startup_pullup_uncut, caught by pd_current).
-  Every switch that is off while running is a minimum-width device of L = 0.5 to 1 um,
-  so it leaks picoamperes beside the 0.79 uA reference, the OTA's 2 uA or the
-  tap tree's nodes.
+  XMS4, ncas at vss turns XMS1 fully on against su's pull-down: 545.8 nA for as
+  long as the macro is off (fault startup_pullup_uncut, caught by pd_current in the
+  sign-off run). Every switch that is off while running is small (W 0.42 to 1 um,
+  L 0.5 to 1 um). On the nominal die (simulated tester, schematic core, 27 C, 1.8 V,
+  by hand) they move VOUT by -44 nV and vtap by -0.16 uV.
 - **The power-down bench's transient took minutes after each wake.** Cause: from the
   wake on, the Newton iterations met the default current tolerance (abstol 1 pA) only
   after many attempts, and each failed step was cut eightfold. 45 us with one wake took
