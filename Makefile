@@ -110,7 +110,7 @@ model: $(if $(filter extracted,$(LEVEL)),pex,)
 	$(check_corner)
 	$(check_level)
 	@[[ -z "$(DIE)" || "$(DIE)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: DIE is a mismatch sample number 1, 2, ..., not '$(DIE)'" >&2; exit 2; }
-	$(PYTHON) -m basref.bench_model --corner $(CORNER) $(if $(DIE),--die $(DIE),) --noise \
+	$(PYTHON) -m basref.bench_trim --corner $(CORNER) $(if $(DIE),--die $(DIE),) --noise \
 	  $(if $(filter extracted,$(LEVEL)),--core build/extracted/basref_core.spice,)
 
 curves: pex

@@ -1,18 +1,17 @@
 # =============================================================================
-# bench_model.py: model fitted on one die, against its transistors
+# bench_model.py: model fitted from one die's blocks apart
 # =============================================================================
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from . import kit, model
-from .bench_trim import LOADS_A, TEMPS_C, VDDS_V, grid
 from .ngspice import NgSpice, SpiceError
-from .simtester import CTAP_F, SimulatedTester, pin_sources
-from .trim import (CODES, MID_CODE, TAP_TARGET_V, TrimError, exact_code, tap_step, trim,
-                   trim_tap)
+from .simtester import CTAP_F, VDDS_V, grid, pin_sources
+from .trim import CODES, MID_CODE, TAP_TARGET_V, TrimError, exact_code, tap_step
 
 FIT_TEMPS_C  = (-40.0, -10.0, 27.0, 60.0, 95.0, 125.0)
 FIXTURE_BETA = 0.5          # the ideal feedback that stands in for the divider
@@ -289,11 +288,19 @@ def why_codes_differ(own, result, straddle):
     return "not a boundary straddle"
 
 
-def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, noise=False,
-        out=sys.stdout):
-    def say(text):
-        print(text, file=out)
+@dataclass
+class Prediction:
+    """The model of one die: its parameters, noise and its own trims' errors."""
+    parameters: model.Parameters
+    spectra: model.NoiseSpectra
+    trim: object                 # the production trim on the model's readings
+    tap_trim: object
+    errors: list                 # trimmed error at its own codes over grid(), mV
+    tap_errors: list
 
+
+def predict(spice, header, macro, corner_vdd, corner_temp, vbg, say):
+    """Fit the model from the die's blocks apart, print its figures, and trim it."""
     readings = measure(spice, header, macro, vbg, corner_vdd, corner_temp)
     p, spectra, misreads = fit(readings, vbg)
     for tree, code, node in misreads:
@@ -330,141 +337,56 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, transistors=True, no
     say(f"model_tap_code = {own_tap.code}")
     say(f"* model's tap mid-code reading {own_tap.mid_vtap:.7f} V (exact tap code "
         f"{exact_tap_code(own_tap):.3f})")
-    own_errors, own_tap_errors = [], []
+    errors, tap_errors = [], []
     for vdd, temp, iload in grid():
-        own_errors.append(model.error_mv(p, own.code, vdd, temp, iload))
-        own_tap_errors.append(model.tap_error_mv(p, own.code, own_tap.code, vdd, temp, iload))
+        errors.append(model.error_mv(p, own.code, vdd, temp, iload))
+        tap_errors.append(model.tap_error_mv(p, own.code, own_tap.code, vdd, temp, iload))
         say(f"* vdd={vdd} temp={temp} iload={iload}")
-        say(f"model_error_mv = {own_errors[-1]:.4f}")
-        say(f"model_tap_error_mv = {own_tap_errors[-1]:.4f}")
-    say(f"* model's trimmed error at its own code: {min(own_errors):+.3f}..{max(own_errors):+.3f} mV")
+        say(f"model_error_mv = {errors[-1]:.4f}")
+        say(f"model_tap_error_mv = {tap_errors[-1]:.4f}")
+    say(f"* model's trimmed error at its own code: {min(errors):+.3f}..{max(errors):+.3f} mV")
     say(f"* model's trimmed tap error at its own codes: "
-        f"{min(own_tap_errors):+.3f}..{max(own_tap_errors):+.3f} mV")
-    if not transistors:
-        return p, spectra, own, None
-
-    # the transistors: the same die, as the production tester sees it
-    tester = SimulatedTester(header, macro, vbg=vbg, spice=spice)
-    result = trim(tester)
-    say(f"code = {result.code}")
-    say(f"* transistors' mid-code reading {result.mid_vout:.7f} V (exact code "
-        f"{exact_code(result.mid_vout):.3f})")
-    diff = own.code - result.code
-    say(f"code_diff = {diff}")
-    if diff != 0:
-        say(f"* codes differ by {diff}: {why_codes_differ(own, result, straddles(own.mid_vout, result.mid_vout))}")
-
-    # their tap, with their main code applied
-    tap = trim_tap(tester, result.vout)
-    say(f"tap_code = {tap.code}")
-    say(f"* transistors' tap mid-code reading {tap.mid_vtap:.7f} V (exact tap code "
-        f"{exact_tap_code(tap):.3f})")
-    # A main step moves vtap by about 2.25 tap steps, so the tap codes are compared
-    # at the transistors' main code.
-    compared = own_tap if diff == 0 else model.model_trim_tap(p, result.code)
-    if diff != 0:
-        say(f"* model's tap code at the transistors' main code {result.code}: {compared.code}")
-    tap_diff = compared.code - tap.code
-    say(f"tap_code_diff = {tap_diff}")
-    if tap_diff != 0:
-        say(f"* tap codes differ by {tap_diff}: {why_codes_differ(compared, tap, tap_straddles(compared, tap))}")
-    tester.set_code(MID_CODE)
-    summary = [("code", f"{own.code}", f"{result.code}"),
-               ("tap code", f"{own_tap.code}", f"{tap.code}")]
-    for temp in UNTRIMMED_TEMPS_C:
-        tester.conditions(corner_vdd, temp, 0.0)
-        measured = (tester.read_vout() - model.TARGET_V) * 1e3
-        predicted = model.error_mv(p, MID_CODE, corner_vdd, temp, 0.0)
-        say(f"* untrimmed at {temp:g} C: model {predicted:+.4f} mV, transistors {measured:+.4f} mV")
-        say(f"untrimmed_delta_mv = {predicted - measured:.4f}")
-        summary.append((f"untrimmed, {temp:g} C (mV)", f"{predicted:+.3f}", f"{measured:+.3f}"))
-    tester.set_code(result.code)
-    tester.set_tap_code(tap.code)
-    swept = tester.sweep(VDDS_V, TEMPS_C, LOADS_A)
-    worst, worst_tap = 0.0, 0.0
-    measured_errors, measured_tap_errors = [], []
-    for vdd, temp, iload in grid():
-        vout, vtap = swept[vdd, temp, iload]
-        measured = (vout - model.TARGET_V) * 1e3
-        predicted = model.error_mv(p, result.code, vdd, temp, iload)
-        measured_errors.append(measured)
-        worst = max(worst, predicted - measured, key=abs)
-        say(f"* vdd={vdd} temp={temp} iload={iload}: model {predicted:+.4f} mV, "
-            f"transistors {measured:+.4f} mV")
-        say(f"trim_delta_mv = {predicted - measured:.4f}")
-        measured = (vtap - TAP_TARGET_V) * 1e3
-        predicted = model.tap_error_mv(p, result.code, tap.code, vdd, temp, iload)
-        measured_tap_errors.append(measured)
-        worst_tap = max(worst_tap, predicted - measured, key=abs)
-        say(f"* tap: model {predicted:+.4f} mV, transistors {measured:+.4f} mV")
-        say(f"tap_delta_mv = {predicted - measured:.4f}")
-    say(f"* worst model - transistors {worst:+.4f} mV, tap {worst_tap:+.4f} mV, "
-        f"over {len(grid())} conditions")
-
-    summary.append(("trimmed error (mV)", f"{min(own_errors):+.3f}..{max(own_errors):+.3f}",
-                    f"{min(measured_errors):+.3f}..{max(measured_errors):+.3f}"))
-    summary.append(("trimmed tap error (mV)",
-                    f"{min(own_tap_errors):+.3f}..{max(own_tap_errors):+.3f}",
-                    f"{min(measured_tap_errors):+.3f}..{max(measured_tap_errors):+.3f}"))
-    if noise:
-        spice.command("remcirc")
-        measured = transistor_noise(spice, header, macro, vbg, corner_vdd, corner_temp)
-        summary.append(("noise, 500 pF (uVrms)", f"{model.output_noise(spectra) * 1e6:.2f}",
-                        f"{measured * 1e6:.2f}"))
-    say("* summary                      model              transistors")
-    for name, predicted, measured in summary:
-        say(f"* {name:26s} {predicted:18s} {measured}")
-    return p, spectra, own, result
-
-
-def transistor_noise(spice, header, macro, vbg, vdd, temp):
-    """Output noise of the whole die over the noise band, as the noise bench runs it."""
-    pins = [f"V{pin}{i} {pin}{i} 0 dc {vdd if (MID_CODE >> i) & 1 else 0.0}"
-            for pin in ("trim", "taptrim") for i in range(6)]
-    spice.load(["* basref model bench: the die's output noise"] + header + macro + [
-        f"Vdd vdd 0 dc {vdd}",
-        f"Vbg vbg_src 0 dc {vbg} ac 1",
-        f"Rbg vbg_src vbg {model.RBG_OHM}",
-        f"Xdut vdd 0 vbg vout {PINS} vtap {TAP_PINS} vdd basref",
-        f"Ctap vtap 0 {CTAP_F}",
-        f"Cl vout 0 {NOISE_CLOAD}",
-    ] + pins + [".end"])
-    spice.command(f"option temp={temp}")
-    spice.op()
-    freq, density, _ = noise_run(spice, "vout", "vbg")
-    return model.integrate_rms(freq, density)
+        f"{min(tap_errors):+.3f}..{max(tap_errors):+.3f} mV")
+    return Prediction(p, spectra, own, own_tap, errors, tap_errors)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="basref model bench")
+    parser = argparse.ArgumentParser(
+        description="basref model: fitted from one die's blocks, with its own trims "
+                    "(the trim bench sets the transistors beside it)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v80_27"))
     parser.add_argument("--die", type=int, default=None, help="mismatch sample (none: nominal)")
     parser.add_argument("--vbg", type=float, default=model.VBG_V)
     parser.add_argument("--core", default=None, help="basref_core netlist in place of cells/")
-    parser.add_argument("--model-only", action="store_true",
-                        help="fit and predict; no transistor trim")
-    parser.add_argument("--noise", action="store_true",
-                        help="also run the whole die's .noise beside the model's")
     args = parser.parse_args(argv)
     try:
-        # under signoff the corner (maybe the project's own) comes with its supply and temperature
-        if "SIGNOFF_VDD" in os.environ and "SIGNOFF_TEMP" in os.environ:
-            vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        else:
-            corner = kit.corner(args.corner)
-            vdd, temp = float(corner["vdd"]), float(corner["temp"])
+        vdd, temp = corner_conditions(args.corner)
         header, macro = kit.die_netlists(args.corner, args.die, args.core)
-        die = f", die {args.die}" if args.die else ""
-        if not die and os.environ.get("SIGNOFF_SEED"):
-            die = f", SIGNOFF_SEED {os.environ['SIGNOFF_SEED']}"
-        print(f"* corner {args.corner}{die}"
+        print(f"* corner {args.corner}{die_label(args.die)}"
               + f", VBG {args.vbg} V" + (f", core {args.core}" if args.core else ""))
-        run(NgSpice(), header, macro, vdd, temp, args.vbg, transistors=not args.model_only,
-            noise=args.noise)
+        predict(NgSpice(), header, macro, vdd, temp, args.vbg, print)
     except (ValueError, kit.SetupError, SpiceError, TrimError, model.ModelError, BenchError) as e:
         print(f"model bench failed: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
     return 0
+
+
+def corner_conditions(name):
+    """The corner's supply and temperature: under signoff (maybe the project's own
+    corner) as signoff passes them, else from the locked limits."""
+    if "SIGNOFF_VDD" in os.environ and "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    c = kit.corner(name)
+    return float(c["vdd"]), float(c["temp"])
+
+
+def die_label(die):
+    """', die N' for a die given on the command line, or signoff's sample."""
+    if die:
+        return f", die {die}"
+    if os.environ.get("SIGNOFF_SEED"):
+        return f", SIGNOFF_SEED {os.environ['SIGNOFF_SEED']}"
+    return ""
 
 
 if __name__ == "__main__":

@@ -17,6 +17,15 @@ ANCHOR_TEMP_C   = -40.0    # from the cold, low-supply state, but not from 27 C 
 ANCHOR_BETA     = 0.5      # fb / vout at code 32
 ANCHOR_LOAD_OHM = 300e3    # the string's DC load on vout
 
+VDDS_V   = (1.62, 1.80, 1.98)
+TEMPS_C  = tuple(range(-40, 126, 15)) + (27,)   # 15 C steps from -40 to 125 C, and 27 C
+LOADS_A  = (0.0, 100e-6)
+
+
+def grid():
+    """The trimmed-error conditions: (supply, temperature, load), in print order."""
+    return [(vdd, temp, iload) for vdd in VDDS_V for temp in TEMPS_C for iload in LOADS_A]
+
 
 def pin_sources(name, pins, code_node, supply):
     """Six B sources that drive `pins`0..5 with the bits of the voltage on

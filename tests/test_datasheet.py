@@ -162,9 +162,9 @@ def test_transistor_tap_errors_from_the_trim_log(tmp_path):
     vout = datasheet.transistor_trims(tmp_path, "tt_1v80_27")
     tap = datasheet.transistor_trims(tmp_path, "tt_1v80_27", "tap_error_mv")
     assert len(tap) == 2 and len(tap[0]) == 78
-    assert vout[0][(1.62, -40.0, 1e-4)] == -0.9628
-    assert tap[0][(1.62, -40.0, 1e-4)] == -0.4736
-    assert tap[1][(1.8, 27.0, 0.0)] == 0.0216
+    assert vout[0][(1.62, -40.0, 1e-4)] == -1.556
+    assert tap[0][(1.62, -40.0, 1e-4)] == -1.1894
+    assert tap[1][(1.8, 27.0, 0.0)] == -0.1618
 
 
 def test_tap_trim_text_carries_the_trim_numbers():

@@ -71,10 +71,10 @@ def test_spread_is_the_far_side():
 def test_real_trim_log_is_read():
     die = mismatch_set.trim_die(CASES / "trim_command.log", 1)
     assert (die.code, die.tap_code, die.rejected) == (35, 32, "")
-    assert die.trim_vout_mv == pytest.approx(-0.294)
-    assert die.tap_mid_error_mv == 0.0216
-    assert die.errors[DRIFT] == -0.9628 and die.tap_errors[DRIFT] == -0.4736
-    assert die.drift_mv(DRIFT) == pytest.approx(-0.9628 + 0.294)
+    assert die.trim_vout_mv == pytest.approx(-0.21)
+    assert die.tap_mid_error_mv == -0.1618
+    assert die.errors[DRIFT] == -1.556 and die.tap_errors[DRIFT] == -1.1894
+    assert die.drift_mv(DRIFT) == pytest.approx(-1.556 + 0.21)
 
 
 def test_corner_read_with_known_figures(tmp_path):

@@ -230,15 +230,18 @@ switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
 - `cells/`: one block a file (hand-written ngspice subcircuits; basref_fb.spice is
   written by tools/gen_fb.py, and the reasons for its sizes are in the design notes).
 - `layout/basref_core.py`: the core's layout, drawn with klayout.db.
-- `benches/`: plain ngspice decks with the shared stimulus; `basref/`: the trim
-  procedure of both outputs (product code), the simulated tester (one die in one
-  libngspice instance, started from nodesets at its own cold, low-supply state,
-  reading each temperature's supply and load conditions in one DC sweep),
-  the model (basref/model.py) and the command benches trim, steps, drift, headroom
-  (which finds the core's devices by their nets, so it reads the schematic and the
-  extraction alike), with the tap's steps and drift from basref_fb alone, and model (basref/bench_model.py: the blocks of one die apart, the
-  model fitted on them, and the same die's transistors trimmed beside it).
-  `benches/curves/`: the decks of the datasheet's curves.
+- `benches/`: plain ngspice decks with the shared stimulus; `basref/`: the trim procedure of both outputs (product code), the simulated tester
+  (one die in one libngspice instance, started from nodesets at its own cold,
+  low-supply state, reading each temperature's supply and load conditions in one DC
+  sweep), the model (basref/model.py) and the command benches trim, model_fit, steps,
+  drift and headroom. The trim bench (basref/bench_trim.py) trims each die once on its
+  transistors and reads it over the trimmed-error conditions, then fits the model
+  from the same die's blocks apart (basref/bench_model.py, which is also model_fit)
+  in the same ngspice session, and prints both sets of figures and their
+  differences. The headroom bench finds the core's devices by their nets, so it
+  reads the schematic and the extraction alike, and the steps and drift benches
+  read the tap from basref_fb alone. `benches/curves/`: the decks of the datasheet's
+  curves.
 - `tools/`: gen_fb.py (the divider and both selectors), curves.py and datasheet.py with
   its template datasheet.rst.in (the datasheet; doc/datasheet.rst is their output), and
   mismatch_set.py (the tables of doc/mismatch-set.md).
