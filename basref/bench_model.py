@@ -10,7 +10,7 @@ import numpy as np
 
 from . import kit, model
 from .ngspice import NgSpice, SpiceError
-from .simtester import CTAP_F, VDDS_V, grid, pin_sources
+from .simtester import CTAP_F, VDDS_V, enable_driver, grid, pin_sources
 from .trim import CODES, MID_CODE, TAP_TARGET_V, TrimError, exact_code, tap_step
 
 FIT_TEMPS_C  = (-40.0, -10.0, 27.0, 60.0, 95.0, 125.0)
@@ -49,11 +49,11 @@ def blocks_deck(header, macro, divider):
     lines += header + macro + [
         "Vddc vddc 0 dc 1.8",
         "Vbg vbg 0 dc 0.6 ac 0",
-        "xbias vddc 0 vddc enb nbias pbias ncas pcas basref_bias" if not divider else
-        "xbias vddc 0 vddc 0 nbias pbias ncas pcas basref_bias",
-        "xcore vddc 0 vbg inn vout nbias pbias ncas pcas vddc enb basref_core" if not divider else
-        "xcore vddc 0 0 0 0 nbias pbias ncas pcas vddc 0 basref_core",
-    ]
+        "xbias vddc 0 en enb nbias pbias ncas pcas basref_bias" if not divider else
+        "xbias vddc 0 en 0 nbias pbias ncas pcas basref_bias",
+        "xcore vddc 0 vbg inn vout nbias pbias ncas pcas en enb basref_core" if not divider else
+        "xcore vddc 0 0 0 0 nbias pbias ncas pcas en 0 basref_core",
+    ] + enable_driver("vddc")
     if divider:
         lines += ["Vddf vddf 0 dc 1.8",
                   f"xfb vddf 0 top fb {PINS} vtap {TAP_PINS} 0 basref_fb",

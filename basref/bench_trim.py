@@ -10,7 +10,8 @@ from .bench_model import (BenchError, NOISE_CLOAD, PINS, TAP_PINS, corner_condit
                           exact_tap_code, noise_run, predict, straddles, tap_straddles,
                           why_codes_differ)
 from .ngspice import NgSpice, SpiceError
-from .simtester import CTAP_F, LOADS_A, TEMPS_C, VBG_V, VDDS_V, SimulatedTester, grid, open_die
+from .simtester import (CTAP_F, LOADS_A, TEMPS_C, VBG_V, VDDS_V, SimulatedTester, enable_driver,
+                        grid, open_die, pin_sources)
 from .trim import MID_CODE, TAP_TARGET_V, TARGET_V, TrimError, exact_code, trim, trim_tap
 
 UNTRIMMED_TEMPS_C = (-40.0, 125.0)
@@ -128,16 +129,16 @@ def run(spice, header, macro, corner_vdd, corner_temp, vbg, noise=False, out=sys
 
 def transistor_noise(spice, header, macro, vbg, vdd, temp):
     """Output noise of the whole die over the noise band, as the noise bench runs it."""
-    pins = [f"V{pin}{i} {pin}{i} 0 dc {vdd if (MID_CODE >> i) & 1 else 0.0}"
-            for pin in ("trim", "taptrim") for i in range(6)]
     spice.load(["* basref trim bench: the die's output noise"] + header + macro + [
         f"Vdd vdd 0 dc {vdd}",
         f"Vbg vbg_src 0 dc {vbg} ac 1",
         f"Rbg vbg_src vbg {model.RBG_OHM}",
-        f"Xdut vdd 0 vbg vout {PINS} vtap {TAP_PINS} vdd basref",
+        f"Xdut vdd 0 vbg vout {PINS} vtap {TAP_PINS} en basref",
         f"Ctap vtap 0 {CTAP_F}",
         f"Cl vout 0 {NOISE_CLOAD}",
-    ] + pins + [".end"])
+        f"Vcode code 0 dc {MID_CODE}",
+    ] + pin_sources("t", "trim", "code", "vdd") + pin_sources("tt", "taptrim", "code", "vdd")
+        + enable_driver("vdd") + [".end"])
     spice.command(f"option temp={temp}")
     spice.op()
     freq, density, _ = noise_run(spice, "vout", "vbg")

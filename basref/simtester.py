@@ -16,6 +16,7 @@ ANCHOR_VDD_V    = 1.62     # the nodesets' state: plain iterations reach every c
 ANCHOR_TEMP_C   = -40.0    # from the cold, low-supply state, but not from 27 C or 125 C
 ANCHOR_BETA     = 0.5      # fb / vout at code 32
 ANCHOR_LOAD_OHM = 300e3    # the string's DC load on vout
+DRIVER_OHM      = 1e3      # the chip's logic output (benches/stimulus.inc)
 
 VDDS_V   = (1.62, 1.80, 1.98)
 TEMPS_C  = tuple(range(-40, 126, 15)) + (27,)   # 15 C steps from -40 to 125 C, and 27 C
@@ -28,10 +29,19 @@ def grid():
 
 
 def pin_sources(name, pins, code_node, supply):
-    """Six B sources that drive `pins`0..5 with the bits of the voltage on
-    `code_node`, at the level of `supply`, as logic on that supply would."""
-    return [f"B{name}{i} {pins}{i} 0 v = v({supply}) * (floor(v({code_node}) / {2 ** i} + 0.01)"
-            f" - 2 * floor(v({code_node}) / {2 ** (i + 1)} + 0.01))" for i in range(6)]
+    """Six pins, `pins`0..5, driven with the bits of the voltage on `code_node` as
+    logic on `supply` drives them: a CMOS level through the driver's resistance."""
+    lines = []
+    for i in range(6):
+        lines += [f"B{name}{i} {pins}{i}_driver 0 v = v({supply}) * (floor(v({code_node}) / {2 ** i}"
+                  f" + 0.01) - 2 * floor(v({code_node}) / {2 ** (i + 1)} + 0.01))",
+                  f"R{name}{i} {pins}{i}_driver {pins}{i} {DRIVER_OHM:g}"]
+    return lines
+
+
+def enable_driver(supply):
+    """The en pin held high by logic on `supply`, through the driver's resistance."""
+    return [f"Ren {supply} en {DRIVER_OHM:g}"]
 
 
 class SimulatedTester(Tester):
@@ -49,9 +59,10 @@ class SimulatedTester(Tester):
             f"Ctap vtap 0 {CTAP_F}",
             "Vcode code 0 dc 32",
             "Vtapcode tapcode 0 dc 32",
-        ] + pin_sources("t", "trim", "code", "vdd") + pin_sources("tt", "taptrim", "tapcode", "vdd") + [
+        ] + pin_sources("t", "trim", "code", "vdd") + pin_sources("tt", "taptrim", "tapcode", "vdd")
+        deck += enable_driver("vdd") + [
             "Xdut vdd 0 vbg vout " + " ".join(f"trim{i}" for i in range(6)) + " vtap "
-            + " ".join(f"taptrim{i}" for i in range(6)) + " vdd basref",
+            + " ".join(f"taptrim{i}" for i in range(6)) + " en basref",
         ]
 
         # The bias and core's running state at 1.62 V and -40 C, by gmin stepping from
@@ -142,23 +153,24 @@ def _sweep_range(name, values):
 def anchor_deck(header_lines, macro_lines, vbg):
     """The die's bias and core with a fixed feedback fixture, at the anchor state."""
     return ["* basref anchor: bias and core with a feedback fixture"] + header_lines + macro_lines + [
-        ".subckt basref_anchor vdd vss vbg vout",
-        "xbias vdd vss vdd enb nbias pbias ncas pcas basref_bias",
-        "xcore vdd vss vbg fb vout nbias pbias ncas pcas vdd enb basref_core",
+        ".subckt basref_anchor vdd vss vbg vout en",
+        "xbias vdd vss en enb nbias pbias ncas pcas basref_bias",
+        "xcore vdd vss vbg fb vout nbias pbias ncas pcas en enb basref_core",
         f"Efix fb vss vout vss {ANCHOR_BETA}",
         f"Rstring vout vss {ANCHOR_LOAD_OHM}",
         ".ends basref_anchor",
         f"Vdd vdd 0 dc {ANCHOR_VDD_V}",
         f"Vbg vbg_src 0 dc {vbg}",
         f"Rbg vbg_src vbg {RBG_OHM}",
-        "Xdut vdd 0 vbg vout basref_anchor",
+    ] + enable_driver("vdd") + [
+        "Xdut vdd 0 vbg vout en basref_anchor",
         ".end",
     ]
 
 
 # Nodes that the bench drives, and the divider's string and trees, which converge
 # from anywhere, take no nodeset.
-_DRIVEN = re.compile(r"vdd|vbg_src|vbg|code|tapcode|(tap)?trim\d|xdut\.xfb\..*")
+_DRIVEN = re.compile(r"vdd|vbg_src|vbg|code|tapcode|en|((tap)?trim\d)(_driver)?|xdut\.xfb\..*")
 
 
 def nodesets(state):

@@ -26,9 +26,11 @@ Ctap vtap 0 2p
 Il vout 0 dc {iload}
 
 * en sequence
-* A CMOS level on the supply, as the chip's sequencer drives it, with 10 ns edges.
+* A CMOS level on the supply with 10 ns edges, through the driver's resistance,
+* as the chip's sequencer drives it.
 Venl enl 0 pwl(0 0 20u 0 20.01u 1 170u 1 170.01u 0 171u 0 171.01u 1 321u 1 321.01u 0)
-Ben enp 0 v = v(vdd) * v(enl) * {wake}
+Ben enp_driver 0 v = v(vdd) * v(enl) * {wake}
+Renp enp_driver enp {rdrv}
 Vwake wake 0 dc {wake}
 
 .control

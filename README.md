@@ -230,7 +230,9 @@ switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
 - `cells/`: one block a file (hand-written ngspice subcircuits; basref_fb.spice is
   written by tools/gen_fb.py, and the reasons for its sizes are in the design notes).
 - `layout/basref_core.py`: the core's layout, drawn with klayout.db.
-- `benches/`: plain ngspice decks with the shared stimulus; `basref/`: the trim procedure of both outputs (product code), the simulated tester
+- `benches/`: plain ngspice decks with the shared stimulus, which drives the trim,
+  tap trim and en pins as the chip's logic does (a CMOS level on vdd through 1 kOhm);
+  `basref/`: the trim procedure of both outputs (product code), the simulated tester
   (one die in one libngspice instance, started from nodesets at its own cold,
   low-supply state, reading each temperature's supply and load conditions in one DC
   sweep), the model (basref/model.py) and the command benches trim, model_fit, steps,
