@@ -6,15 +6,13 @@ import os
 import sys
 
 from . import kit, model
-from .bench_model import (BenchError, NOISE_CLOAD, PINS, TAP_PINS, corner_conditions, die_label,
-                          exact_tap_code, noise_run, predict, straddles, tap_straddles,
-                          why_codes_differ)
+from .bench_model import (UNTRIMMED_TEMPS_C, BenchError, NOISE_CLOAD, PINS, TAP_PINS,
+                          corner_conditions, die_label, exact_tap_code, noise_run, predict,
+                          straddles, tap_straddles, why_codes_differ)
 from .ngspice import NgSpice, SpiceError
 from .simtester import (CTAP_F, LOADS_A, TEMPS_C, VBG_V, VDDS_V, SimulatedTester, enable_driver,
                         grid, open_die, pin_sources)
 from .trim import MID_CODE, TAP_TARGET_V, TARGET_V, TrimError, exact_code, trim, trim_tap
-
-UNTRIMMED_TEMPS_C = (-40.0, 125.0)
 
 
 def trim_die(tester, say):
