@@ -14,14 +14,20 @@ R1 to R11 are the findings on the plan, S1 is a second review's case on the
 trim, R12 to R14 are the findings on the first cut, R15 to R19 are the
 findings on the plan for the 0.9 V tap and the drawn macro, R20 to R22 are
 the findings on the plan for supply rejection at 100 kHz, and R23 is the finding
-on the plan for power-down. A finding is high
+on the plan for power-down. R24 to R31 are the findings of a review of the
+supply-rejection and power-down work and of the plan for the drawn macro. R25,
+R27 and R29 are built and listed below. R24, R26, R28, R30 and R31 come with the
+parts they guard (the fix of the overshoot, the drawn bias, divider and top), and
+signoff/pending lists each until then. A finding is high
 when a binding row is void or broken or a wrong part can ship, medium when a
 budget or a check would misjudge the design, and low when only the project's
 files are affected. "Latest" is the sign-off run on the extracted core with
 the output stage compensated through the cascode and the power-down switches
 (``signoff run signoff/basref.toml`` of 2026-12-26 on the sources of the commit
 that brought R23, four corners, 30 fixed-seed dies) unless a cell names another
-run.
+run. R25, R27 and R29 give the sign-off run on b107a1a (the merged trim bench and
+the pins' drivers, SIGNOFF PASS), whose worst figures on the other rows equal
+that run's to the printed digits except where R25 states a shift.
 The findings are listed in the following table.
 
 .. list-table::
@@ -262,6 +268,37 @@ The findings are listed in the following table.
        125 C); en_settle <= 30.9 us and tap_en_settle <= 45.5 us (ss, -40 C),
        en_glitch <= 26.3 us and tap_en_glitch <= 38.1 us (ss, -40 C); the
        fault caught by pd_current at 545.8 nA
+   * - R25: the digital pins were driven by ideal sources, so no bench saw a
+       driver's resistance or its coupling into the divider and the switches
+     - low
+     - each trim, tap trim and en pin is a CMOS level on vdd through 1 kOhm
+       (the kit's 2x logic buffer: 0.73 kOhm down, 2.1 kOhm up at tt) in
+       benches/stimulus.inc, the simulated tester and the model's block
+       decks; the power-down bench's en keeps 10 ns edges through it
+     - every row; en_settle and en_glitch for the edges
+     - every row's worst as before to the printed digits but en_glitch 26.08
+       us (was 26.31) and tap_en_glitch 38.08 us (38.11), ss, -40 C, and
+       trim_steps -0.048% (-0.061%); trimmed errors within 20.4 uV of the
+       ideal drive (ss, die 23)
+   * - R27: each die was trimmed on its transistors twice (trim and model
+       benches on the same 90 dies: 1893 of 3969 s of simulation)
+     - medium
+     - one command bench, trim (basref/bench_trim.py): the production trim
+       and the 78 conditions once, then the model fitted from the same die's
+       blocks in the same ngspice session; model_agreement reads
+       trim.trim_delta_mv, and model_code, tap_model_agreement and
+       model_tap_code read trim.*
+     - model_agreement, model_code, tap_model_agreement, model_tap_code; the
+       CI time on each landing
+     - 23 dies at ss print every figure equal to the two benches apart; the
+       trim and model runs took 1157 CPU-s merged against 2135 apart (design
+       notes, benches and trim); model_agreement -0.041..+0.039 mV
+   * - R29: the lock's renamed row needs its bench in the same change
+     - high
+     - the copy of the locked limits and the merged trim bench land together
+       in one commit (61091fb), alone, before any circuit change
+     - signoff's lock check; model_agreement
+     - lock check passed; model_agreement met on 90 dies
 
 S1 was found on the trim's arithmetic. A code scales the die's own output by
 (1.200 V + (k - 32) x 1.5 mV) / 1.200 V, so the fixed-step formula set a die

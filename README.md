@@ -38,32 +38,29 @@ Every row runs on the extracted core (basref_core drawn in layout/basref_core.py
 DRC clean and LVS matched, capacitance extracted by Magic), with the bias block and
 the divider at schematic level (they are not drawn yet, so signoff reports each row as
 met "on the schematic"). The column "now" comes from `signoff run
-signoff/basref.toml` of 2026-12-26 on the sources of this README (the macro with its
-power-down switches and the en pin), verdict SIGNOFF PASS, in 1240 s for its rows
-and 105 s for its faults on 8 cores; a fresh clone's CI (`bash .ci/run`) on commit
-7946138 gave every worst figure to the printed digits and took 1552 s in all (rows
-1369 s, faults 105 s). The column "before" is the CI run of the same day on a fresh clone of commit d7d0672, before
-power-down (1348 s for the rows, 178 s for the faults). "Worst" is over every
-condition the row names and the four corners (the three of the specification and the
-project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
-samples are the fixed-seed mismatch dies 1-30. The kit draws each device's mismatch
-in instance order, and the switches are new instances in the bias block and the
-core, so a die number now draws other mismatch than before: the rows over dies
-(trimmed and untrimmed error, pm_mismatch, the steps, the model's and the tap's)
-moved within their spread, not by the change of circuit. The rows without mismatch
-show what the switches do (the last table of this section).
+signoff/basref.toml` of 2026-12-26 on the sources of commit b107a1a (each die trimmed
+once by the merged trim bench, and the logic pins driven through 1 kOhm), verdict
+SIGNOFF PASS, in 511 s for its rows and 29 s for its faults on 8 cores. The column
+"before" is the same command on a fresh clone of commit 2839ba7 on the same machine
+and day (507 s for the rows, 54 s for the faults); its lock check failed because the
+locked row model_agreement had been renamed, and every row and fault passed. Its
+figures equal those of the CI run on 7946138 to the printed digits. "Worst" is over
+every condition the row names and the four corners (the three of the specification
+and the project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and
+capacitors low); samples are the fixed-seed mismatch dies 1-30. No device was added,
+so each die draws the same mismatch as before.
 
 | row (the specification, section 2) | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| trimmed_error, trim.error_mv | -5..+5 mV | -1.97 mV (range -1.97..+1.54) | -1.80 mV (range -1.80..+1.59) | ss_1v62_m40, die 4 | met |
-| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | +8.20 mV (range -6.74..+8.20) | -11.15 mV (range -11.15..+10.41) | ss_1v62_m40, -40 C, die 23 | met |
+| trimmed_error, trim.error_mv | -5..+5 mV | -1.80 mV (range -1.80..+1.59) | -1.80 mV (range -1.80..+1.59) | ss_1v62_m40, die 4 | met |
+| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | -11.15 mV (range -11.15..+10.41) | -11.15 mV (range -11.15..+10.41) | ss_1v62_m40, -40 C, die 23 | met |
 | pm_mismatch, loop.pm_deg | >= 45 deg | 81.1 deg | 81.1 deg | ss, 125 C, 500 pF, 0 uA, die 5 | met |
-| open_loop_gain, loop.a0_db | >= 70 dB | 98.6 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 150 pF, 100 uA | met |
+| open_loop_gain, loop.a0_db | >= 70 dB | 98.6 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 50 pF, 100 uA | met |
 | phase_margin, loop.pm_deg | >= 50 deg | 79.0 deg | 79.0 deg | ss_1v62_m40_rclow, 125 C, 500 pF, 0 uA | met |
 | load_step_settling, step.settle_us | <= 20 us | 0.71 us | 0.71 us | ss, 27 C | met |
-| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 61.5 dB | 61.5 dB | ss_1v62_m40_rclow, -40 C, 500 pF, 100 uA | met |
+| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 61.5 dB | 61.5 dB | ss_1v62_m40_rclow, -40 C, 50 pF, 100 uA | met |
 | quiescent_power, power.pq_uw | <= 270 uW | 129.4 uW | 129.4 uW | tt | met |
-| model_agreement, model.trim_delta_mv | -1..+1 mV | -0.044 mV (range -0.044..+0.038) | -0.041 mV (range -0.041..+0.039) | ss_1v62_m40, die 5 | met |
+| model_agreement, trim.trim_delta_mv (model.trim_delta_mv before) | -1..+1 mV | -0.041 mV (range -0.041..+0.039) | -0.041 mV (range -0.041..+0.039) | ss_1v62_m40, die 5 | met |
 | psrr_100khz (stretch) | >= 30 dB | 35.3 dB | 35.3 dB | tt, 125 C, 500 pF, 0 uA | met |
 | output_noise (stretch) | <= 100 uVrms | 88.9 uVrms | 88.9 uVrms | ss, 500 pF, 0 uA | met |
 
@@ -72,85 +69,105 @@ The project's own rows (signoff/basref.toml) come from the same two runs.
 | row | limit | before | now, worst | result |
 |---|---|---|---|---|
 | trim_typical (nominal die, tt) | -5..+5 mV | -0.38 mV | -0.38 mV | met |
-| gain_margin (where the loop's phase is past -180 deg; 500 pF, 0 and 100 uA, now at 125 C alone) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | met |
+| gain_margin (where the loop's phase is past -180 deg; 500 pF, 0 and 100 uA, 125 C) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | met |
 | gain_margin_all_loads (as phase_margin) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | met |
 | step_settling_50p (the load step at 50 pF; every corner) | <= 20 us | 1.91 us (ss, -40 C) | 1.91 us (ss, -40 C) | met |
 | step_ringing (each swing of the ring after the step, to the one before; 50 and 500 pF) | <= 0.6 | 0.46 (ss, -40 C, 50 pF) | 0.46 (ss, -40 C, 50 pF) | met |
-| startup (10 us and 1 ms ramps; every corner) | <= 100 us | 28.5 us (ss) | 28.6 us (ss) | met |
+| startup (10 us and 1 ms ramps; every corner) | <= 100 us | 28.6 us (ss) | 28.6 us (ss) | met |
 | brownout (recovery after 20 us at 0.8 V, from the running state; every corner) | <= 100 us | 24.1 us (ss) | 24.1 us (ss) | met |
 | startup_dead (operating point from the dead state is the running macro; every corner) | 1 | 1 at every corner | 1 at every corner | met |
-| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | -0.06% | met |
+| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.06% | -0.05% | met |
 | trim_spans (spans of 8+, nominal, tt) | +-3% | +0.02% | +0.02% | met |
-| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | -1.93% | +2.16% (die 29) | met |
-| trim_spans_mismatch (30 dies, tt) | +-3% | +0.97% | -1.38% (die 23) | met |
+| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +2.16% (die 29) | +2.16% (die 29) | met |
+| trim_spans_mismatch (30 dies, tt) | +-3% | -1.38% (die 23) | -1.38% (die 23) | met |
 | end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | -0.019 mV | met |
 | headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 83.4 mV | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
-| model_code (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | -1 on one die (tt, die 19), 0 on the other 89 | -1 on one die (tt, die 10), 0 on the other 89 | met |
-| divider_ratio (mid-code ratio from the model's fit, nominal die, every corner) | +-500 ppm | +14.2..+42.5 ppm (ss) | +14.1..+42.5 ppm (ss) | met |
+| model_code, trim.code_diff (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | -1 on one die (tt, die 10), 0 on the other 89 | -1 on one die (tt, die 10), 0 on the other 89 | met |
+| divider_ratio (mid-code ratio from the model's fit, model_fit, nominal die, every corner) | +-500 ppm | +14.1..+42.5 ppm (ss) | +14.1..+42.5 ppm (ss) | met |
 | loop/step/psrr/power/noise/startup/brownout/powerdown vout_v | 1.10-1.30 V | 1.1997-1.2000 V | 1.1997-1.2000 V | met |
 
-The power-down rows (own, signoff/basref.toml; benches/powerdown.sp) are new in the
-run "now". The supply current is averaged over 100-150 us with en low from the start
-(wake = 0, its own run at the default tolerances); the other figures come from one
-transient with en low, then high at 20 us, a 1 us low pulse at 170 us and en low
+The power-down rows (own, signoff/basref.toml; benches/powerdown.sp) come from the
+same two runs. The supply current is averaged over 100-150 us with en low from the
+start (wake = 0, its own run at the default tolerances); the other figures come from
+one transient with en low, then high at 20 us, a 1 us low pulse at 170 us and en low
 again at 321 us.
 
-| row | limit | now, worst | where | result |
-|---|---|---|---|---|
-| pd_current (supply current, en low, tt, 27 C) | <= 100 nA | 1.00 nA | tt, 27 C | met |
-| pd_current_corners (every corner, -40/27/125 C) | <= 1 uA | 12.8 nA | ff_1v98_125, 125 C | met |
-| pd_outputs (\|VOUT\| and \|vtap\| 100 us after en falls; 500 pF, no load) | <= 10 mV | 0.052 mV | ff_1v98_125 (VOUT; vtap 0.0005 mV) | met |
-| en_settle (en rising to VOUT within 5 mV; 50 and 500 pF) | <= 100 us | 30.9 us | ss_1v62_m40, 50 pF | met |
-| tap_en_settle (the same for vtap within 1 mV) | <= 100 us | 45.5 us | ss_1v62_m40, 500 pF | met |
-| en_glitch (after a 1 us low pulse, VOUT within 5 mV; 500 pF) | <= 100 us | 26.3 us | ss_1v62_m40 | met |
-| tap_en_glitch (the same for vtap within 1 mV) | <= 100 us | 38.1 us | ss_1v62_m40 | met |
+| row | limit | before | now, worst | where (now) | result |
+|---|---|---|---|---|---|
+| pd_current (supply current, en low, tt, 27 C) | <= 100 nA | 1.00 nA | 1.00 nA | tt, 27 C | met |
+| pd_current_corners (every corner, -40/27/125 C) | <= 1 uA | 12.8 nA | 12.8 nA | ff_1v98_125, 125 C | met |
+| pd_outputs (\|VOUT\| and \|vtap\| 100 us after en falls; 500 pF, no load) | <= 10 mV | 0.052 mV | 0.052 mV | ff_1v98_125 (VOUT; vtap 0.0005 mV) | met |
+| en_settle (en rising to VOUT within 5 mV; 50 and 500 pF) | <= 100 us | 30.9 us | 30.9 us | ss_1v62_m40, 50 pF | met |
+| tap_en_settle (the same for vtap within 1 mV) | <= 100 us | 45.5 us | 45.5 us | ss_1v62_m40, 500 pF | met |
+| en_glitch (after a 1 us low pulse, VOUT within 5 mV; 500 pF) | <= 100 us | 26.3 us | 26.1 us | ss_1v62_m40 | met |
+| tap_en_glitch (the same for vtap within 1 mV) | <= 100 us | 38.1 us | 38.1 us | ss_1v62_m40 | met |
+
+No row yet reads the peak of VOUT after a wake. The same transient rerun with its
+nodes written out shows VOUT at 1.62 V and vtap at 1.21 V for about 10 us after the
+1 us pulse at ss_1v62_m40 and ss_1v62_m40_rclow with 50 pF, as before the pins'
+drivers (design review, R28). signoff/pending lists it until its fix and the peak
+rows land.
 
 The 0.9 V tap's rows (signoff/basref.toml) come from the same two runs.
 
 | row | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | -1.04 mV (range -1.04..+0.99) | -1.24 mV (range -1.24..+0.84) | ss_1v62_m40, die 30 | met |
+| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | -1.24 mV (range -1.24..+0.84) | -1.24 mV (range -1.24..+0.84) | ss_1v62_m40, die 30 | met |
 | tap_trim_typical (nominal die, tt) | -3.75..+3.75 mV | -0.27 mV (range -0.27..-0.05) | -0.27 mV (range -0.27..-0.05) | tt | met |
-| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | -1.19 mV (range -1.19..+1.14) | +0.86 mV (range -0.74..+0.86) | tt_1v80_27, die 2 | met |
+| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | +0.86 mV (range -0.74..+0.86) | +0.86 mV (range -0.74..+0.86) | tt_1v80_27, die 2 | met |
 | tap_steps (63 tap steps, basref_fb alone, nominal, tt) | 0.5 mV +-15% | -0.02% | -0.02% | tt | met |
 | tap_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | -0.02% | tt | met |
-| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.18% | -1.16% | die 16 | met |
-| tap_spans_mismatch (30 dies, tt) | +-3% | -0.47% | -0.49% | die 23 | met |
+| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.16% | -1.16% | die 16 | met |
+| tap_spans_mismatch (30 dies, tt) | +-3% | -0.49% | -0.49% | die 23 | met |
 | tap_end_code_drift (tap codes 0, 63 vs 32; every corner) | +-0.3 mV | -0.002 mV | -0.002 mV | ss_1v62_m40 | met |
-| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 41.9 us | 41.8 us | ss_1v62_m40 | met |
+| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 41.8 us | 41.8 us | ss_1v62_m40 | met |
 | tap_brownout (the same after the brown-out) | <= 100 us | 35.7 us | 35.7 us | ss_1v62_m40 | met |
 | tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 67.1 uVrms | 67.1 uVrms | ss, 500 pF, 0 uA | met |
-| tap_model_agreement (30 dies, three corners) | -0.75..+0.75 mV | +0.028 mV (range -0.016..+0.028) | +0.030 mV (range -0.014..+0.030) | ss_1v62_m40, die 30 | met |
-| model_tap_code (the model's own tap code at the transistors' main code) | -1..+1 codes | 0 on all 90 dies | 0 on all 90 dies | all | met |
+| tap_model_agreement, trim.tap_delta_mv (30 dies, three corners) | -0.75..+0.75 mV | +0.030 mV (range -0.014..+0.030) | +0.030 mV (range -0.014..+0.030) | ss_1v62_m40, die 30 | met |
+| model_tap_code, trim.tap_code_diff (the model's own tap code at the transistors' main code) | -1..+1 codes | 0 on all 90 dies | 0 on all 90 dies | all | met |
 
 vtap's source resistance, read in the noise bench as 1 A of AC into vtap at 10 Hz, is
 at most 125.8 kOhm (ss_1v62_m40, -40 C).
 
-The switches that are off while running move nothing that a row can see. On the
-rows without mismatch (before / now, the same two runs; nominal die):
+The trim bench (basref/bench_trim.py) trims each die once on its transistors and
+reads it over the 78 conditions, then fits the model from the same die's blocks in
+the same ngspice session; before, a model bench trimmed the same 90 dies again. On
+23 dies at ss_1v62_m40 the merged bench prints every figure of the two benches apart
+unchanged. The simulation time of each bench, summed over its runs' folders, was as
+follows in the two runs.
 
-| figure | before | now |
-|---|---|---|
-| trimmed error, nominal die, tt (trim_typical) | -0.3766..-0.1160 mV | -0.3767..-0.1158 mV |
-| tap trimmed error, nominal die, tt (tap_trim_typical) | -0.2745..-0.0512 mV | -0.2747..-0.0522 mV |
-| trim steps, nominal die (trim_steps) | -0.048..+0.028% | -0.061..+0.028% |
-| phase margin, worst (phase_margin) | 79.03 deg | 79.01 deg |
-| gain margin, worst (gain_margin_all_loads) | 14.55 dB | 14.55 dB |
-| PSRR at 100 kHz, worst | 35.32 dB | 35.31 dB |
-| output noise, ss, 500 pF | 88.93 uVrms | 88.93 uVrms |
-| quiescent power, tt | 129.43 uW | 129.43 uW |
-| start-up, worst | 28.50 us (ss) | 28.63 us (ss) |
-| divider_ratio, worst | +42.52 ppm (ss) | +42.45 ppm (ss) |
+| bench | runs before | before (s) | runs now | now (s) |
+|---|---|---|---|---|
+| trim (now with the model's fit) | 91 | 827 | 91 | 1378 |
+| model (now in trim) | 90 | 1066 | - | - |
+| loop | 348 | 833 | 348 | 1121 |
+| steps | 31 | 597 | 31 | 625 |
+| step | 24 | 167 | 24 | 294 |
+| the other ten | 185 | 480 | 185 | 592 |
+| all | 769 | 3969 | 679 | 4010 |
 
-Faults (signoff's faults check, the run "now", each caught): the start-up removed
-(startup at 150 us), two tree levels swapped (trim_steps at -200%), a sign slip in
-the trim (its pytest cases fail), one unit of the divider's bottom string drawn at
-twice its length (divider_ratio at +3798..+3847 ppm, where the trim would hide it),
-the fine section's nodes wired to the tap's tree in reverse in the divider's
-generator (tap_steps at -200%), Rz drawn ten times long in the schematic and the
-core's layout together (gain_margin at 1.86 dB, ss, 125 C, 500 pF, 100 uA; 8 of 8
-values under 10 dB) and, new, the start-up's pull-up left on vdd with no switch to
-cut it in power-down (pd_current at 545.8 nA, tt, 27 C). The faults check took 105 s.
+The other benches ran 20-75% longer in the second run with the same iterations, so
+the machine's speed varied between the two, and the rows' wall time (507 and 511 s)
+did not show the saving. Run alone and one after the other on the same sources, the
+trim and model benches took 2135 CPU-s (282 s on 8 cores) and the merged trim bench
+1157 CPU-s (155 s) (design notes, benches and trim).
+
+The logic pins are driven as the chip's logic drives them, a CMOS level on vdd
+through 1 kOhm with 10 ns edges on en in the power-down bench. Every row's worst
+figure is as before to the printed digits but en_glitch (26.31 to 26.08 us),
+tap_en_glitch (38.11 to 38.08 us) and trim_steps (-0.061 to -0.048%), and the
+transistors' trimmed errors moved by at most 20.4 uV (ss, die 23), within the
+solver's tolerance.
+
+Faults (signoff's faults check, the run "now", each caught as before): the start-up
+removed (startup at 150 us), two tree levels swapped (trim_steps at -200%), a sign
+slip in the trim (its pytest cases fail), one unit of the divider's bottom string
+drawn at twice its length (divider_ratio at +3798..+3847 ppm, where the trim would
+hide it), the fine section's nodes wired to the tap's tree in reverse in the
+divider's generator (tap_steps at -200%), Rz drawn ten times long in the schematic
+and the core's layout together (gain_margin at 1.86 dB, ss, 125 C, 500 pF, 100 uA;
+8 of 8 values under 10 dB) and the start-up's pull-up left on vdd with no switch to
+cut it in power-down (pd_current at 545.8 nA, tt, 27 C). The faults check took 29 s.
 
 The drawn core alone (`signoff run signoff/basref_core.toml`, SIGNOFF PASS, same day):
 27 838 um2 (282.9 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in

@@ -430,6 +430,50 @@ holds, as the following table shows.
   KLU) took 1411 s for its rows and 197 s for its faults, 11 134 s of simulation:
   loop 3322 s, model 2765 s, trim 1972 s, steps 1509 s, the rest 1566 s.
 
+- **Each die was trimmed on its transistors twice** (design review, R27). The trim
+  bench and the model bench each ran the production trim and the 78-condition DC
+  sweep on the same 90 dies. In `signoff run signoff/basref.toml` on a fresh clone
+  of 2839ba7 (2026-12-26, this 8-core machine; its lock check failed on the renamed
+  locked row, and every row and fault passed), the model bench took 1066 s and the
+  trim bench 827 s of 3969 s of simulation, and the rows 507 s of wall time. Fix: one
+  command bench, trim (basref/bench_trim.py), trims each die once and reads it over
+  the 78 conditions, then removes the tester's circuit, fits the model from the
+  same die's blocks apart (basref/bench_model.py) in the same ngspice session, and
+  prints both benches' figures and their differences. The fit reads no reading of
+  the tester. Checked on 23 dies at ss_1v62_m40 (`signoff sim ... trim --samples
+  23`, before the pins' drivers): every figure printed equal to the two benches
+  apart, codes, errors, deltas and the model's own figures alike. Apart, the two
+  benches took 2135 CPU-s (282 s of wall time on 8 cores, 181 runs); merged, 1157
+  CPU-s (155 s, 91 runs), from `signoff sim signoff/basref.toml trim model` on
+  2839ba7 and `signoff sim signoff/basref.toml trim` on b107a1a, one after the
+  other. The sign-off run on b107a1a (SIGNOFF PASS) took 511 s for its rows and
+  4010 s of simulation: trim 1378 s, loop 1121 s, steps 625 s, step 294 s, the rest
+  592 s. Its other benches ran 20-75% longer than in the run before with the same
+  iterations (the step deck at ss, 50 pF, -40 C: 4202 iterations and 1636 time
+  points in both, 8.0 against 6.4 s when rerun alone), so the machine's speed
+  varied between the two runs and the rows' wall time did not show the saving.
+  Each run's time here is its run folder's span of file times, summed by bench.
+
+- **The digital pins were driven by ideal sources** (design review, R25). The
+  trim, tap trim and en pins came from E and B sources with no output resistance.
+  Fix: each is a CMOS level on vdd through 1 kOhm, in benches/stimulus.inc, the
+  simulated tester (and its anchor deck) and the model's block decks, and the
+  power-down bench's en keeps its 10 ns edges through the same resistance. The
+  kit's inverter inv_1 reads 1.46 kOhm pulling down (nfet_01v8, 0.65/0.15 um) and
+  4.29 kOhm pulling up (pfet_01v8_hvt, 1/0.15 um) with 50 mV across, at tt, 27 C
+  (scratch deck), so the 2x buffer's two of each give 0.73 and 2.1 kOhm. Shift, the
+  sign-off run on b107a1a against the one on 2839ba7: the rows' worst figures are
+  equal to the printed digits except en_glitch 26.31 to 26.08 us, en_settle 30.875
+  to 30.887 us, tap_en_glitch 38.11 to 38.08 us, trim_steps' least step -0.061 to
+  -0.048% and tap_trimmed_error's least -1.2394 to -1.2395 mV, and the least and
+  typical start-up and wake times of the datasheet moved by up to 0.2 us (start-up
+  at 10 us, 17.3 to 17.4 us; wake to vtap, typical 36.9 to 37.0 us). The transistors'
+  trimmed errors moved by at most 20.4 uV (ss, die 23, the first point of the first
+  sweep; every other point within 2 uV), inside the solver's tolerance, and every
+  code stayed. The power-down transients at the four corners and 50 and 500 pF
+  peak where they did before, to 0.1 mV (the decks rerun with their nodes written
+  out).
+
 ## Model (basref/model.py, basref/bench_model.py)
 
 - **The model put one die of the 100-die set at +7.6 mV trimmed** (tt, die 76:
