@@ -49,10 +49,10 @@ def blocks_deck(header, macro, divider):
     lines += header + macro + [
         "Vddc vddc 0 dc 1.8",
         "Vbg vbg 0 dc 0.6 ac 0",
-        "xbias vddc 0 en enb nbias pbias ncas pcas basref_bias" if not divider else
-        "xbias vddc 0 en 0 nbias pbias ncas pcas basref_bias",
-        "xcore vddc 0 vbg inn vout nbias pbias ncas pcas en enb basref_core" if not divider else
-        "xcore vddc 0 0 0 0 nbias pbias ncas pcas en 0 basref_core",
+        "xbias vddc 0 vbg en enb rdy nbias pbias ncas pcas basref_bias" if not divider else
+        "xbias vddc 0 vbg en 0 rdy nbias pbias ncas pcas basref_bias",
+        "xcore vddc 0 vbg inn vout nbias pbias ncas pcas rdy enb basref_core" if not divider else
+        "xcore vddc 0 0 0 0 nbias pbias ncas pcas rdy 0 basref_core",
     ] + enable_driver("vddc")
     if divider:
         lines += ["Vddf vddf 0 dc 1.8",

@@ -154,8 +154,8 @@ def anchor_deck(header_lines, macro_lines, vbg):
     """The die's bias and core with a fixed feedback fixture, at the anchor state."""
     return ["* basref anchor: bias and core with a feedback fixture"] + header_lines + macro_lines + [
         ".subckt basref_anchor vdd vss vbg vout en",
-        "xbias vdd vss en enb nbias pbias ncas pcas basref_bias",
-        "xcore vdd vss vbg fb vout nbias pbias ncas pcas en enb basref_core",
+        "xbias vdd vss vbg en enb rdy nbias pbias ncas pcas basref_bias",
+        "xcore vdd vss vbg fb vout nbias pbias ncas pcas rdy enb basref_core",
         f"Efix fb vss vout vss {ANCHOR_BETA}",
         f"Rstring vout vss {ANCHOR_LOAD_OHM}",
         ".ends basref_anchor",

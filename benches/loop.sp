@@ -13,8 +13,8 @@ basref loop: loop gain by Tian's probe between fb and inn (the specification, ro
 .options noopiter gminfactor=3 klu keepopinfo
 
 * macro, loop broken between fb and inn
-xbias vdd 0 en enb nbias pbias ncas pcas basref_bias
-xcore vdd 0 vbg inn vout nbias pbias ncas pcas en enb basref_core
+xbias vdd 0 vbg en enb rdy nbias pbias ncas pcas basref_bias
+xcore vdd 0 vbg inn vout nbias pbias ncas pcas rdy enb basref_core
 xfb vdd 0 vout fb trim0 trim1 trim2 trim3 trim4 trim5
 + vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 enb basref_fb
 

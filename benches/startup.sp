@@ -1,4 +1,4 @@
-basref startup: the macro starts itself (own row startup; design review, R7)
+basref startup: the macro starts itself (own rows startup, startup_peak; design review, R7, R31)
 * =============================================================================
 * startup.sp: start-up from the dead state and from supply ramps
 * =============================================================================
@@ -6,9 +6,12 @@ basref startup: the macro starts itself (own row startup; design review, R7)
 * stays within 5 mV of its value at the end of the window, 150 us after the
 * event, and tap_settle_us, the same for vtap within 1 mV at its 2 pF. A case
 * that settles outside 1.2 V +- 50 mV (0.9 V +- 40 mV at vtap) prints the whole
-* window, 150 us, which fails the row. The operating point from the dead state
-* has no time: it prints dead_start, 1 when the macro runs there. The trim pins
-* follow the supply (stimulus).
+* window, 150 us, which fails the row. Each ramp also prints the highest VOUT and
+* vtap over its transient (peak_v, tap_peak_v). The operating point from the dead
+* state has no time: it prints dead_start, 1 when the macro runs there. The trim
+* pins follow the supply (stimulus). The settling rows keep the default load, 500
+* pF; the peak rows set 50 and 500 pF (design review, R31).
+.param cload=500p
 .include ../cells/basref.spice
 .include stimulus.inc
 * KLU solves in two thirds of Sparse's time.
@@ -16,7 +19,7 @@ basref startup: the macro starts itself (own row startup; design review, R7)
 
 Xdut vdd 0 vbg vout trim0 trim1 trim2 trim3 trim4 trim5
 + vtap taptrim0 taptrim1 taptrim2 taptrim3 taptrim4 taptrim5 en basref
-Cl vout 0 500p
+Cl vout 0 {cload}
 Ctap vtap 0 2p
 
 * dead state
@@ -27,6 +30,7 @@ Ctap vtap 0 2p
 + v(xdut.xcore.vg)={vdd}
 
 .control
+save vout vtap vdd xdut.xcore.vg
 let win = 150u
 let tol = 5m
 let taptol = 1m
@@ -66,10 +70,14 @@ end
 if abs(tf - 0.9) gt 40m
   let t2 = win * 1e6
 end
-echo "* case 2: 10 us ramp settled to $&vf V, vtap to $&tf V"
+let peak = vecmax(v(vout))
+let tpeak = vecmax(v(vtap))
+echo "* case 2: 10 us ramp settled to $&vf V, vtap to $&tf V, peaks $&peak V, $&tpeak V"
 echo "settle_us = $&s2"
 echo "tap_settle_us = $&t2"
 echo "vout_v = $&vf"
+echo "peak_v = $&peak"
+echo "tap_peak_v = $&tpeak"
 
 * case 3, 1 ms supply ramp from 0 V
 * Its displacement current is too small to start a beta multiplier that has no
@@ -94,9 +102,13 @@ end
 if abs(tf - 0.9) gt 40m
   let t3 = win * 1e6
 end
-echo "* case 3: 1 ms ramp settled to $&vf V, vtap to $&tf V"
+let peak = vecmax(v(vout))
+let tpeak = vecmax(v(vtap))
+echo "* case 3: 1 ms ramp settled to $&vf V, vtap to $&tf V, peaks $&peak V, $&tpeak V"
 echo "settle_us = $&s3"
 echo "tap_settle_us = $&t3"
 echo "vout_v = $&vf"
+echo "peak_v = $&peak"
+echo "tap_peak_v = $&tpeak"
 .endc
 .end

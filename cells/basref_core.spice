@@ -4,7 +4,7 @@
 .include basref_ota.spice
 .include basref_out.spice
 
-.subckt basref_core vdd vss inp inn vout nbias pbias ncas pcas en enb
+.subckt basref_core vdd vss inp inn vout nbias pbias ncas pcas rdy enb
 XOTA vdd vss inp inn vg fo nbias pbias ncas pcas basref_ota
-XOUT vdd vss vg fo vout nbias en enb basref_out
+XOUT vdd vss vg fo vout nbias rdy enb basref_out
 .ends basref_core

@@ -1,7 +1,7 @@
 * =============================================================================
 * basref_out.spice: class-A output stage, Miller compensation through the cascode
 * =============================================================================
-.subckt basref_out vdd vss vg fo vout nbias en enb
+.subckt basref_out vdd vss vg fo vout nbias rdy enb
 
 * output device
 XM6  vout vg    vdd  vdd sky130_fd_pr__pfet_01v8     W=150 L=0.5 ad=21.75 as=26.1 pd=152.9 ps=183.48  $ W/L=300: both edges of vg's range (design review, R6)
@@ -21,10 +21,14 @@ XRZ  cz   fo    vss      sky130_fd_pr__res_high_po   w=1.41 l=12.3      $ 3.1 kO
 * Q = Cc sqrt(gm6 (Rz + 1/gm_cas) / (CL C1)), highest at 50 pF.
 XCX  vg   vdd                    sky130_fd_pr__cap_mim_m3_1  w=15 l=98  $ 3 pF: C1 0.6 -> 3.6 pF, Q / 2.4; to vdd, so vg keeps the supply
 
-* power-down
-* en low: vg to vdd turns M6 off, and vout goes to vss, so the loads see 0 V. The
-* sink is off through nbias (bias block). Off while running, both only leak.
-XSVG vg   en    vdd  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 3.6 pF to vdd in ~0.1 us; off, pA into vg, which the OTA returns
+* power-down and release
+* rdy low (en low, the bias not yet running, or the supply below its monitor's
+* threshold; bias block): vg to vdd turns M6 off. en low also takes vout to vss, so
+* the loads see 0 V; the sink is off through nbias. M6 is released from vdd only
+* once the OTA is biased and the supply can hold the loop, so the OTA slews vg down
+* as at power-on and VOUT can't overshoot (design review, R28). Off while running,
+* both switches only leak.
+XSVG vg   rdy   vdd  vdd sky130_fd_pr__pfet_01v8     W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ holds vg against Cc's pull through the cascode while vout is pulled down; off, pA into vg
 XSVO vout enb   vss  vss sky130_fd_pr__nfet_01v8     W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ a few kOhm on: 500 pF to 10 mV well inside 100 us; off, pA like a load
 
 .ends basref_out

@@ -359,9 +359,9 @@ def plates_fed(canvas, bus_x, plate_x, island, top, bottom):
 # Floorplan
 # -----------------------------------------------------------------------------
 TRACK_STEP = 0.8
-BUSES = ["en", "enb", "inp", "inn", "nbias", "ncas", "xota_ncf", "pcas", "pbias", "xota_ts", "xota_fo",
+BUSES = ["rdy", "enb", "inp", "inn", "nbias", "ncas", "xota_ncf", "pcas", "pbias", "xota_ts", "xota_fo",
          "xota_fd", "xota_md", "vg", "vss", "vdd", "vout"]
-PORTS = ["vdd", "vss", "inp", "inn", "vout", "nbias", "pbias", "ncas", "pcas", "en", "enb"]
+PORTS = ["vdd", "vss", "inp", "inn", "vout", "nbias", "pbias", "ncas", "pcas", "rdy", "enb"]
 
 
 def tracks_from(nets, y_first, step):
@@ -419,10 +419,10 @@ def build():
                    ["pcas"] * 4)
     mirror = Row(c, casc_d_p.x1 + 1.0, y, 16, 6,
                  ["xota_pd", "vdd", "xota_po", "vdd", "xota_pd"], ["xota_md"] * 4)
-    switch_g = Row(c, mirror.x1 + 1.5, y, 0.5, 0.42, ["vg", "vdd"], ["en"])
+    switch_g = Row(c, mirror.x1 + 1.5, y, 0.5, 2, ["vg", "vdd"], ["rdy"])
     band_a = Band(c, [out, tail, casc_o_p, casc_d_p, mirror, switch_g], "nsdm", "vdd",
                   well=True).draw(lvt=[[casc_o_p, casc_d_p, mirror]])
-    a_gate_tracks = tracks_from(["vg", "pbias", "pcas", "xota_md", "en"],
+    a_gate_tracks = tracks_from(["vg", "pbias", "pcas", "xota_md", "rdy"],
                                 band_a.outer[3] + clear + 0.18, TRACK_STEP)
 
     # buses
