@@ -180,7 +180,84 @@ def test_template_keys_are_the_filled_ones():
     keys = set(datasheet.re.findall(r"@[A-Z_]+@", datasheet.TEMPLATE.read_text()))
     assert keys == {"@GENERATED@", "@RUN@", "@SAMPLES@", "@TODAY@", "@ELECTRICAL@",
                     "@TAP_ELECTRICAL@", "@PD_ELECTRICAL@", "@TAP_LOAD@", "@WHERE@", "@TAP_TRIM@", "@MODEL@",
-                    "@CURVES@", "@LAYOUT@", "@PENDING@"}
+                    "@CURVES@", "@PD_CURVES@", "@LAYOUT@", "@PENDING@"}
+
+
+def test_power_down_section_holds_its_curves_and_rows():
+    text = datasheet.TEMPLATE.read_text()
+    section = text[text.index("2.3 Power-down"):text.index("2.4 Where the extremes are")]
+    for item in ("@PD_ELECTRICAL@", "@PD_CURVES@", ".. figure:: wake.png", ".. figure:: supply-dip.png",
+                 "rdy", "1.35 V", "1.40 V"):
+        assert item in section
+    assert section.index("@PD_CURVES@") < section.index(".. figure:: wake.png")
+
+
+# -----------------------------------------------------------------------------
+# Power-down rows and the wake and supply-dip curves
+# -----------------------------------------------------------------------------
+PEAK_ROWS = ("wake_peak", "tap_wake_peak", "startup_peak", "tap_startup_peak", "brownout_peak",
+             "tap_brownout_peak", "dip_peak", "tap_dip_peak")
+
+
+def test_power_down_table_has_the_peak_and_dip_rows():
+    entries = {row: (limit, digits) for _, row, _, limit, digits in datasheet.PD_ELECTRICAL}
+    for row in PEAK_ROWS:
+        assert entries[row] == ("<= 0.945 V" if row.startswith("tap_") else "<= 1.26 V", 3)
+    assert entries["dip_settle"] == entries["tap_dip_settle"] == ("<= 100 us", 1)
+    glitch = [e for e in datasheet.PD_ELECTRICAL if e[1] == "en_glitch"][0]
+    assert "0.2, 1 and 10 us" in glitch[2] and "50/500 pF" in glitch[2]
+
+
+def test_peak_rows_read_to_the_millivolt():
+    rows = {"dip_peak": [("tt_1v80_27 cload=50p", 1.20044, "V"), ("ff_1v98_125 cload=500p", 1.21512, "V"),
+                         ("ss_1v62_m40 cload=50p", 1.19978, "V")]}
+    entry = [e for e in datasheet.PD_ELECTRICAL if e[1] == "dip_peak"]
+    line = [r for r in datasheet.electrical_table(rows, entry).splitlines() if r.startswith("Peak VOUT")][0]
+    assert line.split()[-7:] == ["1.200", "1.200", "1.215", "V", "<=", "1.26", "V"]
+    where = datasheet.where_table(rows, entry)
+    assert "ss_1v62_m40 cload=50p" in where and "ff_1v98_125 cload=500p" in where
+
+
+def curve_records(events):
+    return [{"corner": corner, "vdd_v": 1.8, "temp_c": 27, "cload_f": 5e-11, "iload_a": 0.0,
+             "event": event, "peak_v": 1.2012 + n * 1e-3, "settle_us": 27.61, "vout_v": 1.1998,
+             "tap_peak_v": 0.90561, "tap_settle_us": 37.01, "vtap_v": 0.89984}
+            for corner in datasheet.CORNERS for n, event in enumerate(events)]
+
+
+def curves_data():
+    data = {key: [{"corner": "tt_1v80_27"}] for key in ("loop_gain", "psrr", "load_step", "noise")}
+    data["wake"] = curve_records(("long power-down", "1 us pulse"))
+    data["supply_dip"] = curve_records(("dip to 0 V", "dip to 1.2 V"))
+    return data
+
+
+def test_power_down_curves_table():
+    lines = [" ".join(line.split()) for line in datasheet.pd_curves_table(curves_data()).splitlines()]
+    assert "ss_1v62_m40 50 pF 1 us pulse 1.202 27.6 0.906 37.0" in lines
+    assert "ff_1v98_125 50 pF dip to 0 V 1.201 27.6 0.906 37.0" in lines
+    assert len([line for line in lines if line.startswith(datasheet.CORNERS)]) == 12
+
+
+def test_power_down_curves_without_a_figure_fail():
+    data = curves_data()
+    del data["supply_dip"][3]["tap_settle_us"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pd_curves_table(data)
+
+
+@pytest.mark.parametrize("key", ["wake", "supply_dip", "noise"])
+def test_curves_file_without_a_curve_fails(tmp_path, key):
+    path = tmp_path / "curves.json"
+    data = curves_data()
+    path.write_text(datasheet.json.dumps(data))
+    assert datasheet.load_curves(path)["wake"] == data["wake"]
+    data[key] = []
+    path.write_text(datasheet.json.dumps(data))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_curves(path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_curves(tmp_path / "none.json")
 
 
 # -----------------------------------------------------------------------------

@@ -35,6 +35,15 @@ COLOURS = {"tt_1v80_27": "#1f5fa8", "ss_1v62_m40": "#c0392b", "ff_1v98_125": "#2
 PNG_LIMIT = 200_000
 SOURCE = "extracted core, nominal die, trim code 32, make curves (tools/curves.py)"
 
+# Wakes and dips: name, the event's start, the edge its time is read from (s).
+# The times are the decks' own (benches/curves/wake.sp and dip.sp).
+WAKE_EVENTS = (("long power-down", 0.0, 20.01e-6), ("1 us pulse", 170e-6, 171.01e-6))
+DIP_EVENTS = (("dip to 0 V", 20e-6, 27e-6), ("dip to 1.2 V", 180e-6, 187e-6))
+WINDOW = 150e-6
+PEAK_LIMIT_V = 1.26
+TAP_PEAK_LIMIT_V = 0.945
+MONITOR_V = 1.38
+
 # Lines of an ngspice log that void the run's vectors.
 BAD_OUTPUT = ("error", "fatal", "aborted", "singular matrix", "timestep too small",
               "no convergence", "transient op", "could not find", "no such", "not found",
@@ -67,6 +76,7 @@ class Run:
 def plan():
     # The transients take longest, so they start first.
     runs = [Run("load-step", corner, cload) for cload in (500e-12, 50e-12) for corner in CORNERS]
+    runs += [Run(deck, corner, 50e-12) for deck in ("wake", "dip") for corner in CORNERS]
     for corner in CORNERS:
         runs += [Run("loop-gain", corner, 50e-12, 0.0), Run("loop-gain", corner, 500e-12, 100e-6)]
     for deck in ("psrr", "noise-density"):
@@ -219,18 +229,45 @@ def step_figures(t, vout):
     return {"vout_v": before, "settle_us": settle * 1e6, "dip_mv": (before - float(np.min(vout))) * 1e3}
 
 
+def settling(t, v, edge, end, tolerance, nominal, band):
+    """Time after `edge` until v stays within `tolerance` of its value at `end`; the
+    whole window when that value lies outside nominal +- band."""
+    final = float(np.interp(end, t, v))
+    outside = (t >= edge) & (t <= end) & (np.abs(v - final) > tolerance)
+    settle = max(0.0, float(np.max(t[outside])) - edge) if outside.any() else 0.0
+    if abs(final - nominal) > band:
+        settle = WINDOW
+    return final, settle
+
+
+def event_figures(t, vout, vtap, start, edge):
+    """Peaks from the event's start to its window's end, 149 us after `edge`, and the
+    times back within 5 mV (VOUT) and 1 mV (vtap), as the powerdown and dip benches."""
+    end = edge + WINDOW - 1e-6
+    if t[0] > start or t[-1] < end:
+        raise CurveError(f"the transient ({t[0]:g} to {t[-1]:g} s) misses the window "
+                         f"{start:g} to {end:g} s")
+    event = (t >= start) & (t <= end)
+    final, settle = settling(t, vout, edge, end, 5e-3, 1.2, 50e-3)
+    tap_final, tap_settle = settling(t, vtap, edge, end, 1e-3, 0.9, 40e-3)
+    return {"peak_v": float(np.max(vout[event])), "settle_us": settle * 1e6, "vout_v": final,
+            "tap_peak_v": float(np.max(vtap[event])), "tap_settle_us": tap_settle * 1e6,
+            "vtap_v": tap_final}
+
+
 # -----------------------------------------------------------------------------
 # Plots
 # -----------------------------------------------------------------------------
-def new_figure(rows=1, heights=None):
+def new_figure(rows=1, heights=None, columns=1, height=4.0):
+    """One column of axes, or a grid of them when columns > 1; each column shares its x."""
     plt.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7,
                          "lines.linewidth": 1.2})
-    figure, axes = plt.subplots(rows, 1, figsize=(6.5, 4.0), dpi=100, sharex=True, squeeze=False,
-                                gridspec_kw={"height_ratios": heights or [1] * rows})
-    for axis in axes[:, 0]:
+    figure, axes = plt.subplots(rows, columns, figsize=(6.5, height), dpi=100, sharex="col",
+                                squeeze=False, gridspec_kw={"height_ratios": heights or [1] * rows})
+    for axis in axes.flat:
         axis.grid(True, which="major", color="#c8c8c8", linewidth=0.6)
         axis.grid(True, which="minor", color="#e6e6e6", linewidth=0.4)
-    return figure, axes[:, 0]
+    return figure, (axes[:, 0] if columns == 1 else axes)
 
 
 def save(figure, title, analysis, path):
@@ -354,6 +391,73 @@ def plot_noise(runs, folders):
     return results, (figure, title, ".noise", DOC / "noise-density.png")
 
 
+def plot_events(runs, folders, data, stimulus, events, xlim, xlabel):
+    """Each event's column: the stimulus, VOUT and vtap against the time from its edge."""
+    figure, axes = new_figure(3, heights=[1, 2.4, 2.4], columns=len(events), height=5.6)
+    results = []
+    for run in runs:
+        t, vout, vtap, drive = read_vectors(folders[run] / data, ["time", "vout_v", "vtap_v",
+                                                                 f"{stimulus}_v"])
+        colour = COLOURS[run.corner]
+        for column, (event, start, edge) in enumerate(events):
+            figures = event_figures(t, vout, vtap, start, edge)
+            results.append(conditions(run) | {"event": event} | figures)
+            top, middle, bottom = axes[:, column]
+            shown = (t >= edge + xlim[0] * 1e-6) & (t <= edge + xlim[1] * 1e-6)
+            x = (t[shown] - edge) * 1e6
+            top.plot(x, drive[shown], color=colour, linewidth=0.9)
+            middle.plot(x, vout[shown], color=colour,
+                        label=f"{run.corner}: {figures['peak_v']:.3f} V, {figures['settle_us']:.1f} us")
+            bottom.plot(x, vtap[shown], color=colour,
+                        label=f"{run.corner}: {figures['tap_peak_v']:.3f} V, "
+                              f"{figures['tap_settle_us']:.1f} us")
+            # dots: back within the band for good
+            for axis, settle, final in ((middle, figures["settle_us"], figures["vout_v"]),
+                                        (bottom, figures["tap_settle_us"], figures["vtap_v"])):
+                axis.plot(settle, final, "o", color=colour, markersize=3.5)
+
+    for column, (event, _, _) in enumerate(events):
+        top, middle, bottom = axes[:, column]
+        top.set_title(event)
+        for axis in axes[:, column]:
+            axis.axvline(0, color="black", linewidth=0.7)
+        middle.axhline(PEAK_LIMIT_V, color="black", linewidth=0.8, linestyle="--",
+                       label=f"peak limit {PEAK_LIMIT_V:.2f} V")
+        bottom.axhline(TAP_PEAK_LIMIT_V, color="black", linewidth=0.8, linestyle="--",
+                       label=f"peak limit {TAP_PEAK_LIMIT_V:.3f} V")
+        top.set_ylim(-0.1, 2.2)
+        middle.set_ylim(-0.05, 1.4)
+        bottom.set_ylim(-0.04, 1.05)
+        middle.legend(loc="lower right", fontsize=6, title="peak, back within 5 mV",
+                      title_fontsize=6)
+        bottom.legend(loc="lower right", fontsize=6, title="peak, back within 1 mV",
+                      title_fontsize=6)
+        bottom.set_xlim(*xlim)
+        bottom.set_xlabel(xlabel)
+    axes[0, 0].set_ylabel(f"{stimulus} (V)")
+    axes[1, 0].set_ylabel("VOUT (V)")
+    axes[2, 0].set_ylabel("vtap (V)")
+    return results, figure, axes
+
+
+def plot_wake(runs, folders):
+    results, figure, axes = plot_events(runs, folders, "wake.dat", "en", WAKE_EVENTS, (-5, 70),
+                                        "time from en rising (us)")
+    title = "basref wake by en at 50 pF (dots: back within 5 mV and 1 mV)"
+    return results, (figure, title, ".tran", DOC / "wake.png")
+
+
+def plot_dip(runs, folders):
+    results, figure, axes = plot_events(runs, folders, "dip.dat", "vdd", DIP_EVENTS, (-10, 70),
+                                        "time from the supply's return (us)")
+    for axis in axes[0]:
+        axis.axhline(MONITOR_V, color="black", linewidth=0.7, linestyle=":")
+    axes[0, 0].text(68, MONITOR_V - 0.1, f"monitor {MONITOR_V:.2f} V",
+                    ha="right", va="top", fontsize=6)
+    title = "basref supply dips held 5 us, 1 us edges, 50 pF (dots: back within 5 mV and 1 mV)"
+    return results, (figure, title, ".tran", DOC / "supply-dip.png")
+
+
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
@@ -361,8 +465,9 @@ def report(name, rows, keys):
     print(f"{name}:")
     for row in rows:
         load = f"{row['cload_f'] * 1e12:g} pF, {row['iload_a'] * 1e6:g} uA"
+        event = f"{row['event']:<16} " if "event" in row else ""
         values = "  ".join(f"{key} {row[key]:9.4g}" for key in keys)
-        print(f"  {row['corner']:<12} {load:<16} {values}")
+        print(f"  {row['corner']:<12} {load:<16} {event}{values}")
 
 
 def main():
@@ -389,7 +494,8 @@ def main():
         figures = []
         for key, deck, plot in (("loop_gain", "loop-gain", plot_loop), ("psrr", "psrr", plot_psrr),
                                 ("load_step", "load-step", plot_step),
-                                ("noise", "noise-density", plot_noise)):
+                                ("noise", "noise-density", plot_noise),
+                                ("wake", "wake", plot_wake), ("supply_dip", "dip", plot_dip)):
             results[key], figure = plot([run for run in runs if run.deck == deck], folders)
             figures.append(figure)
         for figure in figures:
@@ -403,6 +509,8 @@ def main():
     report("psrr", results["psrr"], ("psrr_100hz_db", "psrr_100khz_db"))
     report("load step", results["load_step"], ("settle_us", "dip_mv", "vout_v"))
     report("noise", results["noise"], ("vn_uvrms", "density_1khz_nv"))
+    for name, key in (("wake", "wake"), ("supply dip", "supply_dip")):
+        report(name, results[key], ("peak_v", "settle_us", "tap_peak_v", "tap_settle_us"))
     print(f"curves: figures in {out / 'curves.json'}")
     return 0
 

@@ -286,8 +286,18 @@ PD_ELECTRICAL = [
     ("VOUT and vtap, en low", "pd_outputs", "100 us after en falls, 500 pF, no load", "<= 10 mV", 3),
     ("Wake to VOUT within 5 mV", "en_settle", "from en rising after a long power-down, 50/500 pF", "<= 100 us", 1),
     ("Wake to vtap within 1 mV", "tap_en_settle", "as wake to VOUT, vtap at 2 pF", "<= 100 us", 1),
-    ("Wake after a 1 us low pulse, VOUT", "en_glitch", "from en rising, 500 pF", "<= 100 us", 1),
-    ("Wake after a 1 us low pulse, vtap", "tap_en_glitch", "from en rising, 2 pF", "<= 100 us", 1),
+    ("Wake after a low pulse, VOUT", "en_glitch", "from en rising after low pulses of 0.2, 1 and 10 us, 50/500 pF", "<= 100 us", 1),
+    ("Wake after a low pulse, vtap", "tap_en_glitch", "as wake after a low pulse, vtap at 2 pF", "<= 100 us", 1),
+    ("Peak VOUT at a wake", "wake_peak", "long power-down and low pulses of 0.2, 1 and 10 us, 50/500 pF", "<= 1.26 V", 3),
+    ("Peak vtap at a wake", "tap_wake_peak", "as peak VOUT at a wake", "<= 0.945 V", 3),
+    ("Peak VOUT at start-up", "startup_peak", "10 us and 1 ms supply ramps from 0 V, 50/500 pF", "<= 1.26 V", 3),
+    ("Peak vtap at start-up", "tap_startup_peak", "as peak VOUT at start-up", "<= 0.945 V", 3),
+    ("Peak VOUT after a brown-out", "brownout_peak", "0.8 V for 20 us, 50/500 pF", "<= 1.26 V", 3),
+    ("Peak vtap after a brown-out", "tap_brownout_peak", "as peak VOUT after a brown-out", "<= 0.945 V", 3),
+    ("Peak VOUT after a supply dip", "dip_peak", "to 0, 1.0 and 1.2 V for 1 and 5 us, 1 us edges, 50/500 pF", "<= 1.26 V", 3),
+    ("Peak vtap after a supply dip", "tap_dip_peak", "as peak VOUT after a supply dip", "<= 0.945 V", 3),
+    ("Recovery to 5 mV after a supply dip", "dip_settle", "as peak VOUT after a supply dip, from the supply's return", "<= 100 us", 1),
+    ("Recovery of vtap to 1 mV after a supply dip", "tap_dip_settle", "as recovery after a supply dip, vtap at 2 pF", "<= 100 us", 1),
 ]
 
 
@@ -498,11 +508,14 @@ def save(fig, path):
 # -----------------------------------------------------------------------------
 # Curves, layout and open items
 # -----------------------------------------------------------------------------
+CURVE_KEYS = ("loop_gain", "psrr", "load_step", "noise", "wake", "supply_dip")
+
+
 def load_curves(path):
     if not path.is_file():
         raise DatasheetError(f"missing {path}: make curves writes it")
     data = json.loads(path.read_text())
-    for key in ("loop_gain", "psrr", "load_step", "noise"):
+    for key in CURVE_KEYS:
         if not data.get(key):
             raise DatasheetError(f"{path} has no {key} records")
     return data
@@ -529,6 +542,21 @@ def curves_tables(data):
                          "Settling (us)", "Noise at 1 kHz (nV/rtHz)", "Noise (uVrms)"), other)
             + "\n\nThe load step at the lightest load:\n\n"
             + rst_table(("Corner", "Load", "Step dip (mV)", "Settling (us)"), light))
+
+
+def pd_curves_table(data):
+    """Each wake's and dip's peaks and times back, from the wake and supply-dip curves."""
+    out = []
+    for key in ("wake", "supply_dip"):
+        for r in data[key]:
+            try:
+                out.append((r["corner"], f"{r['cload_f'] * 1e12:.0f} pF", r["event"],
+                            f"{r['peak_v']:.3f}", f"{r['settle_us']:.1f}",
+                            f"{r['tap_peak_v']:.3f}", f"{r['tap_settle_us']:.1f}"))
+            except KeyError as e:
+                raise DatasheetError(f"a {key} record of the curves lacks {e}") from None
+    return rst_table(("Corner", "Load", "Event", "VOUT peak (V)", "To 5 mV (us)", "vtap peak (V)",
+                      "To 1 mV (us)"), out)
 
 
 def layout_text(core_report, gds):
@@ -643,6 +671,7 @@ def main():
             "@MODEL@": model_table(model, untrimmed, trims, tap_trims, rows,
                                    {c: nominal_model_noise(report, c) for c in CORNERS}),
             "@CURVES@": curves_tables(curves),
+            "@PD_CURVES@": pd_curves_table(curves),
             "@LAYOUT@": layout,
             "@PENDING@": pending_list(ROOT / "signoff" / "pending"),
         }
