@@ -78,11 +78,16 @@ def test_run_folder_names_read_as_places():
 def test_startup_cases_keep_their_order(tmp_path):
     startup = (CASES / "startup_run.log").read_text()
     slow = startup.replace("settle_us = 7.075", "settle_us = 21.1")
-    report = report_with(tmp_path, "startup", {"tt_1v80_27": startup, "ss_1v62_m40": slow})
+    fifty = startup.replace("settle_us = 7.075", "settle_us = 99.0")
+    report = report_with(tmp_path, "startup", {"tt_1v80_27_cload_500p": startup,
+                                               "ss_1v62_m40_cload_500p": slow,
+                                               "tt_1v80_27_cload_50p": fifty})
     cases = datasheet.startup_cases(report)
-    assert cases["startup (10 us ramp)"] == [("ss_1v62_m40", 21.1, "us"), ("tt_1v80_27", 7.075, "us")]
-    assert cases["startup (1 ms ramp)"] == [("ss_1v62_m40", 0.0, "us"), ("tt_1v80_27", 0.0, "us")]
-    assert cases["tap_settling (1 ms ramp)"][1] == ("tt_1v80_27", 2.5, "us")
+    assert cases["startup (10 us ramp)"] == [("ss_1v62_m40 cload=500p", 21.1, "us"),
+                                             ("tt_1v80_27 cload=500p", 7.075, "us")]
+    assert cases["startup (1 ms ramp)"] == [("ss_1v62_m40 cload=500p", 0.0, "us"),
+                                            ("tt_1v80_27 cload=500p", 0.0, "us")]
+    assert cases["tap_settling (1 ms ramp)"][1] == ("tt_1v80_27 cload=500p", 2.5, "us")
     assert "startup (dead state)" not in cases and "startup (brown-out)" not in cases
 
 
@@ -91,7 +96,8 @@ def test_startup_cases_keep_their_order(tmp_path):
                                   lambda t: t + "settle_us = 3.0\n",
                                   lambda t: t.replace("tap_settle_us = 2.5", "tap_settle_us = nan")])
 def test_short_or_garbled_startup_log_fails(tmp_path, edit):
-    report = report_with(tmp_path, "startup", {"tt_1v80_27": edit((CASES / "startup_run.log").read_text())})
+    report = report_with(tmp_path, "startup",
+                         {"tt_1v80_27_cload_500p": edit((CASES / "startup_run.log").read_text())})
     with pytest.raises(datasheet.DatasheetError):
         datasheet.startup_cases(report)
 
@@ -99,13 +105,19 @@ def test_short_or_garbled_startup_log_fails(tmp_path, edit):
 def test_missing_startup_runs_fail(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.startup_cases(tmp_path)
-    (tmp_path / "spec" / "startup" / "tt_1v80_27").mkdir(parents=True)
+    (tmp_path / "spec" / "startup" / "tt_1v80_27_cload_500p").mkdir(parents=True)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.startup_cases(tmp_path)
+    # the peak rows' 50 pF runs alone are not the settling rows'
+    report = report_with(tmp_path / "fifty", "startup",
+                         {"tt_1v80_27_cload_50p": (CASES / "startup_run.log").read_text()})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.startup_cases(report)
 
 
 def test_startup_logs_must_be_the_values_own(tmp_path):
-    report = report_with(tmp_path, "startup", {"tt_1v80_27": (CASES / "startup_run.log").read_text()})
+    report = report_with(tmp_path, "startup",
+                         {"tt_1v80_27_cload_500p": (CASES / "startup_run.log").read_text()})
     cases = datasheet.startup_cases(report)
     rows = {"startup": [("tt_1v80_27", v, "us") for v in (7.075, 0.0)],
             "tap_settling": [("tt_1v80_27", v, "us") for v in (8.125, 2.5)]}

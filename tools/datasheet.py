@@ -164,11 +164,12 @@ def run_where(name):
     return " ".join([corner] + parts)
 
 
-def run_figures(folder, figure, count):
-    """`count` values of one figure from the run.log of every run in a bench's folder."""
-    runs = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
+def run_figures(folder, figure, count, condition=""):
+    """`count` values of one figure from the run.log of every run in a bench's folder
+    whose name holds `condition` (a key_value part of the name, as cload_500p)."""
+    runs = sorted(p for p in folder.iterdir() if p.is_dir() and condition in p.name) if folder.is_dir() else []
     if not runs:
-        raise DatasheetError(f"no runs in {folder}")
+        raise DatasheetError(f"no runs in {folder}" + (f" with {condition}" if condition else ""))
     values = []
     for run in runs:
         log = run / "run.log"
@@ -185,10 +186,12 @@ def startup_cases(report):
     """Each start-up case's settling by corner, as rows named for their case.
 
     The values' file lists a row's figures without their case, and drops a repeated
-    value, so the cases are read from the startup runs' logs."""
+    value, so the cases are read from the startup runs' logs: the settling rows' own,
+    at 500 pF (the peak rows add runs at 50 pF)."""
     cases = {}
     for figure, row in (("settle_us", "startup"), ("tap_settle_us", "tap_settling")):
-        for where, values in run_figures(report / "spec" / "startup", figure, len(STARTUP_CASES)):
+        for where, values in run_figures(report / "spec" / "startup", figure, len(STARTUP_CASES),
+                                         "cload_500p"):
             for case, value in zip(STARTUP_CASES, values):
                 cases.setdefault(f"{row} ({case})", []).append((where, value, "us"))
     return cases
