@@ -16,9 +16,9 @@ findings on the plan for the 0.9 V tap and the drawn macro, R20 to R22 are
 the findings on the plan for supply rejection at 100 kHz, and R23 is the finding
 on the plan for power-down. R24 to R31 are the findings of a review of the
 supply-rejection and power-down work and of the plan for the drawn macro. R25,
-R27 and R29 are built and listed below. R24, R26, R28, R30 and R31 come with the
-parts they guard (the fix of the overshoot, the drawn bias, divider and top), and
-signoff/pending lists each until then. A finding is high
+R27, R28, R29 and R31 are built and listed below. R24, R26 and R30 come with the
+parts they guard (the drawn bias, divider and top), and signoff/pending lists each
+until then. A finding is high
 when a binding row is void or broken or a wrong part can ship, medium when a
 budget or a check would misjudge the design, and low when only the project's
 files are affected. "Latest" is the sign-off run on the extracted core with
@@ -27,7 +27,8 @@ the output stage compensated through the cascode and the power-down switches
 that brought R23, four corners, 30 fixed-seed dies) unless a cell names another
 run. R25, R27 and R29 give the sign-off run on b107a1a (the merged trim bench and
 the pins' drivers, SIGNOFF PASS), whose worst figures on the other rows equal
-that run's to the printed digits except where R25 states a shift.
+that run's to the printed digits except where R25 states a shift. R28 and R31
+give the sign-off run on a611830 (the release by rdy, SIGNOFF PASS).
 The findings are listed in the following table.
 
 .. list-table::
@@ -293,6 +294,37 @@ The findings are listed in the following table.
      - 23 dies at ss print every figure equal to the two benches apart; the
        trim and model runs took 1157 CPU-s merged against 2135 apart (design
        notes, benches and trim); model_agreement -0.041..+0.039 mV
+   * - R28: a short interruption of the bias sent VOUT toward the supply
+       (after a 0.2 or 1 us low pulse on en at 50 pF, or a supply dip; no row
+       read a peak)
+     - high
+     - M6's gate is released from vdd only by rdy, made in the bias block: en
+       high, the start-up's flag su down (the bias runs) and a supply monitor
+       (vdd x 5/12 against vbg, 1.35-1.40 V, one stage, failing safe while
+       unbiased) good; the hold switch XSVG takes rdy and grew to W 2 um
+       (design notes, power-down)
+     - own rows wake_peak, tap_wake_peak, en_pulse_peak, startup_peak,
+       brownout_peak, dip_peak and their tap rows, dip_settle, tap_dip_settle,
+       en_glitch at 50 and 500 pF over pulses of 0.2, 1 and 10 us; the fault
+       hold_released_by_en (the core's hold wired to en at the top), caught by
+       en_pulse_peak
+     - before (the new benches on accde71's cells): wake 1.925 V (ff, 50 pF,
+       0.2 us pulse), 1.621 V (ss, 50 pF, 1 us), dips 1.979 V (ff, 500 pF, 0 V
+       for 1 us), 1.329 V (ff, 500 pF, 1.2 V for 5 us); now wake_peak 1.2222 V,
+       dip_peak 1.2202 V, startup_peak 1.2209 V, brownout_peak 1.2086 V (all
+       ff, 500 pF), vtap at most 0.9166 V; dip_settle 38.1 us, en_glitch 39.1
+       us (ss, 50 pF); the fault caught at 1.613 V
+   * - R31: one peak row can't span three benches, the start-up and brown-out
+       decks fixed 500 pF, and a fault aimed at every corner and load of the
+       power-down transient runs for minutes
+     - medium
+     - each transient bench prints VOUT's and vtap's peak as figures of its
+       own, each read by its own row; startup and brownout take {cload}
+       (their settling rows set 500 pF, so the start-up fault's reruns don't
+       double); the fault's row en_pulse_peak is one run (ss_1v62_m40, 50 pF)
+     - the rows of R28; the faults check
+     - 64 of 64 rows met; the faults check took 36 s for 8 faults (29 s for 7
+       before)
    * - R29: the lock's renamed row needs its bench in the same change
      - high
      - the copy of the locked limits and the merged trim bench land together

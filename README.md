@@ -38,29 +38,29 @@ Every row runs on the extracted core (basref_core drawn in layout/basref_core.py
 DRC clean and LVS matched, capacitance extracted by Magic), with the bias block and
 the divider at schematic level (they are not drawn yet, so signoff reports each row as
 met "on the schematic"). The column "now" comes from `signoff run
-signoff/basref.toml` of 2026-12-26 on the sources of commit b107a1a (each die trimmed
-once by the merged trim bench, and the logic pins driven through 1 kOhm), verdict
-SIGNOFF PASS, in 511 s for its rows and 29 s for its faults on 8 cores. The column
-"before" is the same command on a fresh clone of commit 2839ba7 on the same machine
-and day (507 s for the rows, 54 s for the faults); its lock check failed because the
-locked row model_agreement had been renamed, and every row and fault passed. Its
-figures equal those of the CI run on 7946138 to the printed digits. "Worst" is over
-every condition the row names and the four corners (the three of the specification
-and the project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and
-capacitors low); samples are the fixed-seed mismatch dies 1-30. No device was added,
-so each die draws the same mismatch as before.
+signoff/basref.toml` of 2026-12-26 on the sources of commit a611830 (M6 released by
+rdy: the bias running and the supply above its monitor), verdict SIGNOFF PASS, in 527
+s for its rows and 36 s for its faults on 8 cores. The column "before" is the run on
+b107a1a (one trim per die, the logic pins driven through 1 kOhm; SIGNOFF PASS, 511 s
+and 29 s), whose figures equal those of the CI run on accde71. "Worst" is over every
+condition the row names and the four corners (the three of the specification and the
+project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
+samples are the fixed-seed mismatch dies 1-30. The supply monitor and the release add
+27 devices to the bias block, which the netlist expands before the core and the
+divider, so every die after them draws another mismatch: the rows over mismatch dies
+moved as a new set of 30 dies a corner moves, and the nominal die's rows did not.
 
 | row (the specification, section 2) | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| trimmed_error, trim.error_mv | -5..+5 mV | -1.80 mV (range -1.80..+1.59) | -1.80 mV (range -1.80..+1.59) | ss_1v62_m40, die 4 | met |
-| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | -11.15 mV (range -11.15..+10.41) | -11.15 mV (range -11.15..+10.41) | ss_1v62_m40, -40 C, die 23 | met |
+| trimmed_error, trim.error_mv | -5..+5 mV | -1.80 mV (range -1.80..+1.59) | -2.35 mV (range -2.35..+1.79) | ss_1v62_m40, die 12 | met |
+| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | -11.15 mV (range -11.15..+10.41) | -13.85 mV (range -13.85..+7.34) | ss_1v62_m40, -40 C, die 13 | met |
 | pm_mismatch, loop.pm_deg | >= 45 deg | 81.1 deg | 81.1 deg | ss, 125 C, 500 pF, 0 uA, die 5 | met |
 | open_loop_gain, loop.a0_db | >= 70 dB | 98.6 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 50 pF, 100 uA | met |
 | phase_margin, loop.pm_deg | >= 50 deg | 79.0 deg | 79.0 deg | ss_1v62_m40_rclow, 125 C, 500 pF, 0 uA | met |
 | load_step_settling, step.settle_us | <= 20 us | 0.71 us | 0.71 us | ss, 27 C | met |
 | psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 61.5 dB | 61.5 dB | ss_1v62_m40_rclow, -40 C, 50 pF, 100 uA | met |
-| quiescent_power, power.pq_uw | <= 270 uW | 129.4 uW | 129.4 uW | tt | met |
-| model_agreement, trim.trim_delta_mv (model.trim_delta_mv before) | -1..+1 mV | -0.041 mV (range -0.041..+0.039) | -0.041 mV (range -0.041..+0.039) | ss_1v62_m40, die 5 | met |
+| quiescent_power, power.pq_uw | <= 270 uW | 129.4 uW | 133.8 uW | tt | met |
+| model_agreement, trim.trim_delta_mv | -1..+1 mV | -0.041 mV (range -0.041..+0.039) | +0.042 mV (range -0.035..+0.042) | ss_1v62_m40, die 12 | met |
 | psrr_100khz (stretch) | >= 30 dB | 35.3 dB | 35.3 dB | tt, 125 C, 500 pF, 0 uA | met |
 | output_noise (stretch) | <= 100 uVrms | 88.9 uVrms | 88.9 uVrms | ss, 500 pF, 0 uA | met |
 
@@ -73,84 +73,131 @@ The project's own rows (signoff/basref.toml) come from the same two runs.
 | gain_margin_all_loads (as phase_margin) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | met |
 | step_settling_50p (the load step at 50 pF; every corner) | <= 20 us | 1.91 us (ss, -40 C) | 1.91 us (ss, -40 C) | met |
 | step_ringing (each swing of the ring after the step, to the one before; 50 and 500 pF) | <= 0.6 | 0.46 (ss, -40 C, 50 pF) | 0.46 (ss, -40 C, 50 pF) | met |
-| startup (10 us and 1 ms ramps; every corner) | <= 100 us | 28.6 us (ss) | 28.6 us (ss) | met |
-| brownout (recovery after 20 us at 0.8 V, from the running state; every corner) | <= 100 us | 24.1 us (ss) | 24.1 us (ss) | met |
+| startup (10 us and 1 ms ramps; every corner; 500 pF) | <= 100 us | 28.6 us (ss) | 27.1 us (ss) | met |
+| brownout (recovery after 20 us at 0.8 V, from the running state; every corner; 500 pF) | <= 100 us | 24.1 us (ss) | 18.5 us (ss) | met |
 | startup_dead (operating point from the dead state is the running macro; every corner) | 1 | 1 at every corner | 1 at every corner | met |
-| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.06% | -0.05% | met |
+| trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | -0.05% | met |
 | trim_spans (spans of 8+, nominal, tt) | +-3% | +0.02% | +0.02% | met |
-| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +2.16% (die 29) | +2.16% (die 29) | met |
-| trim_spans_mismatch (30 dies, tt) | +-3% | -1.38% (die 23) | -1.38% (die 23) | met |
+| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +2.16% (die 29) | -1.98% (die 12) | met |
+| trim_spans_mismatch (30 dies, tt) | +-3% | -1.38% (die 23) | -1.16% (die 13) | met |
 | end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | -0.019 mV | met |
 | headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 83.4 mV | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
-| model_code, trim.code_diff (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | -1 on one die (tt, die 10), 0 on the other 89 | -1 on one die (tt, die 10), 0 on the other 89 | met |
+| model_code, trim.code_diff (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | -1 on one die (tt, die 10), 0 on the other 89 | -1 on one die (ff, die 2), 0 on the other 89 | met |
 | divider_ratio (mid-code ratio from the model's fit, model_fit, nominal die, every corner) | +-500 ppm | +14.1..+42.5 ppm (ss) | +14.1..+42.5 ppm (ss) | met |
 | loop/step/psrr/power/noise/startup/brownout/powerdown vout_v | 1.10-1.30 V | 1.1997-1.2000 V | 1.1997-1.2000 V | met |
 
 The power-down rows (own, signoff/basref.toml; benches/powerdown.sp) come from the
 same two runs. The supply current is averaged over 100-150 us with en low from the
 start (wake = 0, its own run at the default tolerances); the other figures come from
-one transient with en low, then high at 20 us, a 1 us low pulse at 170 us and en low
-again at 321 us.
+one transient with en low, then high at 20 us, low pulses of 0.2, 1 and 10 us 150 us
+apart (before: one 1 us pulse) and en low for good 151 us after the last.
 
 | row | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| pd_current (supply current, en low, tt, 27 C) | <= 100 nA | 1.00 nA | 1.00 nA | tt, 27 C | met |
-| pd_current_corners (every corner, -40/27/125 C) | <= 1 uA | 12.8 nA | 12.8 nA | ff_1v98_125, 125 C | met |
+| pd_current (supply current, en low, tt, 27 C) | <= 100 nA | 1.00 nA | 1.02 nA | tt, 27 C | met |
+| pd_current_corners (every corner, -40/27/125 C) | <= 1 uA | 12.8 nA | 13.0 nA | ff_1v98_125, 125 C | met |
 | pd_outputs (\|VOUT\| and \|vtap\| 100 us after en falls; 500 pF, no load) | <= 10 mV | 0.052 mV | 0.052 mV | ff_1v98_125 (VOUT; vtap 0.0005 mV) | met |
-| en_settle (en rising to VOUT within 5 mV; 50 and 500 pF) | <= 100 us | 30.9 us | 30.9 us | ss_1v62_m40, 50 pF | met |
+| en_settle (en rising to VOUT within 5 mV; 50 and 500 pF) | <= 100 us | 30.9 us | 30.8 us | ss_1v62_m40, 50 pF | met |
 | tap_en_settle (the same for vtap within 1 mV) | <= 100 us | 45.5 us | 45.5 us | ss_1v62_m40, 500 pF | met |
-| en_glitch (after a 1 us low pulse, VOUT within 5 mV; 500 pF) | <= 100 us | 26.3 us | 26.1 us | ss_1v62_m40 | met |
-| tap_en_glitch (the same for vtap within 1 mV) | <= 100 us | 38.1 us | 38.1 us | ss_1v62_m40 | met |
+| en_glitch (after low pulses of 0.2, 1 and 10 us, VOUT within 5 mV; 50 and 500 pF; before: 1 us, 500 pF) | <= 100 us | 26.1 us | 39.1 us | ss_1v62_m40, 50 pF, 0.2 us | met |
+| tap_en_glitch (the same for vtap within 1 mV) | <= 100 us | 38.1 us | 44.7 us | ss_1v62_m40, 500 pF | met |
+| wake_peak (highest VOUT from en's fall to 150 us after it rises: the long wake and the three pulses; 50 and 500 pF) | <= 1.26 V | - | 1.2222 V | ff_1v98_125, 500 pF, long wake | met |
+| tap_wake_peak (the same for vtap) | <= 0.945 V | - | 0.9166 V | ff_1v98_125, 500 pF | met |
+| en_pulse_peak (wake_peak in one run: ss_1v62_m40, 50 pF; the fault's row) | <= 1.26 V | - | 1.2023 V | ss_1v62_m40, 50 pF | met |
+| startup_peak (highest VOUT over the 10 us and 1 ms ramps; 50 and 500 pF) | <= 1.26 V | - | 1.2209 V | ff_1v98_125, 500 pF, 10 us ramp | met |
+| tap_startup_peak | <= 0.945 V | - | 0.9157 V | ff_1v98_125, 500 pF | met |
+| brownout_peak (highest VOUT after 20 us at 0.8 V; 50 and 500 pF) | <= 1.26 V | - | 1.2086 V | ff_1v98_125, 500 pF | met |
+| tap_brownout_peak | <= 0.945 V | - | 0.9065 V | ff_1v98_125, 500 pF | met |
+| dip_peak (benches/dip.sp: dips to 0, 1.0 and 1.2 V held 1 and 5 us, 1 us edges; 50 and 500 pF) | <= 1.26 V | - | 1.2202 V | ff_1v98_125, 500 pF, 0 V for 5 us | met |
+| tap_dip_peak | <= 0.945 V | - | 0.9151 V | ff_1v98_125, 500 pF | met |
+| dip_settle (the supply's return to VOUT within 5 mV) | <= 100 us | - | 38.1 us | ss_1v62_m40, 50 pF | met |
+| tap_dip_settle (vtap within 1 mV) | <= 100 us | - | 44.8 us | ss_1v62_m40, 500 pF | met |
 
-No row yet reads the peak of VOUT after a wake. The same transient rerun with its
-nodes written out shows VOUT at 1.62 V and vtap at 1.21 V for about 10 us after the
-1 us pulse at ss_1v62_m40 and ss_1v62_m40_rclow with 50 pF, as before the pins'
-drivers (design review, R28). signoff/pending lists it until its fix and the peak
-rows land.
+Before the release by rdy no row read a peak. The peaks of each event, the worst over
+the four corners at each load, were as follows: "before" is `signoff sim
+signoff/basref.toml powerdown dip startup brownout` on the cells of accde71 with this
+commit's benches and rows (extracted core, 2026-12-26), "now" the sign-off run on
+a611830. The figures are VOUT's peak (its corner) and vtap's.
+
+| event | load | before | now |
+|---|---|---|---|
+| wake after a long power-down | 50 pF | 1.2213 V (ff); 0.9160 V | 1.2212 V (ff); 0.9159 V |
+| wake after a long power-down | 500 pF | 1.2223 V (ff); 0.9167 V | 1.2222 V (ff); 0.9166 V |
+| wake after a 0.2 us pulse | 50 pF | **1.9254 V (ff); 1.3228 V** | 1.2085 V (ss, rc low); 0.9047 V |
+| wake after a 0.2 us pulse | 500 pF | 1.2095 V (ss, rc low); 0.9071 V | 1.2057 V (ss, rc low); 0.9042 V |
+| wake after a 1 us pulse | 50 pF | **1.6206 V (ss); 1.2138 V** | 1.2087 V (ss, rc low); 0.9047 V |
+| wake after a 1 us pulse | 500 pF | 1.2152 V (ss, rc low); 0.9106 V | 1.2106 V (ss, rc low); 0.9074 V |
+| wake after a 10 us pulse | 50 pF | 1.2194 V (ff); 0.9146 V | 1.2195 V (ff); 0.9146 V |
+| wake after a 10 us pulse | 500 pF | 1.2222 V (ff); 0.9166 V | 1.2219 V (ff); 0.9163 V |
+| dip to 0 V for 1 us | 50 pF | **1.9712 V (ff); 1.4604 V** | 1.2055 V (ff); 0.9042 V |
+| dip to 0 V for 1 us | 500 pF | **1.9794 V (ff); 1.4762 V** | 1.2073 V (ff); 0.9055 V |
+| dip to 0 V for 5 us | 50 pF | **1.2698 V (ff)**; 0.9219 V | 1.2156 V (ff); 0.9117 V |
+| dip to 0 V for 5 us | 500 pF | **1.5554 V (ff); 1.1537 V** | 1.2202 V (ff); 0.9151 V |
+| dip to 1.0 V for 1 us | 50 pF | 1.2226 V (ff); 0.9116 V | 1.2041 V (ff); 0.9005 V |
+| dip to 1.0 V for 1 us | 500 pF | **1.3104 V (ff); 0.9658 V** | 1.2019 V (ff); 0.9015 V |
+| dip to 1.0 V for 5 us | 50 pF | 1.2105 V (ff); 0.9079 V | 1.2036 V (ff); 0.9016 V |
+| dip to 1.0 V for 5 us | 500 pF | 1.2368 V (ff); 0.9148 V | 1.2041 V (ff); 0.9031 V |
+| dip to 1.2 V for 1 us | 50 pF | **1.2654 V (ff)**; 0.9354 V | 1.2052 V (ff); 0.9000 V |
+| dip to 1.2 V for 1 us | 500 pF | **1.2682 V (tt); 0.9482 V** | 1.2038 V (ff); 0.9004 V |
+| dip to 1.2 V for 5 us | 50 pF | **1.3275 V (ff); 0.9690 V** | 1.2052 V (ff); 0.9003 V |
+| dip to 1.2 V for 5 us | 500 pF | **1.3288 V (ff); 0.9940 V** | 1.2038 V (ff); 0.9007 V |
+| start-up, 10 us ramp | 50 pF | 1.2195 V (ff); 0.9146 V | 1.2201 V (ff); 0.9150 V |
+| start-up, 10 us ramp | 500 pF | 1.2203 V (ff); 0.9152 V | 1.2209 V (ff); 0.9157 V |
+| start-up, 1 ms ramp | 50 pF | 1.2024 V (ff); 0.9019 V | 1.2082 V (ff); 0.9043 V |
+| start-up, 1 ms ramp | 500 pF | 1.2024 V (ff); 0.9019 V | 1.2108 V (ss, rc low); 0.9080 V |
+| brown-out, 0.8 V for 20 us | 50 pF | 1.2104 V (ff); 0.9078 V | 1.2082 V (ff); 0.9062 V |
+| brown-out, 0.8 V for 20 us | 500 pF | 1.2119 V (ff); 0.9089 V | 1.2086 V (ff); 0.9065 V |
+
+Bold marks a figure over its row's limit (1.26 V, 0.945 V). Below the monitor's
+threshold (1.35-1.40 V) M6 is now held off, so a dip to 1.0 or 1.2 V takes VOUT down
+by the sink and the load (to about 0.1 V at 50 pF after 5 us) where it used to follow
+the supply, and the macro restarts as at a wake: dip_settle 38.1 us at most. A short
+pulse on en holds M6 off until the bias runs again, up to about 16 us at ss, -40 C,
+so en_glitch rose from 26.1 us (1 us, 500 pF) to 39.1 us (0.2 us, 50 pF). The
+waveforms of every run of the four benches at both loads and four corners, rerun
+from the sign-off run's folders with their nodes written out, rise to their running
+values with no excursion above the peaks given here; after the short pulses at 50 pF
+VOUT rings between 0.3 and 0.9 V for about 3 us at tt and ff as the loop restarts
+from below.
 
 The 0.9 V tap's rows (signoff/basref.toml) come from the same two runs.
 
 | row | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | -1.24 mV (range -1.24..+0.84) | -1.24 mV (range -1.24..+0.84) | ss_1v62_m40, die 30 | met |
+| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | -1.24 mV (range -1.24..+0.84) | -1.55 mV (range -1.55..+1.18) | tt_1v80_27, die 13 | met |
 | tap_trim_typical (nominal die, tt) | -3.75..+3.75 mV | -0.27 mV (range -0.27..-0.05) | -0.27 mV (range -0.27..-0.05) | tt | met |
-| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | +0.86 mV (range -0.74..+0.86) | +0.86 mV (range -0.74..+0.86) | tt_1v80_27, die 2 | met |
+| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | +0.86 mV (range -0.74..+0.86) | +1.06 mV (range -1.05..+1.06) | ff_1v98_125, die 13 | met |
 | tap_steps (63 tap steps, basref_fb alone, nominal, tt) | 0.5 mV +-15% | -0.02% | -0.02% | tt | met |
 | tap_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | -0.02% | tt | met |
-| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.16% | -1.16% | die 16 | met |
-| tap_spans_mismatch (30 dies, tt) | +-3% | -0.49% | -0.49% | die 23 | met |
+| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.16% | +0.97% | die 6 | met |
+| tap_spans_mismatch (30 dies, tt) | +-3% | -0.49% | +0.48% | die 8 | met |
 | tap_end_code_drift (tap codes 0, 63 vs 32; every corner) | +-0.3 mV | -0.002 mV | -0.002 mV | ss_1v62_m40 | met |
-| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 41.8 us | 41.8 us | ss_1v62_m40 | met |
-| tap_brownout (the same after the brown-out) | <= 100 us | 35.7 us | 35.7 us | ss_1v62_m40 | met |
+| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 41.8 us | 42.3 us | ss_1v62_m40 | met |
+| tap_brownout (the same after the brown-out) | <= 100 us | 35.7 us | 35.3 us | ss_1v62_m40 | met |
 | tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 67.1 uVrms | 67.1 uVrms | ss, 500 pF, 0 uA | met |
-| tap_model_agreement, trim.tap_delta_mv (30 dies, three corners) | -0.75..+0.75 mV | +0.030 mV (range -0.014..+0.030) | +0.030 mV (range -0.014..+0.030) | ss_1v62_m40, die 30 | met |
+| tap_model_agreement, trim.tap_delta_mv (30 dies, three corners) | -0.75..+0.75 mV | +0.030 mV (range -0.014..+0.030) | +0.032 mV (range -0.009..+0.032) | ss_1v62_m40, die 12 | met |
 | model_tap_code, trim.tap_code_diff (the model's own tap code at the transistors' main code) | -1..+1 codes | 0 on all 90 dies | 0 on all 90 dies | all | met |
 
 vtap's source resistance, read in the noise bench as 1 A of AC into vtap at 10 Hz, is
 at most 125.8 kOhm (ss_1v62_m40, -40 C).
 
-The trim bench (basref/bench_trim.py) trims each die once on its transistors and
-reads it over the 78 conditions, then fits the model from the same die's blocks in
-the same ngspice session; before, a model bench trimmed the same 90 dies again. On
-23 dies at ss_1v62_m40 the merged bench prints every figure of the two benches apart
-unchanged. The simulation time of each bench, summed over its runs' folders, was as
-follows in the two runs.
+The simulation time of each bench, summed over its runs' folders (each folder's
+span of file times), was as follows in the two runs. The power-down transient is 734
+us long with its three pulses (421 us before), and the dip bench is new.
 
 | bench | runs before | before (s) | runs now | now (s) |
 |---|---|---|---|---|
-| trim (now with the model's fit) | 91 | 827 | 91 | 1378 |
-| model (now in trim) | 90 | 1066 | - | - |
-| loop | 348 | 833 | 348 | 1121 |
-| steps | 31 | 597 | 31 | 625 |
-| step | 24 | 167 | 24 | 294 |
-| the other ten | 185 | 480 | 185 | 592 |
-| all | 769 | 3969 | 679 | 4010 |
+| trim | 91 | 1378 | 91 | 1639 |
+| loop | 348 | 1121 | 348 | 910 |
+| steps | 31 | 625 | 31 | 628 |
+| step | 24 | 294 | 24 | 179 |
+| the other ten (now eleven: powerdown 178 s, dip 160 s, startup and brownout 110 s) | 185 | 592 | 201 | 775 |
+| all | 679 | 4010 | 695 | 4131 |
 
-The other benches ran 20-75% longer in the second run with the same iterations, so
-the machine's speed varied between the two, and the rows' wall time (507 and 511 s)
-did not show the saving. Run alone and one after the other on the same sources, the
-trim and model benches took 2135 CPU-s (282 s on 8 cores) and the merged trim bench
-1157 CPU-s (155 s) (design notes, benches and trim).
+The trim bench's model fit found its operating points from zero by gmin stepping on
+every die once the supply monitor had one stage (design notes, power-down); the
+machine's speed varies between runs by up to a fifth, so the benches' times compare
+only roughly.
 
 The logic pins are driven as the chip's logic drives them, a CMOS level on vdd
 through 1 kOhm with 10 ns edges on en in the power-down bench. Every row's worst
@@ -159,7 +206,10 @@ tap_en_glitch (38.11 to 38.08 us) and trim_steps (-0.061 to -0.048%), and the
 transistors' trimmed errors moved by at most 20.4 uV (ss, die 23), within the
 solver's tolerance.
 
-Faults (signoff's faults check, the run "now", each caught as before): the start-up
+Faults (signoff's faults check, the run "now", each caught as before, and one new):
+M6's hold wired to en at the top instead of rdy (en_pulse_peak at 1.613 V, ss_1v62_m40,
+50 pF, after the 0.2 us pulse; with the hold switch at W 2 um the 1 us pulse no longer
+catches it, 1.2004 V), the start-up
 removed (startup at 150 us), two tree levels swapped (trim_steps at -200%), a sign
 slip in the trim (its pytest cases fail), one unit of the divider's bottom string
 drawn at twice its length (divider_ratio at +3798..+3847 ppm, where the trim would
@@ -167,7 +217,7 @@ hide it), the fine section's nodes wired to the tap's tree in reverse in the
 divider's generator (tap_steps at -200%), Rz drawn ten times long in the schematic
 and the core's layout together (gain_margin at 1.86 dB, ss, 125 C, 500 pF, 100 uA;
 8 of 8 values under 10 dB) and the start-up's pull-up left on vdd with no switch to
-cut it in power-down (pd_current at 545.8 nA, tt, 27 C). The faults check took 29 s.
+cut it in power-down (pd_current at 545.8 nA, tt, 27 C). The faults check took 36 s.
 
 The drawn core alone (`signoff run signoff/basref_core.toml`, SIGNOFF PASS, same day):
 27 838 um2 (282.9 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in
@@ -179,18 +229,22 @@ by LVS. The input pair is a common-centroid quad, ABBA over BAAB in two-finger u
 tied to the pair's common source. The three MIM capacitors (Cc 98 x 98 um, the
 filter's 25 x 98 um, the damping 15 x 98 um) stand in a row beside the buses, the
 filter's resistor lies under them, and Rz beside the input pair. The two power-down
-switches (M6's gate to vdd, VOUT to vss) sit at the ends of their bands, and en and
-enb have their own buses and pins.
+switches (M6's gate to vdd, W 2 um, on rdy; VOUT to vss, on enb) sit at the ends of
+their bands, and rdy and enb have their own buses and pins.
 
 ![basref_core layout](doc/basref_core.png)
 
 The model (basref/model.py) is fitted on each die from its blocks apart, at the same
-corner, and agrees with the transistors within -0.041 mV on the trimmed error and
-+0.030 mV on the tap's trimmed error (model_agreement and tap_model_agreement above).
+corner, and agrees with the transistors within +0.042 mV on the trimmed error and
++0.032 mV on the tap's trimmed error (model_agreement and tap_model_agreement above).
 It predicts vtap as VOUT x r_j(T), with the fine section's ratios read from basref_fb
 alone. Over the 100-die set of `make datasheet` (2026-12-26, extracted core) its
-untrimmed sigma at -40 / 125 C is 4.13 / 3.46 mV at tt, 4.39 / 3.59 mV at ss and
-3.89 / 3.35 mV at ff, equal to the transistors' on the same dies within 0.01 mV. Its
+untrimmed sigma at -40 / 125 C is 4.52 / 3.80 mV at tt, 4.81 / 3.93 mV at ss and
+4.27 / 3.68 mV at ff, equal to the transistors' on the same dies within 0.01 mV
+(before the supply monitor: 4.13 / 3.46, 4.39 / 3.59 and 3.89 / 3.35 mV). The rise
+is the new draw: with the monitor's 27 devices moved, in a scratch copy, to an
+instance after the divider's, `signoff sim signoff/basref.toml untrimmed --corner
+tt_1v80_27 --samples 100 --at temp=-40,125` gives 4.13 / 3.46 mV again. Its
 output noise on the nominal die at 500 pF is 86.7 uVrms at ss against the noise
 bench's 88.9 uVrms (82.6 against 84.8 at tt, 81.1 against 83.2 at ff; the sign-off
 run "now"). The gap is 2.1-2.2 uVrms, because the model's closed-loop gain comes
@@ -234,8 +288,8 @@ switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
 
 | pin | what |
 |---|---|
-| vdd, vss | supply, 1.62-1.98 V |
-| vbg | the chip's bandgap, 0.600 V (the benches give it 50 kOhm of source resistance); drives only a gate |
+| vdd, vss | supply, 1.62-1.98 V; below 1.35-1.40 V (the supply monitor) the output device is held off, and the macro restarts as at a wake when the supply returns |
+| vbg | the chip's bandgap, 0.600 V (the benches give it 50 kOhm of source resistance); drives only gates (the OTA's pair and the supply monitor's) |
 | vout | 1.200 V rail, 50-500 pF, 0-100 uA DC load |
 | trim0..trim5 | CMOS levels on vdd/vss; code = sum trim_i x 2^i, 32 nominal; a step is 1.5 mV at VOUT (it scales with the die's own output) |
 | vtap | 0.900 V tap of the divider, unbuffered: gate loads only, no DC load, up to 2 pF |
@@ -249,7 +303,8 @@ switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
 - `layout/basref_core.py`: the core's layout, drawn with klayout.db.
 - `benches/`: plain ngspice decks with the shared stimulus, which drives the trim,
   tap trim and en pins as the chip's logic does (a CMOS level on vdd through 1 kOhm);
-  `basref/`: the trim procedure of both outputs (product code), the simulated tester
+  every transient bench (startup, brownout, powerdown, dip) prints the peaks of VOUT
+  and vtap after each event besides its settling times; `basref/`: the trim procedure of both outputs (product code), the simulated tester
   (one die in one libngspice instance, started from nodesets at its own cold,
   low-supply state, reading each temperature's supply and load conditions in one DC
   sweep), the model (basref/model.py) and the command benches trim, model_fit, steps,

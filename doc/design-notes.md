@@ -234,6 +234,61 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   trapezoidal rule at en's 10 ns edge. Fix: Gear's integration. Edges of 100 ns
   also passed; the wake times of the three runs by hand agree within 0.06 us.
 
+- **A short interruption of the bias sent VOUT toward the supply (design review,
+  R28).** Scratch decks by hand (schematic leaves, every corner, 50 and 500 pF, the
+  pulse or dip from the running state): after a 0.2 us low pulse on en VOUT reached
+  1.80 V (tt, 50 pF) and 1.95 V (ff, 50 pF); after a 1 us pulse, 1.62 V (ss, -40 C,
+  50 pF); a 1 us dip of the supply to 0 V took VOUT to the rail at every corner and
+  load; 5 us at 1.2 V gave 1.27-1.32 V at tt and ff. Two causes. (1) After en, M6 was
+  released as en rose, but at ss, -40 C the bias needs about 7 us to restart, and
+  during the pulse vout's pull-down had drawn Cc's charge from vg through the OTA's
+  cascode (its gate filtered, still on), so vg was left near its running value with
+  the sink off: M6 drove 50 pF to the rail. (2) With the supply well below 1.62 V the
+  loop can't hold 1.2 V, the OTA winds vg to its floor (0.07-0.3 V), and on the
+  supply's return M6 is overdriven until the OTA slews vg back: the charge vg must
+  lose through Cc is about the overshoot times Cc. A long power-down and the start-up
+  ramps were clean because vg sat at vdd when M6 was released. Fix: release M6 only
+  from vdd and only when the OTA can hold it. The bias block makes rdy = not (enb or
+  su or w): su is the start-up's own flag (the bias not running), and w a supply
+  monitor, vdd x 5/12 against vbg, that flags a low supply also while it is
+  unbiased. The core's hold switch XSVG takes rdy for en, and grew from W 0.42 to
+  2 um so that it holds vg against Cc's pull while en's pulse drags vout down. Below
+  the monitor's threshold M6 is held off, VOUT falls by the sink and the load, and the
+  macro restarts as at a wake. The sign-off figures are the README's; scratch decks on
+  the final cells: the monitor trips at 1.35 V (ff, 125 C) to 1.40 V (ss, -40 C) on a
+  300 us ramp down and back, and dips to 1.4 and 1.45 V, above it, with 1 or 0.1 us
+  edges, peak at 1.220 V (VOUT) and 0.928 V (vtap) at most.
+- **A cut of the cascode's gate made a 0.2 us pulse an outage.** Tried first with the
+  release: an nfet that also pulled the OTA's filtered cascode gate ncf to vss in
+  power-down, so that vout's pull-down could not reach vg. After a 0.2 us pulse ncf
+  took about 4 us to come back through its 4.7 us filter, VOUT fell to 0.77 V (ff,
+  500 pF) and then peaked at 1.246 V. Without it, and with the wider hold switch, the
+  same pulse dips VOUT by a few mV and peaks at 1.200 V. Dropped.
+- **A clamp on vg's swing leaked into the loop.** Tried first for the dips: a replica
+  of M6 (W 0.5, L 0.5) in a diode and an NMOS follower that kept vg at most a set
+  current density below vdd. At ss, -40 C, M6 runs in weak inversion (Vsg 1.14 V for
+  56 uA), where a threefold current margin is about 30 mV of Vsg, and the follower's
+  subthreshold current into vg held VOUT at 1.06 V. A margin that leaks nothing
+  leaves about 0.3 V of windup, about 60 mV at VOUT. Dropped for the monitor.
+- **The monitor stopped operating points, twice.** (1) The first monitor had 20 mV of
+  hysteresis (a 33 kOhm piece shorted while the supply was good) and a second gain
+  stage. The model's block deck at ss_1v62_m40_rclow failed its operating point at
+  1.62 V, -40 C (gmin and source stepping both failed; the transient fallback left
+  VOUT at 0.70 V), and 14 of 90 trim runs of a sign-off run stopped the same way.
+  Cause: a bistable monitor folds the path that gmin and source stepping follow.
+  Without the hysteresis, 5 of 90 still stopped, at ss, in the tester's anchor deck
+  or the model's; die 25's anchor deck converged with the NOR's input from the
+  monitor tied off. Cause: the two stages' gain, a step in the path too steep for
+  the steps. Fix: one stage (`signoff sim signoff/basref.toml trim --corner
+  ss_1v62_m40 --samples 30`: 30 of 30; the next sign-off run: 91 of 91). (2) One stage alone left w undriven while the pair was
+  unbiased, and after a 1 us dip to 0 V at ff the tail was still off as the supply
+  returned: w sat at 0.4-0.6 V, rdy rose during the ramp and VOUT reached 1.98 V. A
+  weak pull-up with no bias (two pfets of L 10 um, gate on enb) now flags the unbiased
+  case, and the mirror, 2:1, wins over it once biased; with the mirror 1:1 the
+  pull-up won at ss, -40 C and held M6 off at every trim condition (16 of 31 runs).
+  The pull-up is off in power-down and w is pulled to vss there: pinned to vdd, w fed
+  10 uA back through the pair into the mirror (pd_current 10.4 uA).
+
 ## Crossings
 
 Each block's short benches were run once, outside CI, at four crossings of the

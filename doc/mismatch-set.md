@@ -37,21 +37,21 @@ The untrimmed error at mid-code is given below. The row untrimmed_in_range (-46.
 
 | corner | temperature | mean | sigma | worst | die of the worst |
 |---|---|---|---|---|---|
-| tt_1v80_27 | -40 C | -0.35 mV | 4.13 mV | -10.74 mV | 23 |
-| tt_1v80_27 | 125 C | -0.24 mV | 3.46 mV | +9.26 mV | 55 |
-| ss_1v62_m40 | -40 C | -0.31 mV | 4.39 mV | -11.15 mV | 23 |
-| ss_1v62_m40 | 125 C | -0.21 mV | 3.59 mV | +9.57 mV | 55 |
-| ff_1v98_125 | -40 C | -0.37 mV | 3.89 mV | -10.31 mV | 23 |
-| ff_1v98_125 | 125 C | -0.28 mV | 3.35 mV | +9.10 mV | 29 |
+| tt_1v80_27 | -40 C | -0.91 mV | 4.52 mV | -13.12 mV | 13 |
+| tt_1v80_27 | 125 C | -0.62 mV | 3.80 mV | -10.44 mV | 13 |
+| ss_1v62_m40 | -40 C | -0.97 mV | 4.82 mV | -13.85 mV | 13 |
+| ss_1v62_m40 | 125 C | -0.64 mV | 3.93 mV | -10.83 mV | 13 |
+| ff_1v98_125 | -40 C | -0.84 mV | 4.27 mV | -12.37 mV | 13 |
+| ff_1v98_125 | 125 C | -0.61 mV | 3.68 mV | -10.04 mV | 13 |
 
 The trimmed error over the 78 conditions of every die is given below. Its sigma is
 taken over all readings of a corner. The limit is the row trimmed_error, -5 to +5 mV.
 
 | corner | mean | sigma | worst | range | die of the worst | codes chosen | dies not trimmed |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | -0.03 mV | 0.53 mV | -1.74 mV | -1.74 to +1.59 mV | 96 | 26 to 39 | 0 of 100 |
-| ss_1v62_m40 | -0.02 mV | 0.54 mV | -1.80 mV | -1.80 to +1.44 mV | 4 | 25 to 39 | 0 of 100 |
-| ff_1v98_125 | +0.05 mV | 0.50 mV | +1.74 mV | -1.73 to +1.74 mV | 62 | 26 to 38 | 0 of 100 |
+| tt_1v80_27 | +0.02 mV | 0.55 mV | +1.60 mV | -1.56 to +1.60 mV | 58 | 26 to 40 | 0 of 100 |
+| ss_1v62_m40 | -0.08 mV | 0.57 mV | -2.35 mV | -2.35 to +1.48 mV | 12 | 25 to 40 | 0 of 100 |
+| ff_1v98_125 | +0.01 mV | 0.55 mV | -2.14 mV | -2.14 to +1.79 mV | 88 | 26 to 40 | 0 of 100 |
 
 The tap is trimmed after VOUT, with VOUT's code applied. Its untrimmed error is vtap -
 0.900 V at tap code 32, read at 27 C and 1.8 V with no load, and is given below. The
@@ -59,18 +59,18 @@ limit is the row tap_untrimmed_in_range, -15.5 to +15.5 mV.
 
 | corner | mean | sigma | worst | die of the worst |
 |---|---|---|---|---|
-| tt_1v80_27 | +0.01 mV | 0.51 mV | +1.29 mV | 32 |
-| ss_1v62_m40 | +0.02 mV | 0.49 mV | -1.24 mV | 55 |
-| ff_1v98_125 | +0.06 mV | 0.52 mV | +1.23 mV | 32 |
+| tt_1v80_27 | +0.00 mV | 0.53 mV | -1.21 mV | 56 |
+| ss_1v62_m40 | -0.07 mV | 0.48 mV | +1.31 mV | 94 |
+| ff_1v98_125 | -0.02 mV | 0.55 mV | +1.17 mV | 97 |
 
 The tap's trimmed error over the same 78 conditions is given below. The limit is the
 row tap_trimmed_error, -3.75 to +3.75 mV.
 
 | corner | mean | sigma | worst | range | die of the worst | tap codes chosen | dies not trimmed |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | -0.02 mV | 0.26 mV | -1.17 mV | -1.17 to +0.85 mV | 51 | 29 to 34 | 0 of 100 |
-| ss_1v62_m40 | -0.02 mV | 0.29 mV | +1.25 mV | -1.24 to +1.25 mV | 62 | 30 to 34 | 0 of 100 |
-| ff_1v98_125 | -0.03 mV | 0.24 mV | -1.03 mV | -1.03 to +0.97 mV | 89 | 30 to 34 | 0 of 100 |
+| tt_1v80_27 | -0.01 mV | 0.28 mV | -1.55 mV | -1.55 to +0.97 mV | 13 | 30 to 34 | 0 of 100 |
+| ss_1v62_m40 | -0.02 mV | 0.31 mV | -1.61 mV | -1.61 to +1.55 mV | 88 | 29 to 35 | 0 of 100 |
+| ff_1v98_125 | -0.03 mV | 0.26 mV | -1.15 mV | -1.15 to +1.00 mV | 12 | 30 to 34 | 0 of 100 |
 
 The 4.5 sigma figures are given below. A figure is the mean plus or minus 4.5 sigma
 over the trimmed dies, whichever is farther from zero. VOUT's drift is VOUT at the
@@ -79,30 +79,41 @@ the ratio 0.75. The tap's own figure is given at its worst condition.
 
 | figure | corner | condition | mean | sigma | 4.5 sigma | at vtap, or limit |
 |---|---|---|---|---|---|---|
-| VOUT drift from its 27 C trim point | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.23 mV | 0.53 mV | -2.61 mV | -1.96 mV (budget +-2.56 mV) |
-| tap trimmed error, worst condition | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.18 mV | 0.43 mV | -2.12 mV | limit -3.75 to +3.75 mV |
-| VOUT drift from its 27 C trim point | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.20 mV | 0.62 mV | -2.99 mV | -2.24 mV (budget +-2.56 mV) |
-| tap trimmed error, worst condition | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.16 mV | 0.49 mV | -2.35 mV | limit -3.75 to +3.75 mV |
-| VOUT drift from its 27 C trim point | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.24 mV | 0.44 mV | -2.24 mV | -1.68 mV (budget +-2.56 mV) |
-| tap trimmed error, worst condition | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.19 mV | 0.37 mV | -1.87 mV | limit -3.75 to +3.75 mV |
+| VOUT drift from its 27 C trim point | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.34 mV | 0.57 mV | -2.92 mV | -2.19 mV (budget +-2.56 mV) |
+| tap trimmed error, worst condition | tt_1v80_27 | 1.62 V, -40 C, 100 uA | -0.25 mV | 0.44 mV | -2.24 mV | limit -3.75 to +3.75 mV |
+| VOUT drift from its 27 C trim point | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.34 mV | 0.68 mV | -3.41 mV | -2.56 mV (budget +-2.56 mV) |
+| tap trimmed error, worst condition | ss_1v62_m40 | 1.62 V, -40 C, 100 uA | -0.26 mV | 0.54 mV | -2.71 mV | limit -3.75 to +3.75 mV |
+| VOUT drift from its 27 C trim point | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.32 mV | 0.47 mV | -2.45 mV | -1.84 mV (budget +-2.56 mV) |
+| tap trimmed error, worst condition | ff_1v98_125 | 1.62 V, -40 C, 100 uA | -0.26 mV | 0.36 mV | -1.90 mV | limit -3.75 to +3.75 mV |
 
 Every die was trimmed, and every figure is inside its limit. The largest errors use
-24% of untrimmed_in_range, 36% of trimmed_error, 8% of tap_untrimmed_in_range and 33%
+30% of untrimmed_in_range, 47% of trimmed_error, 8% of tap_untrimmed_in_range and 43%
 of tap_trimmed_error, each at the corners where its row binds. At ss_1v62_m40 VOUT's
-drift is -2.99 mV at 4.5 sigma, -2.24 mV at vtap, against the 2.56 mV that the tap's
+drift is -3.41 mV at 4.5 sigma, -2.56 mV at vtap, against the 2.56 mV that the tap's
 error budget carries for it.
 
 ## 3. Run
 
 The figures come from `make mc SAMPLES=100 JOBS=8` (LEVEL=extracted, the default), run
-on 2026-12-26 from 17:07 to 17:27 UTC (20 minutes on 8 cores) on the cells and layout
-of the power-down change (the en pin and its switches in the bias block, the core and
-the divider). Its outputs are in build/mc/CORNER (values.csv, table.md and the log of
-every die), and section 2 was written from the dies' logs by tools/mismatch_set.py.
-The switches are new instances, and the kit draws mismatch in instance order, so a
+on 2026-12-27 from 00:07 to 00:27 UTC (20 minutes on 8 cores) on the cells and layout
+of commit a611830 (M6 released by rdy: the supply monitor and the release in the bias
+block). Its outputs are in build/mc/CORNER (values.csv, table.md and the log of every
+die), and section 2 was written from the dies' logs by tools/mismatch_set.py. The
+monitor's 27 devices are new instances in the bias block, which the netlist expands
+before the core and the divider, and the kit draws mismatch in instance order, so a
 die number draws other mismatch than in the runs of section 4.
 
 ## 4. Earlier runs
+
+The run on the cells of the power-down change (the en pin and its switches in the
+bias block, the core and the divider; `make mc SAMPLES=100 JOBS=8`, 2026-12-26, 17:07
+to 17:27 UTC, extracted core) met every limit: untrimmed sigma 4.13, 4.39 and 3.89 mV
+at -40 C (tt, ss, ff), worst -11.15 mV (ss, -40 C, die 23), and trimmed error -1.80
+to +1.74 mV over the three corners. With the supply monitor's devices moved, in a
+scratch copy, to an instance after the divider's, so that every die draws as in that
+run, the untrimmed bench gave the same sigma at tt (4.13 and 3.46 mV at -40 and
+125 C, `signoff sim signoff/basref.toml untrimmed --corner tt_1v80_27 --samples 100
+--at temp=-40,125`): the change between the two runs is the draw.
 
 The run on the sources of commit 60e3e48 (supply rejection at 100 kHz, 2026-12-26,
 `make mc SAMPLES=100 JOBS=8`, extracted core) met every limit: untrimmed sigma 4.26,
