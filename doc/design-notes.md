@@ -528,6 +528,12 @@ holds, as the following table shows.
   code stayed. The power-down transients at the four corners and 50 and 500 pF
   peak where they did before, to 0.1 mV (the decks rerun with their nodes written
   out).
+- **The datasheet stopped on the start-up bench's new runs.** `make datasheet` read
+  every startup run's log for the start-up cases, and the peak rows now add runs at
+  50 pF, whose settling times the sign-off values of the 500 pF rows don't hold
+  ("the startup logs' startup times ... are not the sign-off values'"). Fix:
+  tools/datasheet.py reads the cases from the runs at 500 pF only, the settling
+  rows' own, and a test holds that a 50 pF run alone is refused.
 
 ## Model (basref/model.py, basref/bench_model.py)
 
