@@ -5,8 +5,8 @@
 #   make mc SAMPLES=100 [LEVEL=...]                              fixed-seed mismatch set and its tables
 #   make mismatch-set SAMPLES=100 [LEVEL=...]                    doc/mismatch-set.md's tables from build/mc
 #   make trim DIE=17 [CORNER=tt_1v80_27] [LEVEL=...]             production trim of one die
-#   make layout drc lvs pex                                      draw, check, extract the core
-#   make picture                                                 doc/basref_core.png from the drawn core
+#   make layout drc lvs pex                                      draw, check, extract the bias, core and divider
+#   make picture                                                 doc/basref_{bias,core,fb}.png from the drawn blocks
 #   make test                                                    pytest, layout, sign-off, pending
 #   make model CORNER=ss_1v62_m40 [DIE=5]                        model fitted on one die, beside its transistors
 #   make curves                                                  the datasheet's curves (doc/*.png)
@@ -14,8 +14,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/basref.toml
-CORE_CONFIG := signoff/basref_core.toml
-GDS := build/gds/basref_core.gds
+LEAVES := basref_bias basref_core basref_fb
+LEAF_CONFIGS := $(foreach leaf,$(LEAVES),signoff/$(leaf).toml)
 CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 BENCHES := trim untrimmed loop step psrr power noise startup brownout powerdown dip headroom steps drift
 MC_BENCHES := untrimmed trim
@@ -65,27 +65,29 @@ trim: $(if $(filter extracted,$(LEVEL)),pex,)
 	$(check_level)
 	@[[ "$(DIE)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: DIE is a mismatch sample number 1, 2, ..., not '$(DIE)'" >&2; exit 2; }
 	$(PYTHON) -m basref.bench_trim --corner $(CORNER) --die $(DIE) --no-sweep \
-	  $(if $(filter extracted,$(LEVEL)),--core build/extracted/basref_core.spice,)
+	  $(if $(filter extracted,$(LEVEL)),--extracted build/extracted,)
 
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
-# The picture is tracked, so only its own target renders it, and an unchanged
-# picture is left untouched.
+# The divider's netlist and drawing come from one sizing, so its generator runs
+# first. The pictures are tracked, so only their own target renders them, and an
+# unchanged picture is left untouched.
 layout:
-	$(PYTHON) layout/basref_core.py
+	$(PYTHON) tools/gen_fb.py
+	for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py || exit 1; done
 
 picture: layout
-	$(PYTHON) layout/basref_core.py --picture
+	for leaf in $(LEAVES); do $(PYTHON) layout/$$leaf.py --picture || exit 1; done
 
 drc: layout
-	signoff run $(CORE_CONFIG) --only drc
+	for config in $(LEAF_CONFIGS); do signoff run $$config --only drc || exit 1; done
 
 lvs: layout
-	signoff run $(CORE_CONFIG) --only lvs
+	for config in $(LEAF_CONFIGS); do signoff run $$config --only lvs || exit 1; done
 
 pex: layout
-	signoff extract $(CORE_CONFIG) basref_core
+	for leaf in $(LEAVES); do signoff extract signoff/$$leaf.toml $$leaf || exit 1; done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -96,7 +98,7 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: layout
-	signoff run $(CORE_CONFIG)
+	for config in $(LEAF_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
 pending:
@@ -111,23 +113,23 @@ model: $(if $(filter extracted,$(LEVEL)),pex,)
 	$(check_level)
 	@[[ -z "$(DIE)" || "$(DIE)" =~ ^[1-9][0-9]*$$ ]] || { echo "error: DIE is a mismatch sample number 1, 2, ..., not '$(DIE)'" >&2; exit 2; }
 	$(PYTHON) -m basref.bench_trim --corner $(CORNER) $(if $(DIE),--die $(DIE),) --noise \
-	  $(if $(filter extracted,$(LEVEL)),--core build/extracted/basref_core.spice,)
+	  $(if $(filter extracted,$(LEVEL)),--extracted build/extracted,)
 
 curves: pex
 	$(PYTHON) tools/curves.py --jobs $(JOBS) --out build/curves
 
 REPORT := build/signoff/basref/spec/values.csv
-CORE_REPORT := build/signoff/basref_core/report.json
-SOURCES := $(wildcard cells/*.spice benches/*.sp benches/*.inc basref/*.py signoff/*.toml layout/*.py)
+LEAF_REPORTS := $(foreach leaf,$(LEAVES),build/signoff/$(leaf)/report.json)
+SOURCES := $(wildcard cells/*.spice benches/*.sp benches/*.inc basref/*.py signoff/*.toml layout/*.py tools/gen_fb.py)
 
 # Sign-off reports: rerun only when a source is newer than the last run
-$(CORE_REPORT): $(SOURCES)
+build/signoff/%/report.json: $(SOURCES)
 	$(MAKE) layout
-	signoff run $(CORE_CONFIG)
+	signoff run signoff/$*.toml
 
 $(REPORT): $(SOURCES)
 	$(MAKE) layout
 	signoff run $(CONFIG)
 
-datasheet: pex picture curves $(CORE_REPORT) $(REPORT)
+datasheet: pex picture curves $(LEAF_REPORTS) $(REPORT)
 	$(PYTHON) tools/datasheet.py --jobs $(JOBS) --samples $(SAMPLES) --report build/signoff/basref

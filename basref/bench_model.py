@@ -357,13 +357,14 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v80_27"))
     parser.add_argument("--die", type=int, default=None, help="mismatch sample (none: nominal)")
     parser.add_argument("--vbg", type=float, default=model.VBG_V)
-    parser.add_argument("--core", default=None, help="basref_core netlist in place of cells/")
+    parser.add_argument("--extracted", default=None,
+                        help="folder of the leaves' extracted netlists in place of cells/")
     args = parser.parse_args(argv)
     try:
         vdd, temp = corner_conditions(args.corner)
-        header, macro = kit.die_netlists(args.corner, args.die, args.core)
+        header, macro = kit.die_netlists(args.corner, args.die, args.extracted)
         print(f"* corner {args.corner}{die_label(args.die)}"
-              + f", VBG {args.vbg} V" + (f", core {args.core}" if args.core else ""))
+              + f", VBG {args.vbg} V" + (f", leaves from {args.extracted}" if args.extracted else ""))
         predict(NgSpice(), header, macro, vdd, temp, args.vbg, print)
     except (ValueError, kit.SetupError, SpiceError, TrimError, model.ModelError, BenchError) as e:
         print(f"model bench failed: {type(e).__name__}: {e}", file=sys.stderr)

@@ -155,17 +155,18 @@ def main(argv=None):
                    help="the production trim alone: no model, no trimmed-error sweep")
     p.add_argument("--noise", action="store_true",
                    help="also run the whole die's .noise beside the model's")
-    p.add_argument("--core", default=None,
-                   help="netlist of basref_core to use in place of cells/ (e.g. its extraction)")
+    p.add_argument("--extracted", default=None,
+                   help="folder of the leaves' extracted netlists to use in place of cells/ "
+                        "(e.g. build/extracted)")
     a = p.parse_args(argv)
     try:
         print(f"* corner {a.corner}{die_label(a.die)}, VBG {a.vbg} V"
-              + (f", core {a.core}" if a.core else ""))
+              + (f", leaves from {a.extracted}" if a.extracted else ""))
         if a.no_sweep:
-            trim_die(open_die(a.corner, seed=a.die, vbg=a.vbg, core_file=a.core), print)
+            trim_die(open_die(a.corner, seed=a.die, vbg=a.vbg, extracted=a.extracted), print)
         else:
             vdd, temp = corner_conditions(a.corner)
-            header, macro = kit.die_netlists(a.corner, a.die, a.core)
+            header, macro = kit.die_netlists(a.corner, a.die, a.extracted)
             run(NgSpice(), header, macro, vdd, temp, a.vbg, noise=a.noise)
     except (kit.SetupError, SpiceError, TrimError) as e:
         print(f"trim bench failed: {type(e).__name__}: {e}", file=sys.stderr)

@@ -78,26 +78,28 @@ def read_cell(path, inline=True):
     return out
 
 
-def macro_netlist(leaves_file=None, core_file=None):
-    """The macro's subcircuits: signoff's leaf netlist (or the cells/ files, with
-    basref_core taken from `core_file` when given, e.g. its extraction) and the top."""
+def macro_netlist(leaves_file=None, extracted=None):
+    """The macro's subcircuits: signoff's leaf netlist (or the leaves from the
+    folder `extracted`, e.g. build/extracted, or else from cells/) and the top."""
     if leaves_file:
         if not Path(leaves_file).is_file():
             raise SetupError(f"leaf netlist missing: {leaves_file}")
         lines = Path(leaves_file).read_text().splitlines()
+    elif extracted:
+        lines = []
+        for leaf in LEAVES:
+            path = Path(extracted) / f"{leaf}.spice"
+            if not path.is_file():
+                raise SetupError(f"extracted netlist missing: {path} (make pex writes it)")
+            lines += path.read_text().splitlines()
     else:
         lines = []
         for leaf in LEAVES:
-            if leaf == "basref_core" and core_file:
-                if not Path(core_file).is_file():
-                    raise SetupError(f"core netlist missing: {core_file} (make pex writes it)")
-                lines += Path(core_file).read_text().splitlines()
-            else:
-                lines += read_cell(CELLS / f"{leaf}.spice")
+            lines += read_cell(CELLS / f"{leaf}.spice")
     return lines + read_cell(TOP, inline=False)
 
 
-def die_netlists(corner, seed=None, core_file=None):
+def die_netlists(corner, seed=None, extracted=None):
     """Model header and macro netlist of one die. Under signoff (a command bench)
     they come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; else from the kit and
     cells/ at `corner`, mismatch sample `seed` (None: no mismatch)."""
@@ -111,4 +113,4 @@ def die_netlists(corner, seed=None, core_file=None):
         header = Path(header_file).read_text().splitlines()
     else:
         header = model_header(corner, seed)
-    return header, macro_netlist(leaves_file, core_file)
+    return header, macro_netlist(leaves_file, extracted)

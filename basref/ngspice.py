@@ -28,8 +28,11 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
                          ctypes.c_void_p)
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
-SOLVER_OPTIONS = "noopiter gminfactor=3"
-NODESET_OPTIONS = "gminfactor=3 itl1=40 klu"
+# pivrel: with the drawn divider's extraction, the default 1e-3 let one operating
+# point in about 6 000 land 1.7 mV off VOUT, violating KCL along the string (ss,
+# die 4, -25 C only); 0.1 pivots on larger entries.
+SOLVER_OPTIONS = "noopiter gminfactor=3 pivrel=0.1"
+NODESET_OPTIONS = "gminfactor=3 itl1=40 klu pivrel=0.1"
 
 # Lines of ngspice's output that mean the last analysis can't be trusted.
 _BAD_OUTPUT = ("error", "singular matrix", "timestep too small", "no convergence",

@@ -179,7 +179,7 @@ def nodesets(state):
     return [f".nodeset v({n})={state[n]:.9g}" for n in names]
 
 
-def open_die(corner, seed=None, vbg=VBG_V, core_file=None):
+def open_die(corner, seed=None, vbg=VBG_V, extracted=None):
     """A simulated tester on one die (kit.die_netlists); `vbg` is the bandgap
     voltage the die is given (the chip's own may be off)."""
-    return SimulatedTester(*kit.die_netlists(corner, seed, core_file), vbg=vbg)
+    return SimulatedTester(*kit.die_netlists(corner, seed, extracted), vbg=vbg)

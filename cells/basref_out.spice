@@ -4,10 +4,10 @@
 .subckt basref_out vdd vss vg fo vout nbias rdy enb
 
 * output device
-XM6  vout vg    vdd  vdd sky130_fd_pr__pfet_01v8     W=150 L=0.5 ad=21.75 as=26.1 pd=152.9 ps=183.48  $ W/L=300: both edges of vg's range (design review, R6)
+XM6  vout vg    vdd  vdd sky130_fd_pr__pfet_01v8     W=150 nf=10 L=0.5 ad=21.75  as=26.1   pd=152.9  ps=183.48  $ W/L=300 as 10 fingers: both edges of vg's range (design review, R6)
 
 * current-sink load
-XM7  vout nbias vss  vss sky130_fd_pr__nfet_01v8     W=118 L=10 ad=20.53 as=20.53 pd=143.34 ps=143.34  $ 59 x the nbias diode: 56 uA at tt
+XM7  vout nbias vss  vss sky130_fd_pr__nfet_01v8     W=118 nf=5  L=10  ad=20.532 as=20.532 pd=143.34 ps=143.34  $ 59 x the nbias diode: 56 uA at tt
 
 * compensation
 * Cc and Rz return vout's current at the OTA's folding node fo, whose cascode

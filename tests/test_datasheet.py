@@ -360,7 +360,7 @@ def test_fill_needs_every_key_once():
 # -----------------------------------------------------------------------------
 def test_picture_is_rewritten_only_when_it_changes(tmp_path):
     sys.path.insert(0, str(ROOT / "layout"))
-    import basref_core
+    import primitives
     import klayout.db as db
 
     layout = db.Layout()
@@ -369,10 +369,10 @@ def test_picture_is_rewritten_only_when_it_changes(tmp_path):
     gds = tmp_path / "top.gds"
     layout.write(str(gds))
     png = tmp_path / "top.png"
-    assert basref_core.picture(gds, png) is True
+    assert primitives.picture(gds, png) is True
     first = png.read_bytes()
     stamp = png.stat().st_mtime_ns
-    assert basref_core.picture(gds, png) is False
+    assert primitives.picture(gds, png) is False
     assert png.read_bytes() == first and png.stat().st_mtime_ns == stamp
 
     # same pixels in other bytes: left alone
@@ -381,12 +381,12 @@ def test_picture_is_rewritten_only_when_it_changes(tmp_path):
         image.save(png, format="PNG", compress_level=1)
     recoded = png.read_bytes()
     assert recoded != first
-    assert basref_core.picture(gds, png) is False
+    assert primitives.picture(gds, png) is False
     assert png.read_bytes() == recoded
 
     top.shapes(layout.layer(68, 20)).insert(db.Box(20000, 0, 30000, 5000))
     layout.write(str(gds))
-    assert basref_core.picture(gds, png) is True
+    assert primitives.picture(gds, png) is True
     assert png.read_bytes() != first
     with pytest.raises(FileNotFoundError):
-        basref_core.picture(tmp_path / "none.gds", png)
+        primitives.picture(tmp_path / "none.gds", png)

@@ -28,12 +28,12 @@ from basref import kit  # noqa: E402
 
 DECKS = ROOT / "benches" / "curves"
 DOC = ROOT / "doc"
-CORE = ROOT / "build" / "extracted" / "basref_core.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 
 CORNERS = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_125")
 COLOURS = {"tt_1v80_27": "#1f5fa8", "ss_1v62_m40": "#c0392b", "ff_1v98_125": "#2e8b3a"}
 PNG_LIMIT = 200_000
-SOURCE = "extracted core, nominal die, trim code 32, make curves (tools/curves.py)"
+SOURCE = "extracted bias, core and divider, nominal die, trim code 32, make curves (tools/curves.py)"
 
 # Wakes and dips: name, the event's start, the edge its time is read from (s).
 # The times are the decks' own (benches/curves/wake.sp and dip.sp).
@@ -481,7 +481,7 @@ def main():
     out = args.out.resolve()
 
     try:
-        macro = kit.macro_netlist(core_file=str(CORE))
+        macro = kit.macro_netlist(extracted=str(EXTRACTED))
         runs = plan()
         print(f"curves: {len(runs)} ngspice runs, {args.jobs} at once, in {out}")
         start = time.monotonic()

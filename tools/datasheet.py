@@ -29,7 +29,7 @@ from basref.trim import (TAP_DONE_V, TAP_FINAL_V, TAP_STEP_V, TAP_TARGET_V,  # n
 TEMPLATE = ROOT / "tools" / "datasheet.rst.in"
 OUTPUT   = ROOT / "doc" / "datasheet.rst"
 CONFIG   = "signoff/basref.toml"
-CORE_CONFIG = "signoff/basref_core.toml"
+LEAVES = ("basref_bias", "basref_core", "basref_fb")
 CORNERS  = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_125")
 LIMIT_MV = 5.0
 TAP_LIMIT_MV = 3.75
@@ -562,31 +562,37 @@ def pd_curves_table(data):
                       "To 1 mV (us)"), out)
 
 
-def layout_text(core_report, gds):
-    path = core_report / "report.json"
-    if not path.is_file():
-        raise DatasheetError(f"missing {path}: run signoff run {CORE_CONFIG}")
-    report = json.loads(path.read_text())
-    checks = report.get("checks", {})
-    try:
-        area = report["figures"]["basref_core.area_um2"]
-        drc = checks["drc"]["items"][0]["text"]
-        lvs = checks["lvs"]["items"][0]["text"]
-    except (KeyError, IndexError) as e:
-        raise DatasheetError(f"{path} lacks {e}") from None
-    if not gds.is_file():
-        raise DatasheetError(f"missing {gds}: make layout writes it")
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(gds))
-    box = layout.top_cell().dbbox()
-    run_date = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
-    area_text = f"{area:,.0f}".replace(",", " ")
-    return textwrap.fill(
-        f"The drawn core (basref_core, the OTA and the output stage) measures "
-        f"{box.width():.1f} x {box.height():.1f} um, {area_text} um2 against the 50 000 um2 "
-        f"of its configuration. The run of ``signoff run {CORE_CONFIG}`` ({run_date}) gives "
-        f"SIGNOFF {report.get('verdict')}, with DRC \"{drc}\" and LVS \"{lvs}\".", 84)
+def layout_table(reports, gds_folder):
+    """One row per drawn leaf from its own sign-off run: size, area, DRC, LVS, verdict."""
+    out, dates = [], set()
+    for leaf in LEAVES:
+        path = reports / leaf / "report.json"
+        if not path.is_file():
+            raise DatasheetError(f"missing {path}: run signoff run signoff/{leaf}.toml")
+        report = json.loads(path.read_text())
+        checks = report.get("checks", {})
+        try:
+            area = report["figures"][f"{leaf}.area_um2"]
+            drc = checks["drc"]["items"][0]["text"]
+            lvs = checks["lvs"]["items"][0]["text"]
+        except (KeyError, IndexError) as e:
+            raise DatasheetError(f"{path} lacks {e}") from None
+        gds = gds_folder / f"{leaf}.gds"
+        if not gds.is_file():
+            raise DatasheetError(f"missing {gds}: make layout writes it")
+        import klayout.db as db
+        layout = db.Layout()
+        layout.read(str(gds))
+        box = layout.top_cell().dbbox()
+        dates.add(datetime.date.fromtimestamp(path.stat().st_mtime).isoformat())
+        out.append((leaf, f"{box.width():.1f} x {box.height():.1f}", f"{area:,.0f}".replace(",", " "),
+                    drc, lvs, f"SIGNOFF {report.get('verdict')}"))
+    total = f"{sum(float(row[2].replace(' ', '')) for row in out):,.0f}".replace(",", " ")
+    intro = textwrap.fill(
+        f"Each leaf is signed off alone by its own configuration (``signoff run "
+        f"signoff/CELL.toml``, {', '.join(sorted(dates))}). Together the leaves hold {total} um2 "
+        f"of the macro's budget of 100 000 um2. The top that joins them is not drawn yet.", 84)
+    return intro + "\n\n" + rst_table(("Cell", "Size (um)", "Area (um2)", "DRC", "LVS", "Verdict"), out)
 
 
 def pending_list(path):
@@ -617,7 +623,8 @@ def fill(text, fills):
 def main():
     parser = argparse.ArgumentParser(description="write doc/datasheet.rst from runs")
     parser.add_argument("--report", default="build/signoff/basref", type=Path)
-    parser.add_argument("--core-report", default="build/signoff/basref_core", type=Path)
+    parser.add_argument("--leaf-reports", default="build/signoff", type=Path,
+                        help="folder of the leaves' own sign-off runs (CELL/report.json)")
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", default="build/datasheet", type=Path)
@@ -630,7 +637,7 @@ def main():
         out.mkdir(parents=True, exist_ok=True)
         rows, run_date = signoff_values(report)
         curves = load_curves(ROOT / "build" / "curves" / "curves.json")
-        layout = layout_text(ROOT / args.core_report, ROOT / "build" / "gds" / "basref_core.gds")
+        layout = layout_table(ROOT / args.leaf_reports, ROOT / "build" / "gds")
 
         cases = startup_cases(report)
         check_cases(rows, cases)
@@ -647,14 +654,14 @@ def main():
 
         today = datetime.date.today().isoformat()
         stamp_model = (f"model: make datasheet, {today}, signoff sim model_fit, {args.samples} dies; "
-                       f"transistors: signoff run of {run_date}, extracted core")
+                       f"transistors: signoff run of {run_date}, extracted blocks")
         plot_trimmed(model, trims, ROOT / "doc" / "trimmed-error.png", stamp_model)
         plot_trimmed(model, tap_trims, ROOT / "doc" / "tap-trimmed-error.png", stamp_model,
                      key="tap_trimmed", limit=TAP_LIMIT_MV, label="vtap - 0.900 V (mV)",
                      title="Tap trimmed error")
         plot_untrimmed(model, untrimmed, ROOT / "doc" / "untrimmed-error.png",
                        f"make datasheet, {today}: signoff sim untrimmed and model_fit, "
-                       f"{args.samples} dies, extracted core")
+                       f"{args.samples} dies, extracted blocks")
 
         if not TEMPLATE.is_file():
             raise DatasheetError(f"missing template {TEMPLATE}")

@@ -187,9 +187,13 @@ def ballast_string(p, d, name, node, first, last):
         p(f"XR{node.upper()}{j} {nodes[j]} {nodes[j + 1]} vss sky130_fd_pr__res_high_po w={W_SEG} l={fmt(l)}{note}")
 
 
-def diffusion(w):
-    return (f"ad={fmt(w * DIFF)} as={fmt(w * DIFF)} "
-            f"pd={fmt(2 * (w + DIFF))} ps={fmt(2 * (w + DIFF))}")
+def diffusion(w, shared_source=False):
+    """Junctions of the drawn strips, drain first: a strip of its own counts whole,
+    and one shared by two fingers half to each."""
+    share = 0.5 if shared_source else 1.0
+    exact = lambda x: f"{x:.5f}".rstrip("0").rstrip(".")
+    return (f"ad={exact(w * DIFF)} as={exact(share * w * DIFF)} "
+            f"pd={exact(2 * (w + DIFF))} ps={exact(share * 2 * (w + DIFF))}")
 
 
 def inverters(p, pin, inv):
@@ -204,7 +208,7 @@ def tree(p, name, leaf, node, pin, out, nfet, pfet, notes):
     """A 6-level binary tree of switches from the 64 nodes leaf(j) to `out`; level i
     is switched by `pin`i, and level 0 picks between adjacent nodes. nfet and pfet
     are (model, W), and a gate without an nfet is a pfet pass gate; notes go beside
-    the first gate's two devices."""
+    the first gate's two devices. The two gates of a pair share their output strip."""
     for lev in range(6):
         n_in = 64 >> lev
         src = leaf if lev == 0 else (lambda j, lev=lev: f"{node}{lev}_{j}")
@@ -219,12 +223,12 @@ def tree(p, name, leaf, node, pin, out, nfet, pfet, notes):
             nn, pn = (f"  $ {notes[0]}", f"  $ {notes[1]}") if j == 0 else ("", "")
             if nfet:
                 p(f"XSN{name}{lev}_{j} {src(j)} {gn} {dst(o)} vss sky130_fd_pr__{nfet[0]} "
-                  f"W={fmt(nfet[1])} L={fmt(L_SW)} {diffusion(nfet[1])}{nn}")
+                  f"W={fmt(nfet[1])} L={fmt(L_SW)} {diffusion(nfet[1], True)}{nn}")
             p(f"XSP{name}{lev}_{j} {src(j)} {gp} {dst(o)} vdd sky130_fd_pr__{pfet[0]} "
-              f"W={fmt(pfet[1])} L={fmt(L_SW)} {diffusion(pfet[1])}{pn}")
+              f"W={fmt(pfet[1])} L={fmt(L_SW)} {diffusion(pfet[1], True)}{pn}")
 
 
-def write_cell(d, path):
+def cell_lines(d):
     beta_n, ratio_n, r_tot = realised(d)
     ends, fine = d["ends"], d["fine"]
     out = []
@@ -317,8 +321,26 @@ def write_cell(d, path):
       "  $ off, pA through the tap tree: under 1 uV at vtap")
     p("")
     p(".ends basref_fb")
+    return out
+
+
+def write_cell(d, path):
     with open(path, "w") as f:
-        f.write("\n".join(out) + "\n")
+        f.write("\n".join(cell_lines(d)) + "\n")
+
+
+def devices(d):
+    """Every device of the cell as written, {name: (nodes, model, sizes)} in
+    netlist order: the layout script draws from it."""
+    found = {}
+    for line in cell_lines(d):
+        if not line.startswith("X"):
+            continue
+        words = line.split("$")[0].split()
+        sizes = {k.lower(): float(v) for k, v in (w.split("=") for w in words if "=" in w)}
+        plain = [w for w in words if "=" not in w]
+        found[plain[0]] = (plain[1:-1], plain[-1].replace("sky130_fd_pr__", ""), sizes)
+    return found
 
 
 # -----------------------------------------------------------------------------

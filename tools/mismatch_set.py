@@ -337,7 +337,7 @@ def section(sets, limits, samples, level):
         drift = (f" At {DRIFT_CORNER} VOUT's drift is {mv(drift_figure)} at 4.5 sigma, "
                  f"{mv(drift_figure * TAP_SHARE)} at vtap, against the {TAP_DRIFT_BUDGET_MV:.2f} mV "
                  f"that the tap's error budget carries for it.")
-    core = "the extracted core" if level == "extracted" else "the core at schematic level"
+    core = "the extracted blocks" if level == "extracted" else "the blocks at schematic level"
 
     paragraphs = [
         GENERATED,

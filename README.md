@@ -260,15 +260,16 @@ On the chip machine (ngspice with libngspice, the sky130A kit under PDK_ROOT, Ma
 netgen, and `signoff`):
 
     bash .ci/run          # installs the Python packages in .venv, then runs make test
-    make trim DIE=17      # production trim of mismatch die 17 (extracted core): both codes, VOUT and vtap
+    make trim DIE=17      # production trim of mismatch die 17 (extracted blocks): both codes, VOUT and vtap
     make model CORNER=ss_1v62_m40 DIE=5   # the model fitted on die 5, beside its transistors
     make datasheet        # doc/datasheet.rst, its tables and curves, from runs
 
 The test command is `make test`: pytest, `make layout`, `signoff run` on
-signoff/basref_core.toml and signoff/basref.toml, then the pending list. Other
-targets: `make layout` (build/gds/basref_core.gds), `make picture` (doc/basref_core.png,
-rewritten only when its pixels change), `make drc`,
-`make lvs`, `make pex` (build/extracted/basref_core.spice), `make bench
+signoff/basref_bias.toml, basref_core.toml, basref_fb.toml and basref.toml, then the
+pending list. Other targets: `make layout` (tools/gen_fb.py, then
+build/gds/basref_{bias,core,fb}.gds), `make picture` (doc/basref_{bias,core,fb}.png,
+each rewritten only when its pixels change), `make drc`, `make lvs`, `make pex`
+(build/extracted/basref_{bias,core,fb}.spice), `make bench
 CORNER=ss_1v62_m40` (every bench at one corner, LEVEL=extracted by default or
 LEVEL=schematic), `make mc SAMPLES=100` (fixed-seed mismatch set of the untrimmed and
 trim benches at every corner, into build/mc/; then `make mismatch-set`, tools/mismatch_set.py,
@@ -300,7 +301,10 @@ switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
 
 - `cells/`: one block a file (hand-written ngspice subcircuits; basref_fb.spice is
   written by tools/gen_fb.py, and the reasons for its sizes are in the design notes).
-- `layout/basref_core.py`: the core's layout, drawn with klayout.db.
+- `layout/`: the three leaves' layouts, drawn with klayout.db (basref_bias.py,
+  basref_core.py, and basref_fb.py, which draws from tools/gen_fb.py's sizing), and
+  primitives.py, the drawing primitives they share (rows of fingers in tap rings,
+  tracks, straight res_high_po pieces, MIM capacitors, the picture).
 - `benches/`: plain ngspice decks with the shared stimulus, which drives the trim,
   tap trim and en pins as the chip's logic does (a CMOS level on vdd through 1 kOhm);
   every transient bench (startup, brownout, powerdown, dip) prints the peaks of VOUT
@@ -320,8 +324,9 @@ switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
   its template datasheet.rst.in (the datasheet; doc/datasheet.rst is their output), and
   mismatch_set.py (the tables of doc/mismatch-set.md).
 - `signoff/`: the locked limits (an equal copy of the specification's), the project's
-  configuration (basref.toml), the drawn core's own (basref_core.toml) and the pending
-  list. `tests/`: pytest cases, their inputs (tests/cases/) and the planted faults.
+  configuration (basref.toml), each drawn leaf's own (basref_bias.toml,
+  basref_core.toml, basref_fb.toml, with benches/bias.sp and benches/fb.sp on the
+  block alone) and the pending list. `tests/`: pytest cases, their inputs (tests/cases/) and the planted faults.
 - `doc/datasheet.rst`: the datasheet, with its curves (doc/*.png);
   `doc/design_review.rst`: the design review's findings, each with its severity, fix,
   guard and latest result; `doc/design-notes.md`: design failures with cause and fix,
@@ -331,7 +336,9 @@ switches with six inverters, so there is no Icarus bench and no OpenROAD flow.
 
 The project needs `signoff`, the machine's sign-off command: `signoff run
 signoff/basref.toml` runs every bench at every corner and sample the rows name and
-judges them against the locked limits, and `signoff run signoff/basref_core.toml`
-checks the drawn core (DRC, LVS, extraction, area). Its last line is the verdict: only
+judges them against the locked limits, and `signoff run signoff/basref_bias.toml`,
+`basref_core.toml` and `basref_fb.toml` check each drawn leaf alone (DRC, LVS,
+extraction, area, a row on the block, and the core's and the divider's layout
+faults). Its last line is the verdict: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
 signoff/pending (the rows not met and the parts not built yet); `SIGNOFF FAIL` fails CI.

@@ -28,6 +28,20 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   the lvt devices: worst margin 88 mV (headroom row, tt, -40 C, `make bench`).
 - **Kit limit: L above 20 um has no model** ("could not find a valid modelname").
   Fix: every device at L <= 20 um; stack devices where longer is needed.
+- **XMS1 (W 0.42, L 20) stopped ngspice's model check at ss** ("Pclm is not
+  positive"; the kit's start-up file turns the check off, so every run passed over
+  it). Fix: two devices of L 10 in series, whose bin is sound at tt, ss and ff (own
+  runs without ng_nomodcheck). The pull-up's current with XMS4 in series and its
+  drain at 0.8 V is 532 nA at tt and 298 nA at ss with the gate at 0 V (526 and
+  302 nA before), and 0.59 nA at tt with the gate at 1.0 V (0.50 nA).
+- **Iref read 0.6% apart on the schematic and the drawn block** (0.565 against
+  0.562 uA at ss, 1.139 against 1.146 uA at ff; `signoff sim
+  signoff/basref_bias.toml bias --corner X`, with and without `--schematic`).
+  Cause: as in the core, the fingers' width sets the model's threshold, and XM1 and
+  XM2 are drawn as fingers of 5 um. Fix: nf on every fingered device: 0.563 against
+  0.563 uA at ss, 0.786 against 0.786 uA at tt and 1.141 against 1.146 uA at ff. The
+  0.5% left at ff, 125 C was not run down; the core's own rundown put 0.07% of its
+  gap on nf against separate fingers.
 
 ## Core (cells/basref_ota.spice, basref_out.spice)
 
@@ -87,10 +101,29 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   vout above fc. Fix: the cascode gates' filter, straight res_high_po pieces of
   w = 0.35 in series (0.95-0.96 MOhm) and a 25 x 98 um MIM (4.9 pF) to vss: 99.3
   uVrms on the schematic and 88.8 uVrms on the extracted core (ss), start-up 28.7 us
-  at ss on the extracted core (first cut, 21 pieces of 45 um beside the pair). The schematic reads about 11 uVrms above the
+  at ss on the extracted core (first cut, 21 pieces of 45 um beside the pair). The schematic read about 11 uVrms above the
   extraction for the same core (101.8 against 90.7 uVrms for the core before this
-  change, ss, 500 pF, no load); the cause was not run down, and every row reads the
-  extraction.
+  change, ss, 500 pF, no load). The cause is in the next entry.
+- **The schematic read the output noise 12% above its drawing** (100.03 against
+  88.93 uVrms, ss, 500 pF, no load; `signoff sim signoff/basref.toml noise --corner
+  ss_1v62_m40 --at cload=500p --at iload=0`, with and without `--schematic`, on the
+  sources of 574d8a1). Per-device noise from both netlists (the run folders' decks
+  rerun with ngspice's per-generator output, extracted fingers matched to the
+  schematic's devices by their nets) put 94% of the gap in the folding sinks (64.2
+  against 56.0 uVrms each) and the rest in the mirror. Cause: the kit's model bins
+  and threshold follow each finger's width, not the device's total. At ss, -40 C the
+  schematic's unfingered W = 9 sinks carried 3.11 uA against the drawn 2 x 4.5 um
+  fingers' 2.86 uA, and the W = 12 tail 1.27 uA against its two 6 um fingers'
+  1.41 uA, so gm of the sinks was 6% high and gm1 10% low. Fix: every MOS device of
+  the three leaves carries its drawn finger count as nf (design review, R26): 89.52
+  against 88.93 uVrms. Separate instances a finger give 89.46 uVrms, and so does the
+  extraction with its wiring capacitors removed. Of the 0.59 uVrms left, 0.06 comes
+  from nf against separate fingers and 0.53 from wiring capacitance, nearly all of it
+  the extraction's 0.81 pF from vout to cz beside Cc, which also puts fc 3.6% lower.
+  That capacitance is about what Magic's sky130A rules give for metal 4 over metal 3
+  across Cc's top plate (84 aF/um2 over 97.4 x 97.4 um), as if the MIM's own plates
+  did not shield it; it was not confirmed, and the filter and damping MIMs would add
+  0.24 and 0.14 pF the same way.
 - **The filter lowered PSRR at 100 kHz from 36.1 to 34.1 dB** (schematic, ss, 125 C,
   500 pF, no load), and the extracted core read 35.3 dB at ss and 34.7 dB at ff,
   under the aim of 35 dB. Cause, from one run per block with that block alone on the
@@ -346,7 +379,9 @@ holds, as the following table shows.
 | startup (<= 100 us) | 8.4 us | 7.1 us | 13.0 us |
 | power | 117.8 uW | 135.0 uW | 101.0 uW |
 
-## Layout (layout/basref_core.py)
+## Layout (layout/basref_core.py, basref_bias.py, basref_fb.py)
+
+### Core
 
 - **The two pair rows shorted fo to fd** (first LVS: fo and fd one net, the two
   folding sinks merged into one device). Cause: the rows share their diffusion
@@ -376,6 +411,81 @@ holds, as the following table shows.
   from Rz's fo end to its bus ran from the pad to the bus's right edge, which holds
   only while the pad is left of the bus. Fix: the route spans both, whichever side
   the pad is on.
+
+### Bias
+
+- **psdm.1 between R1's pieces** (KLayout, 1 error, first DRC). Cause: pieces 0.25 um
+  apart left their implants 0.03 um apart. Fix: a pitch of w + 0.21 um, so the
+  implants overlap, and one implant, npc and rpm box where R1 meets the monitor's
+  string.
+- **LU.2 in Magic** (28 errors: n-diffusion more than 15 um from a p-tap). Cause: the
+  middle line of the XM1/XM2 array stood too far from the tap ring. Fix: a p-tap strip
+  across the gate channel between the second and third lines, joined to the ring.
+- **The start-up faults shorted w to rdy and pg to ncas** (LVS of the patched block,
+  first cut of the faults). Cause: a channel between two lines gave a net used by both
+  lines one track, so once the faults took devices out, a lead of the lower line to a
+  shared net's track crossed a lead of the upper line at the same x going to another.
+  Fix: every track of the lower line lies below every track of the upper one, and a
+  net of both lines has a track on each side, joined at its bus: 13 365 um2 against
+  11 903 um2, and any set of devices routes clean.
+
+### Divider
+
+- **Gate leads of the upper tree touched the segment rows' joins** (the layout
+  script's own short check). Cause: the upper subtree, shifted 2 um to keep its gate
+  leads off the lower one's, landed them over the heads of the shortest segments.
+  Fix: a shift of 1.2 um, and the link to the top pair 1.4 um from the upper root.
+- **LVS: "reaches its net only through the substrate"** (with Magic li.6 and KLayout
+  ct.4 at the same place). Cause: the inverter column's p-tap contact sat 0.3 um
+  below the end of its tap column, so no inverter's nfet source reached vss in metal.
+  Fix: the tap column starts 2.1 um below the first inverter.
+- **m1.3ab and met1.3b** (391 KLayout, 781 Magic). Cause: the res_high_po heads'
+  pads reach 0.05 um over the body, which left 0.26 um notches in the wide met1 joins
+  between stacked pieces, and the two ballast rows' joins stood 0.26 um apart. Fix:
+  the joins reach 0.05 um over the bodies, and the ballast rows are 0.5 um apart.
+- **Off-grid vertices and via1 widths** (686 and 7). Cause: join and pair centres
+  fell on 2.5 nm. Fix: every edge and via centre is snapped to 5 nm, and the pairs'
+  centres so that the gates stay 0.35 um long.
+- **rpm.1a** (2). Cause: the implant cover joining the two segment rows ran the full
+  width and left 0.2 um rpm slivers at its ends. Fix: the cover spans only the x range
+  that both rows cover.
+- **A wide res_high_po got two contact slots a head** (found while drawing the
+  divider). Cause: the drawing primitive put two 2 um slots in every head wider than
+  1 um, while the kit's head resistance assumes one slot per 0.71 um of width. At
+  w = 1.41 (Rz, the string's units) that is right; at w = 5.73 (segments, fine
+  section) it left six out. Fix: the divider's pieces carry a full set of slots.
+- **The drawn divider took the supply rejection at 100 kHz under 30 dB** (29.1 dB at
+  tt, 125 C, 500 pF, no load, against 39.0 dB with the divider's schematic; the
+  sign-off run on the extracted leaves, its deck rerun by hand with one leaf swapped
+  for its schematic). Cause: the trim and tap trim lines' met2 gate tracks ran over
+  the resistor rows and coupled 290 fF into the string's nodes t0..t63 and 290 fF
+  into the fine section's f0..f63. At code 32 half the lines sit high, on vdd through
+  an inverter's pfet or the pin's driver, so they carried the supply's ripple into
+  the string and through the tree into the loop. Removing those capacitors from the
+  extraction alone gave 35.3 dB. Fix: over the rows the tracks run in met3 above a
+  solid met2 plane on vss, and the nets with the most leads sit nearest their band:
+  24 and 21 fF left, PSRR at 100 kHz at least 33.9 dB (tt), 34.3 dB (ff) and 35.0 dB
+  (ss), area unchanged (`signoff sim signoff/basref.toml psrr --corner X`). The
+  plane adds about 0.9 pF from the string to vss, which costs 0.9 deg of phase
+  margin at ff, 125 C, 500 pF (76.2 to 75.4 deg). The rest comes from the gate
+  leads' met1 beside the rows' joins. A channel of its own for the tracks would have
+  taken about 9 000 um2 more.
+- **The inverter column overflowed the pin lines** once the tracks moved to met3 (LVS:
+  enb and vtap each one pull-down short, a via2 enclosure error). Cause: the wider
+  met3 bundles took the heights beside the trees that the column had used. Fix: the
+  column starts at the bottom of the lines, and the shield's straps go to the right
+  channel's vss line. A shield plane wider than 3 um also needs 0.28 um to other
+  met2 (m2.3ab, met2.3a/b): its holes are the via pads plus 0.30 um.
+- **Three faults of the divider could not be drawn as they were written.** Cause:
+  tree_levels_swapped and divider_unit_long patched the generated netlist alone,
+  which LVS would refuse once the divider's extraction is simulated, and
+  tap_nodes_reversed wired each leaf of the tap tree to a node across the row, which
+  the rows-and-columns drawing has no track for. Fix: all three patch
+  tools/gen_fb.py, which the layout reads (design review, R15). tree_levels_swapped
+  gives levels 0 and 1 each other's trim lines, divider_unit_long doubles XRB1's
+  length (the units' pitch grows with it), and tap_nodes_reversed gives the tap
+  tree's pass gates their true and complement lines the other way round, which
+  selects f(63 - j) at code j as before.
 
 ## Benches and trim
 
@@ -619,9 +729,12 @@ sources, and they were not run again on the extracted core.
 with about 2 %/V against vdd). A pair device of the OTA in weak inversion then has
 gm = Iref / (n UT) = ln(K) / R1, so the loop crossover follows 1/R1 and not
 temperature (design review, R4). W/L = 20 keeps the unit device XM1 in weak
-inversion at 1 uA, and its 80 um2 hold down the spread of Iref. XM2 is drawn as
-8 fingers around XM1, common centroid. R1 carries n UT ln 8 = 67 mV at 0.79 uA
-(n = 1.25) and is a serpentine of the layout width w = 0.69. The 1:1 mirror runs
+inversion at 1 uA, and its 80 um2 hold down the spread of Iref. XM1 and XM2 are
+a 3 x 3 common-centroid array of units of 8 fingers of 5 um, XM1 in the middle and
+XM2 the eight around it, with dummies at every unit's ends and above and below the
+array. R1 carries n UT ln 8 = 67 mV at 0.79 uA (n = 1.25) and is two straight pieces
+of w = 0.69, l = 89.445 um in series (85.43 kOhm at tt, as the single 180 um piece
+it replaced). The 1:1 mirror runs
 in strong inversion (Vov ~ 0.25 V) for matching. The nbias diode (nfet_01v8 W=2
 L=10) and the pbias diode (pfet_01v8 W=4 L=4) each carry Iref, and the OTA's
 sinks and tail mirror them at the same L. The ncas replica XMNC runs near the
