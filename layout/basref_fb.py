@@ -91,18 +91,6 @@ class Net(Canvas):
 # -----------------------------------------------------------------------------
 # Resistors
 # -----------------------------------------------------------------------------
-def piece(c, x0, yc, length, width):
-    """One res_high_po with met1 on both heads and a 2.0 um slot every 0.71 um
-    of width (the primitive draws the middle two)."""
-    res_high_po(c, x0, yc, length, width)
-    for start, stop in ((x0 - RES_HEAD + 0.08, x0), (x0 + length, x0 + length + RES_HEAD - 0.08)):
-        offset = 1.065
-        while offset + 0.095 <= width / 2 - 0.2:
-            for sign in (-1, 1):
-                c.box("licon", start, yc + sign * offset - 0.095, stop, yc + sign * offset + 0.095)
-            offset += 0.71
-
-
 def implant_cover(c, x1, y1, x2, y2):
     """rpm, psdm and npc over a block of resistor poly (x1..y2): the pieces' own
     would stand closer than their spacing rules."""
@@ -140,7 +128,7 @@ class ResRow:
     def draw(self):
         for g in filter(None, self.groups):
             for i, _ in enumerate(g["names"]):
-                piece(self.c, g["x1"], self.yc(i), g["length"], self.width)
+                res_high_po(self.c, g["x1"], self.yc(i), g["length"], self.width)
         used = [g for g in self.groups if g]
         self.xa = used[0]["x1"] - RES_HEAD
         self.xb = used[-1]["x1"] + used[-1]["length"] + RES_HEAD
@@ -296,7 +284,7 @@ def build():
         # dummies in the free slots, each shorted onto its inner neighbour's node
         for s in [s for s in range(25) if slots[s] is None]:
             x1 = snap(units_x0 + (s + 0.5) * pitch_u - dummy_l / 2)
-            piece(c, x1, yc, dummy_l, w_u)
+            res_high_po(c, x1, yc, dummy_l, w_u)
             row.groups[s] = dict(names=["dummy"], x1=x1, length=dummy_l, left=None, right=None)
         inner = [s for s in range(25) if slots[s]]
         lo, hi = min(inner), max(inner)

@@ -277,7 +277,11 @@ def res_high_po(canvas, x0, yc, length, width=1.41, pads=(True, True)):
     canvas.box("psdm", xa - 0.11, y1 - 0.11, xb + 0.11, y2 + 0.11)
     canvas.box("npc", xa - 0.095, y1 - 0.095, xb + 0.095, y2 + 0.095)
     canvas.box("rpm", xa - 0.2, y1 - 0.2, xb + 0.2, y2 + 0.2)
-    slots = (-0.355, 0.355) if width > 1.0 else (0.0,)
+    slots = [0.0]
+    if width > 1.0:
+        # 0.71 um apart from the middle pair out, 0.2 um of poly kept past the last
+        count = int((width / 2 - 0.2 - 0.095 - 0.355) / 0.71 + 1e-9) + 1
+        slots = [sign * (0.355 + 0.71 * k) for k in range(count) for sign in (-1, 1)]
     xs = []
     for (start, stop), metal in zip(((xa + 0.08, x0), (x0 + length, xb - 0.08)), pads):
         for offset in slots:
