@@ -16,9 +16,8 @@ findings on the plan for the 0.9 V tap and the drawn macro, R20 to R22 are
 the findings on the plan for supply rejection at 100 kHz, and R23 is the finding
 on the plan for power-down. R24 to R31 are the findings of a review of the
 supply-rejection and power-down work and of the plan for the drawn macro. R25,
-R27, R28, R29 and R31 are built and listed below. R24, R26 and R30 come with the
-parts they guard (the drawn bias, divider and top), and signoff/pending lists each
-until then. A finding is high
+R26, R27, R28, R29 and R31 are built and listed below. R24 and R30 come with the
+part they guard (the drawn top), and signoff/pending lists it until then. A finding is high
 when a binding row is void or broken or a wrong part can ship, medium when a
 budget or a check would misjudge the design, and low when only the project's
 files are affected. "Latest" is the sign-off run on the extracted core with
@@ -28,7 +27,9 @@ that brought R23, four corners, 30 fixed-seed dies) unless a cell names another
 run. R25, R27 and R29 give the sign-off run on b107a1a (the merged trim bench and
 the pins' drivers, SIGNOFF PASS), whose worst figures on the other rows equal
 that run's to the printed digits except where R25 states a shift. R28 and R31
-give the sign-off run on a611830 (the release by rdy, SIGNOFF PASS).
+give the sign-off run on a611830 (the release by rdy, SIGNOFF PASS). R12, R15
+and R26 give the sign-off run on 7468a4b, every row on the extracted bias, core
+and divider (SIGNOFF PASS).
 The findings are listed in the following table.
 
 .. list-table::
@@ -144,12 +145,13 @@ The findings are listed in the following table.
    * - R12: the core had no junction areas, so its poles and 125 C leakage
        looked better than silicon
      - medium
-     - Every MOS device of cells/basref_ota.spice, cells/basref_out.spice and
-       cells/basref_bias.spice carries ad/as/pd/ps of the fingers it is drawn
-       with.
+     - Every MOS device of the three leaves carries ad/as/pd/ps of the
+       fingers it is drawn with (tools/gen_fb.py writes the divider's from
+       its drawn strips), and all three leaves are now simulated from their
+       extractions.
      - the loop, psrr and headroom rows
-     - extracted core, every corner: PM >= 79.0 deg, PSRR(100 Hz) >= 61.5 dB,
-       headroom >= 83.4 mV
+     - extracted bias, core and divider, every corner: PM >= 74.8 deg,
+       PSRR(100 Hz) >= 61.6 dB, headroom >= 84.4 mV
    * - R13: benches that probe device names break on the extracted core
      - medium
      - The headroom bench finds each device by its terminal nets in the
@@ -169,15 +171,19 @@ The findings are listed in the following table.
        LVS's tolerance, a removed device failing LVS instead of a row)
      - high
      - A fault in a drawn block patches the schematic and the layout source
-       together, with ``build = "make layout"``. The tap's fault already
-       patches the divider's generator (tools/gen_fb.py) and rebuilds the
-       cell from it (``build = "python3 tools/gen_fb.py"``), as the drawn
-       divider's faults will.
-     - the faults check once basref_bias and basref_fb are drawn
-     - not yet for the bias and the divider: both run from their schematics
-       (signoff/pending rows bias_drawn and divider_drawn). The core's fault
-       rz_drawn_long patches schematic and layout together and is caught
-       (R22); the six faults of this run are each caught.
+       together, with ``build = "make layout"``: startup_removed and
+       startup_pullup_uncut patch cells/basref_bias.spice and
+       layout/basref_bias.py; tree_levels_swapped, divider_unit_long and
+       tap_nodes_reversed patch tools/gen_fb.py, which writes the divider's
+       netlist and which its layout reads. A new layout fault,
+       tap_wired_to_wrong_input, exchanges two tap pass gates' gates in the
+       divider's drawing alone.
+     - the faults check of signoff/basref.toml and of signoff/basref_fb.toml
+     - 8 of 8 faults caught on the extracted leaves: startup 150 us,
+       pd_current 550.6 nA, trim_steps -200.0%, divider_ratio +3847 ppm,
+       tap_steps -200.0%, gain_margin 3.10 dB, en_pulse_peak 1.611 V, the
+       trim's sign slip by its tests; tap_wired_to_wrong_input and
+       pair_finger_crossed by LVS
    * - R16: the macro's own wiring is in no binding row (9 Ohm of shared vout
        route drops 1.0 mV at 100 uA)
      - medium
@@ -206,7 +212,9 @@ The findings are listed in the following table.
      - at 500 pF and no load, 125 C: 79.58 deg at ff and 79.03 deg at
        ss_1v62_m40_rclow (61.32 and 61.36 deg with the core compensated vg to
        vout, 66.96 and 67.08 deg before the tap); phase_margin >= 79.0 deg,
-       pm_mismatch >= 81.1 deg
+       pm_mismatch >= 81.1 deg. With the divider drawn (its wiring and the
+       trim lines' shield, run on 7468a4b): phase_margin >= 74.8 deg
+       (ss_1v62_m40_rclow), pm_mismatch >= 77.6 deg
    * - R19: the CI time claim did not hold with the tap
      - medium
      - The tap's figures come from the trim bench's readings, its steps and
@@ -281,6 +289,21 @@ The findings are listed in the following table.
        us (was 26.31) and tap_en_glitch 38.08 us (38.11), ss, -40 C, and
        trim_steps -0.048% (-0.061%); trimmed errors within 20.4 uV of the
        ideal drive (ss, die 23)
+   * - R26: the schematic could not predict its drawing's noise (101.8
+       against 90.7 uVrms, ss, 500 pF)
+     - medium
+     - Per-device noise on both netlists put the gap in the folding sinks:
+       the kit's threshold follows each finger's width, so the unfingered
+       schematic ran the sinks 9% and the tail 10% away from their drawn
+       currents. Every fingered device of the three leaves now carries nf
+       (design notes, core).
+     - the shift of each main figure from schematic to extraction, stated on
+       each drawn leaf (README)
+     - core at ss, 500 pF: 89.52 uVrms on the schematic against 88.93 on the
+       extraction (100.03 before); a0, PM, gain margin and PSRR at 100 Hz
+       within 0.03 dB, 0.23 deg, 0.25 dB and 0.22 dB. The bias block's Iref
+       agrees within 0.02% at tt and ss and 0.5% at ff. The divider's ratios
+       agree within 0.003 ppm.
    * - R27: each die was trimmed on its transistors twice (trim and model
        benches on the same 90 dies: 1893 of 3969 s of simulation)
      - medium

@@ -34,55 +34,54 @@ design review are the plan it was built from.
 
 ## Results
 
-Every row runs on the extracted core (basref_core drawn in layout/basref_core.py,
-DRC clean and LVS matched, capacitance extracted by Magic), with the bias block and
-the divider at schematic level (they are not drawn yet, so signoff reports each row as
-met "on the schematic"). The column "now" comes from `signoff run
-signoff/basref.toml` of 2026-12-26 on the sources of commit a611830 (M6 released by
-rdy: the bias running and the supply above its monitor), verdict SIGNOFF PASS, in 527
-s for its rows and 36 s for its faults on 8 cores. The column "before" is the run on
-b107a1a (one trim per die, the logic pins driven through 1 kOhm; SIGNOFF PASS, 511 s
-and 29 s), whose figures equal those of the CI run on accde71. "Worst" is over every
-condition the row names and the four corners (the three of the specification and the
-project corner ss_1v62_m40_rclow, slow at 1.62 V with resistors and capacitors low);
-samples are the fixed-seed mismatch dies 1-30. The supply monitor and the release add
-27 devices to the bias block, which the netlist expands before the core and the
-divider, so every die after them draws another mismatch: the rows over mismatch dies
-moved as a new set of 30 dies a corner moves, and the nominal die's rows did not.
+Every row runs on the three drawn leaves, each simulated from its own extraction
+(basref_bias, basref_core and basref_fb drawn in layout/, DRC clean and LVS matched,
+capacitance extracted by Magic) and joined by the top's netlist, which is not drawn
+yet. The column "now" comes from `signoff run signoff/basref.toml` of 2026-12-27 on
+the sources of commit 7468a4b, verdict SIGNOFF PASS, in 1341 s for its rows and 92 s
+for its faults on 8 cores. The column "before" is the run on a611830 (the core drawn,
+the bias block and the divider from their schematics; SIGNOFF PASS, 527 s and 36 s).
+"Worst" is over every condition the row names and the four corners (the three of the
+specification and the project corner ss_1v62_m40_rclow, slow at 1.62 V with
+resistors and capacitors low); samples are the fixed-seed mismatch dies 1-30. The
+extracted bias block holds 156 devices where its schematic holds 60 (fingers and
+dummies), which the netlist expands before the core and the divider, so every die
+after them draws another mismatch: the rows over mismatch dies moved as a new set of
+30 dies a corner moves.
 
 | row (the specification, section 2) | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| trimmed_error, trim.error_mv | -5..+5 mV | -1.80 mV (range -1.80..+1.59) | -2.35 mV (range -2.35..+1.79) | ss_1v62_m40, die 12 | met |
-| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | -11.15 mV (range -11.15..+10.41) | -13.85 mV (range -13.85..+7.34) | ss_1v62_m40, -40 C, die 13 | met |
-| pm_mismatch, loop.pm_deg | >= 45 deg | 81.1 deg | 81.1 deg | ss, 125 C, 500 pF, 0 uA, die 5 | met |
-| open_loop_gain, loop.a0_db | >= 70 dB | 98.6 dB | 98.6 dB | ss_1v62_m40_rclow, 125 C, 50 pF, 100 uA | met |
-| phase_margin, loop.pm_deg | >= 50 deg | 79.0 deg | 79.0 deg | ss_1v62_m40_rclow, 125 C, 500 pF, 0 uA | met |
+| trimmed_error, trim.error_mv | -5..+5 mV | -2.35 mV (range -2.35..+1.79) | -1.97 mV (range -1.97..+1.54) | ss_1v62_m40, die 5 | met |
+| untrimmed_in_range, untrimmed.error_mv | -46.5..+46.5 mV | -13.85 mV (range -13.85..+7.34) | +9.43 mV (range -7.43..+9.43) | ss_1v62_m40, -40 C, die 21 | met |
+| pm_mismatch, loop.pm_deg | >= 45 deg | 81.1 deg | 77.6 deg | ss, 125 C, 500 pF, 0 uA, die 9 | met |
+| open_loop_gain, loop.a0_db | >= 70 dB | 98.6 dB | 98.5 dB | ss_1v62_m40_rclow, 125 C, 150 pF, 100 uA | met |
+| phase_margin, loop.pm_deg | >= 50 deg | 79.0 deg | 74.8 deg | ss_1v62_m40_rclow, 125 C, 500 pF, 0 uA | met |
 | load_step_settling, step.settle_us | <= 20 us | 0.71 us | 0.71 us | ss, 27 C | met |
-| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 61.5 dB | 61.5 dB | ss_1v62_m40_rclow, -40 C, 50 pF, 100 uA | met |
-| quiescent_power, power.pq_uw | <= 270 uW | 129.4 uW | 133.8 uW | tt | met |
-| model_agreement, trim.trim_delta_mv | -1..+1 mV | -0.041 mV (range -0.041..+0.039) | +0.042 mV (range -0.035..+0.042) | ss_1v62_m40, die 12 | met |
-| psrr_100khz (stretch) | >= 30 dB | 35.3 dB | 35.3 dB | tt, 125 C, 500 pF, 0 uA | met |
-| output_noise (stretch) | <= 100 uVrms | 88.9 uVrms | 88.9 uVrms | ss, 500 pF, 0 uA | met |
+| psrr_100hz, psrr.psrr_100hz_db | >= 50 dB | 61.5 dB | 61.6 dB | ss_1v62_m40_rclow, -40 C, 500 pF, 100 uA | met |
+| quiescent_power, power.pq_uw | <= 270 uW | 133.8 uW | 133.7 uW | tt | met |
+| model_agreement, trim.trim_delta_mv | -1..+1 mV | +0.042 mV (range -0.035..+0.042) | -0.082 mV (range -0.082..+0.035) | tt_1v80_27, die 9 | met |
+| psrr_100khz (stretch) | >= 30 dB | 35.3 dB | 33.9 dB | tt, 125 C, 500 pF, 0 uA | met |
+| output_noise (stretch) | <= 100 uVrms | 88.9 uVrms | 90.1 uVrms | ss, 500 pF, 0 uA | met |
 
 The project's own rows (signoff/basref.toml) come from the same two runs.
 
 | row | limit | before | now, worst | result |
 |---|---|---|---|---|
 | trim_typical (nominal die, tt) | -5..+5 mV | -0.38 mV | -0.38 mV | met |
-| gain_margin (where the loop's phase is past -180 deg; 500 pF, 0 and 100 uA, 125 C) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | met |
-| gain_margin_all_loads (as phase_margin) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | met |
+| gain_margin (where the loop's phase is past -180 deg; 500 pF, 0 and 100 uA, 125 C) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 15.80 dB (ff, 125 C, 500 pF, 0 uA) | met |
+| gain_margin_all_loads (as phase_margin) | >= 10 dB | 14.55 dB (ff, 125 C, 500 pF, 0 uA) | 15.80 dB (ff, 125 C, 500 pF, 0 uA) | met |
 | step_settling_50p (the load step at 50 pF; every corner) | <= 20 us | 1.91 us (ss, -40 C) | 1.91 us (ss, -40 C) | met |
 | step_ringing (each swing of the ring after the step, to the one before; 50 and 500 pF) | <= 0.6 | 0.46 (ss, -40 C, 50 pF) | 0.46 (ss, -40 C, 50 pF) | met |
-| startup (10 us and 1 ms ramps; every corner; 500 pF) | <= 100 us | 28.6 us (ss) | 27.1 us (ss) | met |
-| brownout (recovery after 20 us at 0.8 V, from the running state; every corner; 500 pF) | <= 100 us | 24.1 us (ss) | 18.5 us (ss) | met |
+| startup (10 us and 1 ms ramps; every corner; 500 pF) | <= 100 us | 27.1 us (ss) | 27.8 us (ss) | met |
+| brownout (recovery after 20 us at 0.8 V, from the running state; every corner; 500 pF) | <= 100 us | 18.5 us (ss) | 18.4 us (ss) | met |
 | startup_dead (operating point from the dead state is the running macro; every corner) | 1 | 1 at every corner | 1 at every corner | met |
 | trim_steps (63 steps, nominal, tt) | 1.5 mV +-15% | -0.05% | -0.05% | met |
 | trim_spans (spans of 8+, nominal, tt) | +-3% | +0.02% | +0.02% | met |
-| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | +2.16% (die 29) | -1.98% (die 12) | met |
-| trim_spans_mismatch (30 dies, tt) | +-3% | -1.38% (die 23) | -1.16% (die 13) | met |
+| trim_steps_mismatch (30 dies, tt) | 1.5 mV +-15% | -1.98% (die 12) | +1.66% (die 21) | met |
+| trim_spans_mismatch (30 dies, tt) | +-3% | -1.16% (die 13) | +1.04% (die 21) | met |
 | end_code_drift (codes 0, 63 vs 32; 27 to -40/125 C; every corner) | +-0.5 mV | -0.019 mV | -0.019 mV | met |
-| headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 83.4 mV | 83.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
-| model_code, trim.code_diff (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | -1 on one die (tt, die 10), 0 on the other 89 | -1 on one die (ff, die 2), 0 on the other 89 | met |
+| headroom (Vds - Vdsat, 13 core devices, -40/27/125 C, 0/100 uA) | >= 50 mV | 83.4 mV | 84.4 mV (ss_1v62_m40_rclow, -40 C, 100 uA) | met |
+| model_code, trim.code_diff (the model's own code against the transistors', 30 dies, three corners) | -1..+1 codes | -1 on one die (ff, die 2), 0 on the other 89 | 0 on all 90 dies | met |
 | divider_ratio (mid-code ratio from the model's fit, model_fit, nominal die, every corner) | +-500 ppm | +14.1..+42.5 ppm (ss) | +14.1..+42.5 ppm (ss) | met |
 | loop/step/psrr/power/noise/startup/brownout/powerdown vout_v | 1.10-1.30 V | 1.1997-1.2000 V | 1.1997-1.2000 V | met |
 
@@ -90,36 +89,44 @@ The power-down rows (own, signoff/basref.toml; benches/powerdown.sp) come from t
 same two runs. The supply current is averaged over 100-150 us with en low from the
 start (wake = 0, its own run at the default tolerances); the other figures come from
 one transient with en low, then high at 20 us, low pulses of 0.2, 1 and 10 us 150 us
-apart (before: one 1 us pulse) and en low for good 151 us after the last.
+apart and en low for good 151 us after the last.
 
 | row | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| pd_current (supply current, en low, tt, 27 C) | <= 100 nA | 1.00 nA | 1.02 nA | tt, 27 C | met |
-| pd_current_corners (every corner, -40/27/125 C) | <= 1 uA | 12.8 nA | 13.0 nA | ff_1v98_125, 125 C | met |
-| pd_outputs (\|VOUT\| and \|vtap\| 100 us after en falls; 500 pF, no load) | <= 10 mV | 0.052 mV | 0.052 mV | ff_1v98_125 (VOUT; vtap 0.0005 mV) | met |
-| en_settle (en rising to VOUT within 5 mV; 50 and 500 pF) | <= 100 us | 30.9 us | 30.8 us | ss_1v62_m40, 50 pF | met |
-| tap_en_settle (the same for vtap within 1 mV) | <= 100 us | 45.5 us | 45.5 us | ss_1v62_m40, 500 pF | met |
-| en_glitch (after low pulses of 0.2, 1 and 10 us, VOUT within 5 mV; 50 and 500 pF; before: 1 us, 500 pF) | <= 100 us | 26.1 us | 39.1 us | ss_1v62_m40, 50 pF, 0.2 us | met |
-| tap_en_glitch (the same for vtap within 1 mV) | <= 100 us | 38.1 us | 44.7 us | ss_1v62_m40, 500 pF | met |
-| wake_peak (highest VOUT from en's fall to 150 us after it rises: the long wake and the three pulses; 50 and 500 pF) | <= 1.26 V | - | 1.2222 V | ff_1v98_125, 500 pF, long wake | met |
-| tap_wake_peak (the same for vtap) | <= 0.945 V | - | 0.9166 V | ff_1v98_125, 500 pF | met |
-| en_pulse_peak (wake_peak in one run: ss_1v62_m40, 50 pF; the fault's row) | <= 1.26 V | - | 1.2023 V | ss_1v62_m40, 50 pF | met |
-| startup_peak (highest VOUT over the 10 us and 1 ms ramps; 50 and 500 pF) | <= 1.26 V | - | 1.2209 V | ff_1v98_125, 500 pF, 10 us ramp | met |
-| tap_startup_peak | <= 0.945 V | - | 0.9157 V | ff_1v98_125, 500 pF | met |
-| brownout_peak (highest VOUT after 20 us at 0.8 V; 50 and 500 pF) | <= 1.26 V | - | 1.2086 V | ff_1v98_125, 500 pF | met |
-| tap_brownout_peak | <= 0.945 V | - | 0.9065 V | ff_1v98_125, 500 pF | met |
-| dip_peak (benches/dip.sp: dips to 0, 1.0 and 1.2 V held 1 and 5 us, 1 us edges; 50 and 500 pF) | <= 1.26 V | - | 1.2202 V | ff_1v98_125, 500 pF, 0 V for 5 us | met |
-| tap_dip_peak | <= 0.945 V | - | 0.9151 V | ff_1v98_125, 500 pF | met |
-| dip_settle (the supply's return to VOUT within 5 mV) | <= 100 us | - | 38.1 us | ss_1v62_m40, 50 pF | met |
-| tap_dip_settle (vtap within 1 mV) | <= 100 us | - | 44.8 us | ss_1v62_m40, 500 pF | met |
+| pd_current (supply current, en low, tt, 27 C) | <= 100 nA | 1.02 nA | 1.02 nA | tt, 27 C | met |
+| pd_current_corners (every corner, -40/27/125 C) | <= 1 uA | 13.0 nA | 11.2 nA | ff_1v98_125, 125 C | met |
+| pd_outputs (\|VOUT\| and \|vtap\| 100 us after en falls; 500 pF, no load) | <= 10 mV | 0.052 mV | 0.047 mV | ff_1v98_125 | met |
+| en_settle (en rising to VOUT within 5 mV; 50 and 500 pF) | <= 100 us | 30.8 us | 30.7 us | ss_1v62_m40, 500 pF | met |
+| tap_en_settle (the same for vtap within 1 mV) | <= 100 us | 45.5 us | 45.9 us | ss_1v62_m40, 500 pF | met |
+| en_glitch (after low pulses of 0.2, 1 and 10 us, VOUT within 5 mV; 50 and 500 pF) | <= 100 us | 39.1 us | 59.6 us | ss_1v62_m40, 50 pF, 0.2 us | met |
+| tap_en_glitch (the same for vtap within 1 mV) | <= 100 us | 44.7 us | 64.6 us | ss_1v62_m40, 500 pF | met |
+| wake_peak (highest VOUT from en's fall to 150 us after it rises: the long wake and the three pulses; 50 and 500 pF) | <= 1.26 V | 1.2222 V | 1.2254 V | ff_1v98_125, 500 pF | met |
+| tap_wake_peak (the same for vtap) | <= 0.945 V | 0.9166 V | 0.9188 V | ff_1v98_125, 500 pF | met |
+| en_pulse_peak (wake_peak in one run: ss_1v62_m40, 50 pF; the fault's row) | <= 1.26 V | 1.2023 V | 1.2031 V | ss_1v62_m40, 50 pF | met |
+| startup_peak (highest VOUT over the 10 us and 1 ms ramps; 50 and 500 pF) | <= 1.26 V | 1.2209 V | 1.2240 V | ff_1v98_125, 500 pF | met |
+| tap_startup_peak | <= 0.945 V | 0.9157 V | 0.9178 V | ff_1v98_125, 500 pF | met |
+| brownout_peak (highest VOUT after 20 us at 0.8 V; 50 and 500 pF) | <= 1.26 V | 1.2086 V | 1.2103 V | ff_1v98_125, 500 pF | met |
+| tap_brownout_peak | <= 0.945 V | 0.9065 V | 0.9076 V | ff_1v98_125, 500 pF | met |
+| dip_peak (benches/dip.sp: dips to 0, 1.0 and 1.2 V held 1 and 5 us, 1 us edges; 50 and 500 pF) | <= 1.26 V | 1.2202 V | 1.2186 V | ff_1v98_125, 500 pF | met |
+| tap_dip_peak | <= 0.945 V | 0.9151 V | 0.9138 V | ff_1v98_125, 500 pF | met |
+| dip_settle (the supply's return to VOUT within 5 mV) | <= 100 us | 38.1 us | 31.0 us | ss_1v62_m40, 50 pF | met |
+| tap_dip_settle (vtap within 1 mV) | <= 100 us | 44.8 us | 35.4 us | ss_1v62_m40, 500 pF | met |
 
-Before the release by rdy no row read a peak. The peaks of each event, the worst over
-the four corners at each load, were as follows: "before" is `signoff sim
-signoff/basref.toml powerdown dip startup brownout` on the cells of accde71 with this
-commit's benches and rows (extracted core, 2026-12-26), "now" the sign-off run on
+After a short pulse on en the bias block now takes 30 us instead of 13 us to run
+again at ss, -40 C (en_glitch 59.6 us). The start-up's node su carries 80 fF of
+wiring in the drawn block, several times its devices' own capacitance, and the weak
+pull-up that lifts it until the injector fires, still partly off while ncas decays,
+charges it that much slower (the power-down deck rerun by hand with the bias block's
+schematic in place of its extraction: 40.3 us). The long wake and the start-up from
+a supply ramp are not slower, because ncas is then at vss and the pull-up fully on.
+
+Before the release by rdy (a611830) no row read a peak. The peaks of each event, the
+worst over the four corners at each load, were as follows: "without" is `signoff sim
+signoff/basref.toml powerdown dip startup brownout` on the cells of accde71 with
+a611830's benches and rows (extracted core, 2026-12-26), "with" the sign-off run on
 a611830. The figures are VOUT's peak (its corner) and vtap's.
 
-| event | load | before | now |
+| event | load | without | with |
 |---|---|---|---|
 | wake after a long power-down | 50 pF | 1.2213 V (ff); 0.9160 V | 1.2212 V (ff); 0.9159 V |
 | wake after a long power-down | 500 pF | 1.2223 V (ff); 0.9167 V | 1.2222 V (ff); 0.9166 V |
@@ -164,67 +171,124 @@ The 0.9 V tap's rows (signoff/basref.toml) come from the same two runs.
 
 | row | limit | before | now, worst | where (now) | result |
 |---|---|---|---|---|---|
-| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | -1.24 mV (range -1.24..+0.84) | -1.55 mV (range -1.55..+1.18) | tt_1v80_27, die 13 | met |
-| tap_trim_typical (nominal die, tt) | -3.75..+3.75 mV | -0.27 mV (range -0.27..-0.05) | -0.27 mV (range -0.27..-0.05) | tt | met |
-| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | +0.86 mV (range -0.74..+0.86) | +1.06 mV (range -1.05..+1.06) | ff_1v98_125, die 13 | met |
+| tap_trimmed_error (after both trims, the trimmed_error grid, 30 dies, three corners) | -3.75..+3.75 mV | -1.55 mV (range -1.55..+1.18) | -1.26 mV (range -1.26..+0.97) | ss_1v62_m40, die 5 | met |
+| tap_trim_typical (nominal die, tt) | -3.75..+3.75 mV | -0.27 mV (range -0.27..-0.05) | -0.28 mV (range -0.28..-0.03) | tt | met |
+| tap_untrimmed_in_range (tap code 32 after the main trim, 30 dies, three corners) | -15.5..+15.5 mV | +1.06 mV (range -1.05..+1.06) | +1.31 mV (range -1.14..+1.31) | ss_1v62_m40, die 23 | met |
 | tap_steps (63 tap steps, basref_fb alone, nominal, tt) | 0.5 mV +-15% | -0.02% | -0.02% | tt | met |
 | tap_spans (spans of 8+, nominal, tt) | +-3% | -0.02% | -0.02% | tt | met |
-| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | -1.16% | +0.97% | die 6 | met |
-| tap_spans_mismatch (30 dies, tt) | +-3% | -0.49% | +0.48% | die 8 | met |
-| tap_end_code_drift (tap codes 0, 63 vs 32; every corner) | +-0.3 mV | -0.002 mV | -0.002 mV | ss_1v62_m40 | met |
-| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 41.8 us | 42.3 us | ss_1v62_m40 | met |
-| tap_brownout (the same after the brown-out) | <= 100 us | 35.7 us | 35.3 us | ss_1v62_m40 | met |
-| tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 67.1 uVrms | 67.1 uVrms | ss, 500 pF, 0 uA | met |
-| tap_model_agreement, trim.tap_delta_mv (30 dies, three corners) | -0.75..+0.75 mV | +0.030 mV (range -0.014..+0.030) | +0.032 mV (range -0.009..+0.032) | ss_1v62_m40, die 12 | met |
+| tap_steps_mismatch (30 dies, tt) | 0.5 mV +-15% | +0.97% | +1.18% | die 8 | met |
+| tap_spans_mismatch (30 dies, tt) | +-3% | +0.48% | -0.34% | die 3 | met |
+| tap_end_code_drift (tap codes 0, 63 vs 32; every corner) | +-0.3 mV | -0.002 mV | -0.001 mV | ff_1v98_125 | met |
+| tap_settling (vtap within 1 mV at 2 pF after the ramps) | <= 100 us | 42.3 us | 43.6 us | ss_1v62_m40 | met |
+| tap_brownout (the same after the brown-out) | <= 100 us | 35.3 us | 34.8 us | ss_1v62_m40 | met |
+| tap_noise (vtap, 10 Hz-100 kHz at 2 pF, an estimate from .noise) | <= 100 uVrms | 67.1 uVrms | 67.8 uVrms | ss, 500 pF, 0 uA | met |
+| tap_model_agreement, trim.tap_delta_mv (30 dies, three corners) | -0.75..+0.75 mV | +0.032 mV (range -0.009..+0.032) | -0.062 mV (range -0.062..+0.031) | tt_1v80_27, die 9 | met |
 | model_tap_code, trim.tap_code_diff (the model's own tap code at the transistors' main code) | -1..+1 codes | 0 on all 90 dies | 0 on all 90 dies | all | met |
 
 vtap's source resistance, read in the noise bench as 1 A of AC into vtap at 10 Hz, is
 at most 125.8 kOhm (ss_1v62_m40, -40 C).
 
+### The drawn leaves
+
+Each leaf has its own configuration, run alone on the same sources (`signoff run
+signoff/basref_bias.toml`, `basref_core.toml`, `basref_fb.toml`, 2026-12-27, each
+SIGNOFF PASS). Together they take 88 238 um2 of the macro's 100 000 um2.
+
+| cell | size | area | DRC (KLayout and Magic) | LVS | own rows |
+|---|---|---|---|---|---|
+| basref_bias | 152.3 x 87.8 um | 13 365 um2 (limit 15 000) | no violation | 59 devices, 10 ports | Iref 0.563 / 0.786 / 1.146 uA at ss / tt / ff (0.5-1.3 uA); rdy at the supply |
+| basref_core | 282.9 x 98.4 um | 27 838 um2 (limit 50 000) | no violation | 26 devices, 11 ports | DC gain >= 101.2 dB; layout fault pair_finger_crossed caught by LVS |
+| basref_fb | 366.2 x 128.5 um | 47 034 um2 (limit 50 000) | no violation | 958 devices, 18 ports | fb/top at code 32 -7.1..+3.2 ppm, vtap/top at tap code 32 -3.6..+15.6 ppm (+-100 ppm); layout fault tap_wired_to_wrong_input caught by LVS |
+
+The matching each leaf has:
+- basref_bias: XM1 and XM2 (1:8) form a 3 x 3 common-centroid array of units of 8
+  fingers of 5 um, XM1 in the middle, dummy fingers at each unit's ends and dummy
+  poly lines above and below; the mirror devices XM3, XM4, XM5 and XM7 side by side
+  in one orientation; R1 as two straight pieces; the monitor's 12 pieces straight,
+  head to head; the monitor's pair in an n-well of its own tied to its tail.
+- basref_core: as before (below).
+- basref_fb: the string's units in eight rows of one orientation, R_top and R_bot
+  interleaved (T B B U U B B T from the bottom, U being R_top below the fine section)
+  with a shorted dummy at each row end; segments, fine steps and ballast devices in
+  rows of slots; each tree's pass gates between their two inputs, one track a level;
+  the trim lines in metal 3 over a vss shield where they cross the resistor rows.
+
+![basref_bias layout](doc/basref_bias.png)
+
+![basref_fb layout](doc/basref_fb.png)
+
+The schematics are written as drawn (design review, R26): every fingered device
+carries its finger count as nf and the junctions of its drawn strips, R1 and XMS1
+are the drawn pieces, and tools/gen_fb.py writes the divider's junctions from its
+strips. On the core at ss, 500 pF, no load the output noise is 89.52 uVrms on the
+schematic against 88.93 uVrms on the extraction (100.03 before nf; `signoff sim
+signoff/basref.toml noise --corner ss_1v62_m40 --at cload=500p --at iload=0`, with and
+without `--schematic`, on the core alone drawn). The 0.59 uVrms left is the
+extraction's wiring capacitance, nearly all the 0.81 pF beside Cc (design notes,
+core). The shift of the main figures from the schematic leaves to the drawn ones
+(before and now above) comes from the divider's drawing, apart from the mismatch
+draw:
+- phase margin 79.0 to 74.8 deg, pm_mismatch 81.1 to 77.6 deg: the divider's wiring
+  capacitance, with the trim lines' shield (about 0.9 pF to vss), lowers its pole
+  (design review, R18). The crossover moved by 1% at most (500 pF, no load: 75.0 to
+  74.4 kHz at tt, 27 C, 52.0 to 51.5 kHz at ss, -40 C, 107.6 to 106.6 kHz at ff,
+  125 C; the loop runs of the two sign-off runs);
+- gain margin 14.55 to 15.80 dB and PSRR at 100 kHz 35.3 to 33.9 dB: the same
+  capacitance, and the trim lines' remaining coupling into the string (29.1 dB before
+  the shield; design notes, layout);
+- output noise 88.9 to 90.1 uVrms, PSRR at 100 Hz 61.5 to 61.6 dB, a0 98.6 to
+  98.5 dB, power 133.8 to 133.7 uW, pd_current 1.02 nA either way, start-up 27.1 to
+  27.8 us and the long wake 30.8 to 30.7 us;
+- en_glitch 39.1 to 59.6 us: the start-up node's wiring (above);
+- trimmed error -2.35 to -1.97 mV and the tap's -1.55 to -1.26 mV: the new draw of
+  the dies, not the drawing.
+
+The operating points of the simulated tester now run at pivrel 0.1: with the drawn
+divider, one reading in about 6 000 (ss, die 4, 1.62 V, -25 C only) landed 1.7 mV off
+VOUT and 2.3 mV off vtap with KCL broken along the string, and failed
+model_agreement at -1.70 mV (first sign-off run on the drawn leaves); a larger pivot
+threshold lands it within 0.01 mV of its neighbours at -25.5 and -24.5 C.
+
 The simulation time of each bench, summed over its runs' folders (each folder's
-span of file times), was as follows in the two runs. The power-down transient is 734
-us long with its three pulses (421 us before), and the dip bench is new.
+span of file times), was as follows in the two runs. The machine's speed varies
+between runs by up to a fifth, so the times compare only roughly.
 
-| bench | runs before | before (s) | runs now | now (s) |
-|---|---|---|---|---|
-| trim | 91 | 1378 | 91 | 1639 |
-| loop | 348 | 1121 | 348 | 910 |
-| steps | 31 | 625 | 31 | 628 |
-| step | 24 | 294 | 24 | 179 |
-| the other ten (now eleven: powerdown 178 s, dip 160 s, startup and brownout 110 s) | 185 | 592 | 201 | 775 |
-| all | 679 | 4010 | 695 | 4131 |
+| bench | runs | before (s) | now (s) |
+|---|---|---|---|
+| trim | 91 | 1639 | 3445 |
+| loop | 348 | 910 | 2736 |
+| steps | 31 | 628 | 1372 |
+| dip | 8 | 160 | 632 |
+| step | 24 | 179 | 615 |
+| powerdown | 20 | 178 | 477 |
+| the other nine | 173 | 437 | 1292 |
+| all | 695 | 4131 | 10569 |
 
-The trim bench's model fit found its operating points from zero by gmin stepping on
-every die once the supply monitor had one stage (design notes, power-down); the
-machine's speed varies between runs by up to a fifth, so the benches' times compare
-only roughly.
+The extracted divider's 4 500 coupling capacitors cost the AC and transient benches
+about twice their time (a loop run 5.8 s against 3.4 s with them removed, by hand),
+and the extracted bias block's fingers and dummies about a third of the trim bench's
+(a die 40 s against 26 s with the bias block's schematic). The dummy fingers above
+and below the XM1/XM2 array were first drawn over diffusion, 60 devices with every
+terminal on vss; drawn as poly lines over field they extract as none (a die 38 s
+against 30 s).
 
-The logic pins are driven as the chip's logic drives them, a CMOS level on vdd
-through 1 kOhm with 10 ns edges on en in the power-down bench. Every row's worst
-figure is as before to the printed digits but en_glitch (26.31 to 26.08 us),
-tap_en_glitch (38.11 to 38.08 us) and trim_steps (-0.061 to -0.048%), and the
-transistors' trimmed errors moved by at most 20.4 uV (ss, die 23), within the
-solver's tolerance.
+Faults (signoff's faults check, the run "now"; every fault in a drawn block now
+patches its schematic and its layout source together, design review R15): M6's hold
+wired to en at the top (en_pulse_peak at 1.611 V, ss_1v62_m40, 50 pF), the start-up
+removed from the bias block's schematic and drawing (startup at 150 us), two tree
+levels swapped in the divider's generator (trim_steps at -200%), a sign slip in the
+trim (its pytest cases fail), one unit of the divider's bottom string drawn at twice
+its length (divider_ratio at +3798..+3847 ppm), the tap tree's select lines taken
+the other way round, which selects the fine section's nodes in reverse (tap_steps at
+-200%), Rz drawn ten times long (gain_margin at 3.10 dB, ss, 125 C, 500 pF, no load;
+8 of 8 values under 10 dB) and the start-up's pull-up left on vdd (pd_current at
+550.6 nA, tt, 27 C). The faults check took 92 s. The divider's configuration catches
+its layout fault tap_wired_to_wrong_input (two taps' pass gates with each other's
+gates, drawn only) by LVS, and the core's catches pair_finger_crossed by LVS.
 
-Faults (signoff's faults check, the run "now", each caught as before, and one new):
-M6's hold wired to en at the top instead of rdy (en_pulse_peak at 1.613 V, ss_1v62_m40,
-50 pF, after the 0.2 us pulse; with the hold switch at W 2 um the 1 us pulse no longer
-catches it, 1.2004 V), the start-up
-removed (startup at 150 us), two tree levels swapped (trim_steps at -200%), a sign
-slip in the trim (its pytest cases fail), one unit of the divider's bottom string
-drawn at twice its length (divider_ratio at +3798..+3847 ppm, where the trim would
-hide it), the fine section's nodes wired to the tap's tree in reverse in the
-divider's generator (tap_steps at -200%), Rz drawn ten times long in the schematic
-and the core's layout together (gain_margin at 1.86 dB, ss, 125 C, 500 pF, 100 uA;
-8 of 8 values under 10 dB) and the start-up's pull-up left on vdd with no switch to
-cut it in power-down (pd_current at 545.8 nA, tt, 27 C). The faults check took 36 s.
-
-The drawn core alone (`signoff run signoff/basref_core.toml`, SIGNOFF PASS, same day):
-27 838 um2 (282.9 x 98.4 um) against 50 000 um2, no DRC error in KLayout's deck or in
-Magic's full rules, LVS matched (26 devices, 11 ports; the filter's 7 resistor pieces
-merged in series), DC gain 101.2 dB or more at the three corners (row core_gain: 500
-pF, no load), and the layout fault (one pair finger wired to the other side) caught
-by LVS. The input pair is a common-centroid quad, ABBA over BAAB in two-finger units
+The drawn core alone: 27 838 um2 (282.9 x 98.4 um) against 50 000 um2, LVS matched
+(26 devices, 11 ports; the filter's 7 resistor pieces merged in series). The input
+pair is a common-centroid quad, ABBA over BAAB in two-finger units
 (8 fingers of 7.5 um a device) with a dummy at each row end, in an n-well of its own
 tied to the pair's common source. The three MIM capacitors (Cc 98 x 98 um, the
 filter's 25 x 98 um, the damping 15 x 98 um) stand in a row beside the buses, the
@@ -235,21 +299,22 @@ their bands, and rdy and enb have their own buses and pins.
 ![basref_core layout](doc/basref_core.png)
 
 The model (basref/model.py) is fitted on each die from its blocks apart, at the same
-corner, and agrees with the transistors within +0.042 mV on the trimmed error and
-+0.032 mV on the tap's trimmed error (model_agreement and tap_model_agreement above).
+corner, and agrees with the transistors within -0.082 mV on the trimmed error and
+-0.062 mV on the tap's trimmed error (model_agreement and tap_model_agreement above).
 It predicts vtap as VOUT x r_j(T), with the fine section's ratios read from basref_fb
-alone. Over the 100-die set of `make datasheet` (2026-12-26, extracted core) its
-untrimmed sigma at -40 / 125 C is 4.52 / 3.80 mV at tt, 4.81 / 3.93 mV at ss and
-4.27 / 3.68 mV at ff, equal to the transistors' on the same dies within 0.01 mV
-(before the supply monitor: 4.13 / 3.46, 4.39 / 3.59 and 3.89 / 3.35 mV). The rise
-is the new draw: with the monitor's 27 devices moved, in a scratch copy, to an
-instance after the divider's, `signoff sim signoff/basref.toml untrimmed --corner
-tt_1v80_27 --samples 100 --at temp=-40,125` gives 4.13 / 3.46 mV again. Its
-output noise on the nominal die at 500 pF is 86.7 uVrms at ss against the noise
-bench's 88.9 uVrms (82.6 against 84.8 at tt, 81.1 against 83.2 at ff; the sign-off
-run "now"). The gap is 2.1-2.2 uVrms, because the model's closed-loop gain comes
-from the core behind an ideal feedback of 0.5, without the divider's pole and vtap's
-2 pF that raise the noise near the crossover; no row compares the two noise figures.
+alone. Over the 100-die set of `make datasheet` (2026-12-27, the three leaves
+extracted) its untrimmed sigma at -40 / 125 C is 3.73 / 2.96 mV at tt, 4.02 / 3.08 mV
+at ss and 3.47 / 2.85 mV at ff, equal to the transistors' on the same dies within
+0.01 mV. The set on a611830 (the bias block and the divider from their schematics)
+gave 4.52 / 3.80, 4.81 / 3.93 and 4.27 / 3.68 mV. The extracted leaves hold other
+devices in another order, so every die is a new draw; a sigma over 100 dies is
+uncertain by about 7% (one standard error), and the fall of 17-22% was not run down
+further. Its output noise on the nominal die at 500 pF is 86.9 uVrms at ss against
+the noise bench's 90.1 uVrms (82.6 against 86.0 at tt, 81.0 against 84.3 at ff; the
+datasheet's table from the run on 7468a4b). The gap of 3.1-3.4 uVrms is there
+because the model's closed-loop gain comes from the core behind an ideal feedback of
+0.5, without the divider's pole, its wiring and vtap's 2 pF that raise the noise near
+the crossover; no row compares the two noise figures.
 The datasheet (doc/datasheet.rst) holds the electrical characteristics of both
 outputs, the curves, both trims, the model and its agreement, the layout and the
 known limits.

@@ -34,6 +34,23 @@ decks at the corner named; project runs are `make bench CORNER=...` or `signoff 
   runs without ng_nomodcheck). The pull-up's current with XMS4 in series and its
   drain at 0.8 V is 532 nA at tt and 298 nA at ss with the gate at 0 V (526 and
   302 nA before), and 0.59 nA at tt with the gate at 1.0 V (0.50 nA).
+- **After a short pulse on en the drawn bias block took 30 us to run again, not 13 us**
+  (ss, -40 C, 50 pF: en_glitch 59.6 us against 39.1 us; the sign-off run on
+  7468a4b, its power-down deck rerun with the nodes written out). Cause: su, the
+  start-up's flag, carries 80 fF of wiring in the drawn block (it runs to the
+  detector and the injector in the nfet band, the pull-up and the release NOR in the
+  pfet band, and its bus), several times its devices' own capacitance, and after a
+  short pulse ncas has not yet decayed, so the weak pull-up lifts su slowly until the
+  injector fires. With the bias block's schematic in place of its extraction the
+  same deck gives 40.3 us. Not fixed: en_glitch holds (limit 100 us), and the long
+  wake and the supply ramps, where ncas starts at vss, are not slower (en_settle
+  30.7 us, startup 27.8 us).
+- **The dummy fingers above and below the XM1/XM2 array cost a fifth of the trim
+  bench's time** (a die 38 s against 30 s, the trim bench by hand on one die's
+  netlist). Cause: drawn over diffusion, the 60 dummy fingers extracted as devices
+  with every terminal on vss, and every operating point evaluated them. Fix: poly
+  lines over field at the same pitch, tied to vss, which extract as no device and
+  keep the poly pattern at the array's edges: 156 extracted devices against 216.
 - **Iref read 0.6% apart on the schematic and the drawn block** (0.565 against
   0.562 uA at ss, 1.139 against 1.146 uA at ff; `signoff sim
   signoff/basref_bias.toml bias --corner X`, with and without `--schematic`).
@@ -379,6 +396,28 @@ holds, as the following table shows.
 | startup (<= 100 us) | 8.4 us | 7.1 us | 13.0 us |
 | power | 117.8 uW | 135.0 uW | 101.0 uW |
 
+On the drawn leaves (the sources of 7468a4b, every leaf extracted), the bias block's
+start-up and the divider's steps were run once more at the four crossings, outside
+CI: `signoff sim build/xing/bias_crossings.toml bias --corner X` (the bias block
+alone, a 10 us supply ramp), `signoff sim build/xing/crossings.toml startup --corner X
+--at cload=500p` (the macro from its 10 us and 1 ms ramps, and from the dead state)
+and `signoff sim build/xing/crossings.toml steps --corner X --samples 0` (the nominal
+die; X1 also over its 30 dies), each scratch configuration being a leaf's or the
+project's configuration with the four corners added. Every row's limit holds.
+
+| figure (limit) | X1 | X2 | X3 | X3b |
+|---|---|---|---|---|
+| Iref of the bias block alone | 0.759 uA | 0.849 uA | 0.745 uA | 0.553 uA |
+| rdy, share of the supply (>= 0.95) | 1.000 | 1.001 | 1.000 | 1.000 |
+| startup, 500 pF (<= 100 us) | 20.3 us | 32.2 us | 15.3 us | 31.2 us |
+| startup_dead (1) | 1 | 1 | 1 | 1 |
+| startup_peak (<= 1.26 V) | 1.2197 V | 1.2156 V | 1.2026 V | 1.2010 V |
+| tap_settling (<= 100 us) | 26.3 us | 44.4 us | 24.7 us | 40.4 us |
+| step error, 63 steps (+-15%) | +0.40..+0.60% | -0.58..-0.44% | -0.55..-0.47% | -0.58..-0.44% |
+| span error (+-3%) | +0.59% | -0.56% | -0.52% | -0.56% |
+| tap step error (+-15%) | +0.48..+0.49% | -0.52..-0.51% | -0.52..-0.51% | -0.52..-0.51% |
+| step error, 30 dies at X1 (+-15%) | -0.95..+2.17% | | | |
+
 ## Layout (layout/basref_core.py, basref_bias.py, basref_fb.py)
 
 ### Core
@@ -453,7 +492,7 @@ holds, as the following table shows.
   divider). Cause: the drawing primitive put two 2 um slots in every head wider than
   1 um, while the kit's head resistance assumes one slot per 0.71 um of width. At
   w = 1.41 (Rz, the string's units) that is right; at w = 5.73 (segments, fine
-  section) it left six out. Fix: the divider's pieces carry a full set of slots.
+  section) it left six out. Fix: the primitive draws a slot every 0.71 um of width.
 - **The drawn divider took the supply rejection at 100 kHz under 30 dB** (29.1 dB at
   tt, 125 C, 500 pF, no load, against 39.0 dB with the divider's schematic; the
   sign-off run on the extracted leaves, its deck rerun by hand with one leaf swapped
@@ -488,6 +527,20 @@ holds, as the following table shows.
   selects f(63 - j) at code j as before.
 
 ## Benches and trim
+
+- **One operating point in about 6 000 broke KCL along the drawn divider's string**
+  (model_agreement -1.70 mV and tap_model_agreement +2.29 mV at ss, die 4, 1.62 V,
+  -25 C only, in the first sign-off run on the drawn leaves). The transistors'
+  reading there was 1.7 mV high at VOUT and 2.3 mV low at vtap, with the string's
+  nodes above the fine section shifted by a share that fell along the string and no
+  current to carry it; -25.5 and -24.5 C were smooth, and a separate operating point
+  gave the same value, so it was no sweep artefact. reltol 1e-4, abstol 1e-14, itl1
+  500 and pivtol changed nothing; pivrel 0.1 (default 1e-3) gave a point within
+  0.01 mV of its neighbours. Cause: a badly pivoted factorisation of the larger,
+  stiffer matrix that the extracted divider gives. Fix: the simulated tester's
+  operating points run at pivrel 0.1; the die's trim bench by hand then reads every
+  trim_delta_mv within 0.025 mV. The same setting let the fault tree_levels_swapped's
+  steps bench solve, whose operating point had failed.
 
 - **The trim's fixed-step code formula rejected good dies with large errors**
   (design review, S1). Cause: a code scales the die's own output. Fix:
