@@ -29,7 +29,6 @@ from basref.trim import (TAP_DONE_V, TAP_FINAL_V, TAP_STEP_V, TAP_TARGET_V,  # n
 TEMPLATE = ROOT / "tools" / "datasheet.rst.in"
 OUTPUT   = ROOT / "doc" / "datasheet.rst"
 CONFIG   = "signoff/basref.toml"
-LEAVES = ("basref_bias", "basref_core", "basref_fb")
 CORNERS  = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_125")
 LIMIT_MV = 5.0
 TAP_LIMIT_MV = 3.75
@@ -564,8 +563,8 @@ def pd_curves_table(data):
 
 def layout_table(reports, gds_folder):
     """One row per drawn leaf from its own sign-off run: size, area, DRC, LVS, verdict."""
-    out, dates = [], set()
-    for leaf in LEAVES:
+    out, dates, total = [], set(), 0.0
+    for leaf in kit.LEAVES:
         path = reports / leaf / "report.json"
         if not path.is_file():
             raise DatasheetError(f"missing {path}: run signoff run signoff/{leaf}.toml")
@@ -585,9 +584,10 @@ def layout_table(reports, gds_folder):
         layout.read(str(gds))
         box = layout.top_cell().dbbox()
         dates.add(datetime.date.fromtimestamp(path.stat().st_mtime).isoformat())
+        total += area
         out.append((leaf, f"{box.width():.1f} x {box.height():.1f}", f"{area:,.0f}".replace(",", " "),
                     drc, lvs, f"SIGNOFF {report.get('verdict')}"))
-    total = f"{sum(float(row[2].replace(' ', '')) for row in out):,.0f}".replace(",", " ")
+    total = f"{total:,.0f}".replace(",", " ")
     intro = textwrap.fill(
         f"Each leaf is signed off alone by its own configuration (``signoff run "
         f"signoff/CELL.toml``, {', '.join(sorted(dates))}). Together the leaves hold {total} um2 "

@@ -192,7 +192,7 @@ at most 125.8 kOhm (ss_1v62_m40, -40 C).
 
 Each leaf has its own configuration, run alone on the same sources (`signoff run
 signoff/basref_bias.toml`, `basref_core.toml`, `basref_fb.toml`, 2026-12-27, each
-SIGNOFF PASS). Together they take 88 238 um2 of the macro's 100 000 um2.
+SIGNOFF PASS). Together they take 88 237 um2 of the macro's 100 000 um2.
 
 | cell | size | area | DRC (KLayout and Magic) | LVS | own rows |
 |---|---|---|---|---|---|
