@@ -66,9 +66,7 @@ def device_junctions(islands, drains):
             row = total.setdefault(name, dict(w=0.0, ad=0.0, as_=0.0, pd=0.0, ps=0.0, fingers=0))
             row["w"] += fingers * width
             row["fingers"] += fingers
-            seen = set()
             for net, share in strips:
-                key = (id(island), net, share)
                 area, perimeter = share * SD * width, share * 2 * (SD + width)
                 if net == drains[name]:
                     row["ad"] += area
@@ -76,7 +74,6 @@ def device_junctions(islands, drains):
                 else:
                     row["as_"] += area
                     row["ps"] += perimeter
-                seen.add(key)
     return total
 
 
